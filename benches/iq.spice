@@ -1,0 +1,34 @@
+iq: quiescent current of the macro at a forced domain
+.include spice/isarectifier.spice
+.include benches/board.spice
+
+.param vdd=1.8
+
+xdut RFP RFN VDD 0 VREF IBIAS T0 T1 T2 T3 LIMEN TEST PG isarectifier
+xrf RFP RFN 0 isar_rf pin=-10 tcut=0
+xtester VDD 0 isar_tester vforce={vdd}
+xref VDD 0 VREF isar_vref vref={vref}
+xbias VDD 0 IBIAS isar_ibias ibias={ibias}
+
+* fuse levels and modes, code 8
+rt3 T3 VDD 1k
+rt2 T2 0 1k
+rt1 T1 0 1k
+rt0 T0 0 1k
+rlimen LIMEN VDD 1k
+rtest TEST 0 1k
+
+.save v(VDD) v(PG) i(v.xtester.vf)
+.tran 10n 40u
+
+.control
+run
+meas tran idd avg i(v.xtester.vf) from=30u to=40u
+meas tran vdd_mean avg v(vdd) from=30u to=40u
+meas tran pg_level avg v(pg) from=30u to=40u
+let idd_ua = -idd*1e6
+echo "idd_ua = $&idd_ua"
+echo "pg_v = $&pg_level"
+echo "run_s = $&rusage"
+.endc
+.end

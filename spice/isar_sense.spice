@@ -1,0 +1,65 @@
+* isar_sense: sense string with trim and hysteresis legs
+.subckt isar_sense VDD VSS TAPC TAPL T0 T1 T2 T3 HYST
+
+* top section, six units of 311 kohm
+* Every resistor is 0.69 um wide so that head resistance and edge bias track through the string.
+xrtop0 VDD top1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=98.75
+xrtop1 top1 top2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=98.75
+xrtop2 top2 top3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=98.75
+xrtop3 top3 top4 VSS sky130_fd_pr__res_xhigh_po_0p69 l=98.75
+xrtop4 top4 top5 VSS sky130_fd_pr__res_xhigh_po_0p69 l=98.75
+xrtop5 top5 top6 VSS sky130_fd_pr__res_xhigh_po_0p69 l=98.75
+
+* upper legs, shorted while their bit is low
+* hysteresis leg: 47 kohm is 75 mV of threshold at code 8
+xruh top6 upper3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=14.85
+xru3 upper3 upper2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=12.27
+xru2 upper2 upper1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.14
+xru1 upper1 upper0 VSS sky130_fd_pr__res_xhigh_po_0p69 l=3.075
+xru0 upper0 TAPC VSS sky130_fd_pr__res_xhigh_po_0p69 l=1.542
+
+* lower legs, shorted while their bit is high
+xrl0 TAPC lower0 VSS sky130_fd_pr__res_xhigh_po_0p69 l=1.542
+xrl1 lower0 lower1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=3.075
+xrl2 lower1 lower2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.14
+xrl3 lower2 lower3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=12.27
+xrlh lower3 mid VSS sky130_fd_pr__res_xhigh_po_0p69 l=14.85
+
+* fixed part down to the limiter tap
+xrmid mid TAPL VSS sky130_fd_pr__res_xhigh_po_0p69 l=12.0
+xrbot0 TAPL bot1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=100
+xrbot1 bot1 bot2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=100
+xrbot2 bot2 VSS VSS sky130_fd_pr__res_xhigh_po_0p69 l=100
+
+* leg switches
+* lvt for on-resistance near 3% of each leg at 1.62 V, ss -40 C; width halves as the leg doubles
+xsuh top6 HYST upper3 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xsu3 upper3 T3B upper2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xsu2 upper2 T2B upper1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xsu1 upper1 T1B upper0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
+xsu0 upper0 T0B TAPC VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125
+xsl0 TAPC T0 lower0 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125
+xsl1 lower0 T1 lower1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
+xsl2 lower1 T2 lower2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xsl3 lower2 T3 lower3 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xslh lower3 HYSTB mid VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+* complementary drives
+* long channels keep static leakage near 1 nA at ff 85 C
+xit0n T0B T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xit0p T0B T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xit1n T1B T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xit1p T1B T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xit2n T2B T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xit2p T2B T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xit3n T3B T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xit3p T3B T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xihn HYSTB HYST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xihp HYSTB HYST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+
+* limiter tap bypass
+* 7 and 15 units of 0.37 pF give the string's 0.318 at the tap, 8.2 pF in all, so the tap
+* follows the domain capacitively above 30 kHz.
+xcbt VDD TAPL sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 m=7
+xcbb TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 m=15
+.ends isar_sense
