@@ -22,13 +22,16 @@ rtest TEST 0 1k
 .tran 10n 40u
 
 .control
+set start = `date +%s`
 run
+set stop = `date +%s`
 meas tran idd avg i(v.xtester.vf) from=30u to=40u
 meas tran vdd_mean avg v(vdd) from=30u to=40u
 meas tran pg_level avg v(pg) from=30u to=40u
 let idd_ua = -idd*1e6
 echo "idd_ua = $&idd_ua"
 echo "pg_v = $&pg_level"
-echo "run_s = $&rusage"
+let run_s = $stop - $start
+echo "run_s = $&run_s"
 .endc
 .end

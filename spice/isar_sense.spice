@@ -58,8 +58,28 @@ xihn HYSTB HYST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 xihp HYSTB HYST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 
 * limiter tap bypass
-* 7 and 15 units of 0.37 pF give the string's 0.318 at the tap, 8.2 pF in all, so the tap
-* follows the domain capacitively above 30 kHz.
-xcbt VDD TAPL sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 m=7
-xcbb TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 m=15
+* 7 and 15 units of 0.37 pF give the string's 0.318 at the tap, 8 pF in all, so the tap follows the
+* domain capacitively above 30 kHz. Units are separate instances because the mim model ignores mult.
+xcbt0 VDD TAPL sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbt1 VDD TAPL sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbt2 VDD TAPL sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbt3 VDD TAPL sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbt4 VDD TAPL sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbt5 VDD TAPL sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbt6 VDD TAPL sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbb0 TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbb1 TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbb2 TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbb3 TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbb4 TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbb5 TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbb6 TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbb7 TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbb8 TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbb9 TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbb10 TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbb11 TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbb12 TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbb13 TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbb14 TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 .ends isar_sense

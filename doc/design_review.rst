@@ -1,0 +1,106 @@
+Design review
+=============
+
+The architecture plan was reviewed by reading, before any circuit existed, by reviewers who saw only the
+specification and the plan. A second reading of the plan found four more cases (R1 to R4). Each case below held for
+the plan as written; the plan and the circuits carry the fix, and the last column names the bench or test that
+covers it.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A 0 dBm cold start raises the store at 0.7 to 1.5 V/us. A 0.8 uA Miller amplifier slews the shunt gate
+       too slowly, so the domain peaks at 2.1 to 3 V.
+     - high
+     - A fast-attack output stage drives the shunt gate with at least 10 uA once TAPL is 10 mV above VREF.
+     - powerup ``window_margin_mv`` (upper side), clamp ``vdd_peak_start``
+   * - F2
+     - The trim search decides each bit on a power-good level that is two synchroniser stages old, so it latches
+       code 14 where 8 is right.
+     - high
+     - Three clocks per bit and 13 per search, with the clock period at least three comparator delays.
+     - trim ``code`` against ``vth_untrimmed``; logic bench at codes 0, 4, 8 and 15 (not built yet)
+   * - F3
+     - A PMOS enable gated by power-good conducts while power-good is low, so the load holds the store at 0 V.
+     - high
+     - The bench load is switched by an NMOS on the low side.
+     - powerup ``iload_before_ua`` and ``iload_on_ua``
+   * - F4
+     - The first power-good uses fuse levels that power-good itself holds off, so the code is 0000 or floats.
+     - medium
+     - Fuse levels are static on the always-on domain and tied from t = 0 in every bench.
+     - powerup and softstart, fuses tied from t = 0
+   * - F5
+     - A settling check of 0.5% over 50 cycles lets the store supply more current than the load draws.
+     - high
+     - The final window is at least 1 us and the store's mean current at most 1% of the load current.
+     - tests of the steady-state measure; sens prints ``store_ua`` and ``store_pct``
+   * - F6
+     - With the limiter disabled the domain reaches several volts, and the PCE peak comes from overstressed
+       points.
+     - medium
+     - Points above 1.95 V are out of the rating and the sweep stops there.
+     - pce prints ``vout`` at the peak and crossings; reduction test on a sweep cut by the rating
+   * - F7
+     - With 100 mV of hysteresis and the comparator's delay, the microcontroller runs below 1.62 V.
+     - high
+     - 75 mV hysteresis, a falling delay within 0.5 us, and a power-good cycle at -10 dBm in powerup.
+     - powerup ``window_margin_mv`` (lower side)
+   * - F8
+     - A current source in series with the rectifier's output resistance has no finite AC impedance, so the
+       2 kOhm case cannot be built.
+     - medium
+     - A Thevenin source behind R_out, and a current source for the open case, with the shunt's DC current
+       checked.
+     - loop ``ishunt_dc``
+   * - F9
+     - At +10 dBm the bridge NMOS sees the domain plus two conduction drops, over the 1.95 V DC rating.
+     - medium
+     - DC at most 1.95 V on every 1.8 V device; the RF peak is printed and stated in the datasheet.
+     - clamp and pce ``v_rf_max``
+   * - F10
+     - CI had a limit per deck but no total.
+     - low
+     - At most 60 CPU-minutes in total, with each bench printing its run time.
+     - ``run_s`` of every bench; the CI log
+   * - F11
+     - The sense string's capacitance puts a pole near 0.8 MHz in the limiter loop.
+     - medium
+     - A MIM divider of TAPL's ratio across the string.
+     - loop ``pm_deg`` at every corner
+   * - R1
+     - From an empty store rising slowly at ff and 85 C, the reference lags the taps until the domain passes
+       about 0.78 V. Both amplifiers see an over-voltage, the shunt sinks the harvest and the domain stalls.
+     - high
+     - A lockout independent of VREF holds the shunt and power-good off below about 1.0 V. The softstart bench
+       adds a rise from 0 V at 50 mV/us and judges both figures over all of it.
+     - softstart ``ishunt_ua`` and ``pg_max_v``, slow part
+   * - R2
+     - At +10 dBm the store charges at up to 10 V/us, and the fast attack was sized for 1.5 V/us. No row judged
+       the cold-start peak.
+     - high
+     - The clamp bench folds the cold-start peak into ``vout_max``; the fast attack is sized for 10 V/us.
+     - clamp ``vout_max`` at every corner with mismatch
+   * - R3
+     - When the field is lost with the load running, the domain falls at about 97 mV/us, so after 0.5 us of
+       delay it is below 1.62 V with power-good still high.
+     - high
+     - A falling delay of about 0.2 us, and a powerup part that cuts the field with power-good high at the
+       lowest trimmed threshold.
+     - powerup ``window_margin_mv``, part from an empty store with the field cut
+   * - R4
+     - The -10 dBm start-up benches could pass with the domain stalled below 1.6 V or power-good never rising.
+     - medium
+     - softstart prints its figures only if the domain passes 1.6 V in both parts; powerup prints its margin only
+       if each part shows its rising and falling power-good edges.
+     - softstart and powerup
