@@ -33,9 +33,9 @@ rtest2 B5 0 100k
 
 .ic v(VDD1)=1.0 v(VDD2)=0 v(PG1)=0 v(PG2)=0
 
-.save v(VDD1) v(PG1) v(VDD2) v(PG2)
-.save @m.xdut1.xlim.xmshunt.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut2.xlim.xmshunt.msky130_fd_pr__nfet_01v8[id]
+.save v(VDD1) v(PG1) v(VDD2) v(PG2) v(xdut1.xlim.gate) v(xdut2.xlim.gate)
+.save @m.xdut1.xlim.xsh.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut2.xlim.xsh.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set start = `date +%s`
@@ -44,15 +44,18 @@ set start = `date +%s`
 stop when v(vdd1) > 1.62
 tran 0.1n 40u 0 25p
 let rising1 = v(vdd1) le 1.6
-let shunt1 = rising1*@m.xdut1.xlim.xmshunt.msky130_fd_pr__nfet_01v8[id]
+let shunt1 = rising1*@m.xdut1.xlim.xsh.msky130_fd_pr__nfet_01v8[id]
 let pg1 = rising1*v(pg1)
 let ishunt1_ua = 1e6*vecmax(shunt1)
 let pgmax1 = vecmax(pg1)
+let gate1 = rising1*v(xdut1.xlim.gate)
+let gatemax1 = vecmax(gate1)
 let vdd_end1 = vecmax(v(vdd1))
 meas tran t_16 when v(vdd1)=1.6 rise=1
 let t_rise_us = t_16*1e6
 set ishunt1 = "$&ishunt1_ua"
 set pgmax1 = "$&pgmax1"
+set gatemax1 = "$&gatemax1"
 set vddend1 = "$&vdd_end1"
 set trise = "$&t_rise_us"
 
@@ -64,14 +67,17 @@ reset
 stop when v(vdd2) > 1.62
 tran 10n 80u 0 5n
 let rising2 = v(vdd2) le 1.6
-let shunt2 = rising2*@m.xdut2.xlim.xmshunt.msky130_fd_pr__nfet_01v8[id]
+let shunt2 = rising2*@m.xdut2.xlim.xsh.msky130_fd_pr__nfet_01v8[id]
 let pg2 = rising2*v(pg2)
 let ishunt2_ua = 1e6*vecmax(shunt2)
 let pgmax2 = vecmax(pg2)
+let gate2 = rising2*v(xdut2.xlim.gate)
+let gatemax2 = vecmax(gate2)
 let vdd_end2 = vecmax(v(vdd2))
 set stop = `date +%s`
 let ishunt1_ua = $ishunt1
 let pgmax1 = $pgmax1
+let gatemax1 = $gatemax1
 let vdd_end1 = $vddend1
 let t_rise_us = $trise
 
@@ -96,6 +102,8 @@ echo "ishunt_field_ua = $&ishunt1_ua"
 echo "ishunt_slow_ua = $&ishunt2_ua"
 echo "pg_max_field_v = $&pgmax1"
 echo "pg_max_slow_v = $&pgmax2"
+echo "shunt_gate_max_field_v = $&gatemax1"
+echo "shunt_gate_max_slow_v = $&gatemax2"
 echo "vdd_end_field = $&vdd_end1"
 echo "vdd_end_slow = $&vdd_end2"
 echo "t_rise_us = $&t_rise_us"

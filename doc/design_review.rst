@@ -104,3 +104,53 @@ Findings
      - softstart prints its figures only if the domain passes 1.6 V in both parts; powerup prints its margin only
        if each part shows its rising and falling power-good edges.
      - softstart and powerup
+
+Findings from simulating the first cut
+--------------------------------------
+
+The first-cut netlists were simulated block by block, which showed six more faults (F12 to F17).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F12
+     - The board's L-match is a DC path between RFP and RFN, so with no field both lines sat at half the domain
+       and all four bridge devices conducted: 85 uA at 1.8 V (tt). At -10 dBm with no load the domain settled
+       near 1.57 V, below the rising threshold.
+     - high
+     - The bridge draws at most 0.3 uA at 1.8 V with no field and the domain passes 1.80 V at -10 dBm with no
+       load; the match stays a DC path in every bench.
+     - iq ``i_bridge_ua``; powerup, part at -10 dBm (power-good rises) and part with the field cut
+   * - F13
+     - The limiter's supply lockout had a node with no DC path, so it never released and the limiter never
+       turned on.
+     - high
+     - A detector whose diodes conduct, released between 1.0 and 1.6 V at every corner.
+     - softstart ``shunt_gate_max_*_v`` over the whole rise; clamp at every corner
+   * - F14
+     - At +10 dBm the pumped PMOS gates swung to 3.8 V with the domain held at 1.885 V, 4.3 V across a 1.8 V
+       oxide.
+     - high
+     - Every 1.8 V device within 2.1 V peak on every terminal pair at +10 dBm.
+     - clamp ``v_rf_max`` and ``v_ox_max``
+   * - F15
+     - nfet_01v8 at w=0.42 l=20 falls in a model bin whose ss parameters are invalid, which stopped every ss run.
+     - high
+     - Only geometries that solve at ss, tt and ff.
+     - the ss runs of every bench
+   * - F16
+     - The SENSE branch drew 2.85 uA at 1.8 V (tt) against its 0.6 uA budget.
+     - medium
+     - A branch within 0.6 uA at 1.8 V.
+     - iq ``idd_ua`` at tt
+   * - F17
+     - softstart read a shunt device that the limiter does not have, so its shunt current was never formed.
+     - medium
+     - The bench reads the limiter's shunt ``xsh``; a missing vector stops the run, so no figure is printed.
+     - softstart at tt
