@@ -2,25 +2,29 @@
 
 * rf source and l-match
 * The source is a 50 ohm differential generator of available power pin (dBm), split into two
-* 25 ohm halves about a centre tied to ground through 100 Mohm, so the bridge sets the rf
-* lines' common mode itself (about vdd/2) as behind a balun. Its amplitude is cut to zero at
-* tcut to model a lost field.
+* 25 ohm halves about a centre tied to ground through 100 Mohm, as behind a balun. Its
+* amplitude is cut to zero at tcut to model a lost field.
 * The match is a series inductor (half in each line) and a shunt capacitor across the macro's
 * port. The inductor is an 0402 wirewound part of Q = 40 at 900 MHz, modelled by its series
 * resistance; the capacitor is C0G of Q = 500.
-* tuned at tt for -10 dBm into 100 kohm and fixed: LMATCH CMATCH_NOTE
-.subckt isar_rf RFP RFN VSS params: pin=-10 freq=900e6 tcut=1 lmatch=200n cmatch=120f
+* Tuned once at tt, with the macro's wire loads, for the largest output current at -10 dBm
+* with the domain at 1.8 V, then fixed for every corner and power. The tuning is sharp, and a detuned match can leave the
+* bridge oscillating with the inductor, so keep the two values as a pair.
+.subckt isar_rf RFP RFN VSS params: pin=-10 freq=900e6 tcut=1 lmatch=255n cmatch=80f
 bsp sp mid v = {sqrt(8*50*1e-3*pwr(10, pin/10))/2}*sin(2*pi*{freq}*time)*(time < {tcut} ? 1 : 0)
 bsn sn mid v = -{sqrt(8*50*1e-3*pwr(10, pin/10))/2}*sin(2*pi*{freq}*time)*(time < {tcut} ? 1 : 0)
 rmid mid VSS 100meg
 rsp sp ap 25
 rsn sn an 25
 lp ap bp {lmatch/2}
-rlp bp RFP {2*pi*freq*lmatch/2/40}
+rlp bp pp {6.283185307179586*freq*lmatch/2/40}
 ln an bn {lmatch/2}
-rln bn RFN {2*pi*freq*lmatch/2/40}
-cm RFP cmr {cmatch}
-rcm cmr RFN {1/(2*pi*freq*cmatch*500)}
+rln bn pn {6.283185307179586*freq*lmatch/2/40}
+cm pp cmr {cmatch}
+rcm cmr pn {1/(6.283185307179586*freq*cmatch*500)}
+* port current probes, for the power delivered into the macro
+vport pp RFP 0
+vportn pn RFN 0
 .ends isar_rf
 
 * microcontroller load

@@ -1,39 +1,42 @@
 * isar_rect: adaptive fully cross-coupled rectifier
 .subckt isar_rect RFP RFN VDD VSS
 
+* port coupling
+* The board's match is a dc path between the port lines. Series capacitors free the bridge
+* nodes, so the bridge latches with no current when the field is gone. 1 pF is twenty times
+* the bridge node, so under 5% of the swing is lost.
+xcc1 RFP BP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcc2 RFN BN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * bridge nmos
-* Regular-Vt devices conduct less near the zero crossings, where both halves of the bridge
-* are on at once; lvt ones cost 10 points of efficiency at -10 dBm for no gain in output.
-* 4 um carries the 0.5 mA peaks at +10 dBm and keeps the port near 20 fF.
-xmn1 RFP RFN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xmn2 RFN RFP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xmn1 BP BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xmn2 BN BP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 
 * bridge pmos, gates decoupled
-* twice the nmos width for the lower hole mobility
-xmp1 RFP GP1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
-xmp2 RFN GP2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
+xmp1 BP GP1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
+xmp2 BN GP2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
 
 * pumping capacitors
-* 0.29 pF each, twenty times the pmos gate, so the gate keeps 95% of the rf swing
-xcp3 RFN GP1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcp4 RFP GP2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* About 35 fF against 20 fF of gate, so the gate takes about 0.6 of the opposite node's swing.
+* The full swing on top of the lifted trough would put the gate 3.3 V above the drain at -10 dBm.
+xcp3 BN GP1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcp4 BP GP2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * weak dc path of the pmos gates
-* 3.4 Mohm to the opposite rf line sets the plain cross-coupled bias (vdd/2) while mn5/mn6
-* are off; it is weak so that mn5/mn6 lift the gate with under 0.2 uA each, and with the
-* pumping capacitor it settles in 1 us.
-xr3 GP1 RFN VSS sky130_fd_pr__res_xhigh_po_0p35 l=600
-xr4 GP2 RFP VSS sky130_fd_pr__res_xhigh_po_0p35 l=600
+* 8.7 Mohm to the opposite node gives the plain cross-coupled bias while mn5/mn6 are off,
+* and costs 0.13 uA against the clamp when the bridge is latched at 1.8 V.
+xr3 GP1 BN VSS sky130_fd_pr__res_xhigh_po_0p35 l=1200
+xr4 GP2 BP VSS sky130_fd_pr__res_xhigh_po_0p35 l=1200
 
 * sense divider
-* A wide lvt diode drops about 0.5 V, a long nmos below it is the resistor; sense sits
-* one diode under the domain and the branch draws under 0.6 uA at 1.8 V.
-xmn3 VDD VDD SENSE VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-xmn4 SENSE VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* 5 Mohm, 0.35 uA at 1.8 V. Sense sits at 0.93 of the domain, so the clamp below holds the
+* gate trough near 1.05 V at 1.8 V and near 0.4 V at 1.0 V.
+xr5 VDD SENSE VSS sky130_fd_pr__res_xhigh_po_0p35 l=50
+xr6 SENSE VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=650
 
 * feedback nmos
-* Each clamps the trough of its pmos gate at sense less one lvt threshold, so the gate's dc
-* rises with the domain once it passes about 1 V and reverse conduction falls.
+* Each clamps the trough of its pmos gate at sense less one lvt threshold. At high domain and
+* weak field the pmos then turns on only near the peak of its drain, which cuts reverse conduction.
 xmn5 VDD SENSE GP1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xmn6 VDD SENSE GP2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 .ends isar_rect
