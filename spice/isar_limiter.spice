@@ -2,68 +2,129 @@
 .subckt isar_limiter VDD VSS TAPL VREF IBIAS IBC EN
 
 * bias
-* long devices so the subthreshold mirrors copy by width
+* every mirror is built from 1 um wide units: narrower devices carry far less in subthreshold
 xbd IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * comparator bias, 1:1, never gated
 xbc IBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* half the bias into the pmos reference
-xbn pbd IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xbs pb OFF pbd VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+* the pmos reference carries the whole bias
+xbn pbd IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xbs pb ON pbd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xbp pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xbu pb ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 
 * input stage
 * lvt pmos pair keeps the tail in saturation with the input at 0.6 V at ss -40 C
-xt tail pb VDD VDD sky130_fd_pr__pfet_01v8 w=WT l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xt tail pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * large pair for offset: 8x2 um gives about 2 mV sigma at the input
 xp1 x TAPL tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 xp2 y VREF tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 xl1 y y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xl2 x y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* off: hold the first stage output low
-xxo x OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+
+* off: hold the first stage output high, so that the amplifier restarts with the gate low when
+* the lockout releases. The pull-up is long, because x at the supply drives the pair backwards
+* into the load diode.
+xxo x ON xo VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xxs xo ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 
 * output stage
-* sink sized for the load current at the mirror's gate voltage, short to keep node x light
-xo1 gate x VSS VSS sky130_fd_pr__nfet_01v8 w=W6 l=L6 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xo2 gate pb VDD VDD sky130_fd_pr__pfet_01v8 w=W7 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* the sink is limited by a bias mirror, so that the fast attack lifts the gate at once even with
+* x at its upper rail below regulation
+xo1 gate x ol VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xol ol IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xo2 gate pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 * miller compensation with nulling resistor
-xcc gate mid sky130_fd_pr__cap_mim_m3_1 w=WC l=WC
-xrz mid x VSS sky130_fd_pr__res_xhigh_po w=0.35 l=LZ
+* The open domain is a second integrator, so the loop relies on the zero at 1/(rz cc), about
+* 30 kHz, below the crossover at 10 uA. The crossover rises with the shunt's gm, so cc rather
+* than rz sets the zero, to keep the crossover at 2 mA near 1.6 MHz.
+xcc gate mid sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xrz mid x VSS sky130_fd_pr__res_xhigh_po w=0.35 l=280
+* diodes across rz keep mid within a threshold of x when a fast path moves the gate, so cc is
+* recharged at once rather than through 1.6 Mohm over microseconds
+xzu mid mid x VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xzd x x mid VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
-* fast attack
-* second pair with an 11 mV offset: its sink takes 58% of the tail
-xat atail pb VDD VDD sky130_fd_pr__pfet_01v8 w=WA l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xa1 VSS TAPL atail VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xa2 hit VREF atail VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xas hit IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=WS l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* hit drives a pmos mirror that pushes the shunt gate up and pulls node x down
+* fast attack, level
+* The sink takes half the tail and the tap side of the pair has five units to four, so hit
+* rises once the tap is about 8 mV above the reference. Ratios are counted in 1 um units,
+* because wider devices fall in other model bins and do not scale.
+xat1 atail pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xat2 atail pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xa1a VSS TAPL atail VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xa1b VSS TAPL atail VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xa1c VSS TAPL atail VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xa1d VSS TAPL atail VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xa1e VSS TAPL atail VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xa2a hit VREF atail VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xa2b hit VREF atail VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xa2c hit VREF atail VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xa2d hit VREF atail VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xas hit IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xah push hit VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-xad push push VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-xao gate push pon VDD sky130_fd_pr__pfet_01v8 w=WP l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xap pon OFF VDD VDD sky130_fd_pr__pfet_01v8 w=WP l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xax x hit VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xax x hit VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+
+* fast attack, rate
+* kick idles on a diode fed by a long copy of the bias and follows a fast rise of the domain
+* through ck, so its sink grows e-fold every 35 mV of rise long before the pairs can move
+xck VDD kick sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xkb kick pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xkd kick kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xkp1 push kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xkp2 push kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+* push
+* The 100 nA source on push covers twice the kick idle, so push rests at the supply and the
+* pull-up is dead in small signal: no idle current and no inner loop around the amplifier.
+* Only the excess of the kick or hit sinks over 100 nA reaches the gate, eight times over.
+* The mirror must be standard threshold: push rests about 40 mV below the supply, and lvt
+* devices leak enough there at ff 85 C to hold the shunt on.
+xpz push pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* off: hold push at the supply, so that the pull-up does not fire as the lockout releases
+xpo push ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xad push push VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xao1 gate push pon VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xao2 gate push pon VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xao3 gate push pon VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xao4 gate push pon VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xao5 gate push pon VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xao6 gate push pon VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xao7 gate push pon VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xao8 gate push pon VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xap pon OFF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+* the same excess pulls x down, so the amplifier is not left wound up at its upper rail
+xaq pull push pon VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xpd pull pull VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xrx x pull VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 * shunt
-* 20 um at 0.15 um carries 2 mA with 1.05 V on the gate at ss -40 C
-xsh VDD gate VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+xsh VDD gate VSS VSS sky130_fd_pr__nfet_01v8 w=10 nf=2 l=0.15 ad=1.45 as=2.9 pd=11.16 ps=22.32 nrd=0.029 nrs=0.029
 * off and lockout hold the gate low
 xgo gate OFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
-* lockout detector
-* a pmos and an nmos diode in series conduct only above about 1 V
-xdp dh dh VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=LD ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-xdn dh dg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=LD ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-xdg dg dg dh VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-xdm low dg VSS VSS sky130_fd_pr__nfet_01v8 w=WM l=LD ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
-xdu low VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=LU ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* lockout
+* An inverter on the tap: the pmos sees 0.68 of the domain and the nmos 0.32, so the pmos
+* overtakes between 1.1 and 1.5 V over the corners, because both thresholds move together.
+* The source resistor keeps the nmos from overtaking again above 2 V and sets the idle current.
+xdp1 dp TAPL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xdp2 det TAPL dp VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xdn det TAPL ds VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xrd ds VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=700
+* a few nA from the bias pull det down within microseconds when the domain falls fast, so a
+* starved amplifier cannot hold the shunt on near 0.9 V
+xdf det IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+* the pmos of the first inverter is small and its nmos large, so that a slow ramp couples
+* det to ground rather than up with the well
+xi1 low det VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xi2 low det VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xi3 ok low VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xi4 ok low VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 
 * enable logic
-* long devices limit the crowbar current while low moves slowly
-xi1 ok low VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-xi2 ok low VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 xn1 OFF EN nand VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 xn2 nand ok VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 xn3 OFF EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 xn4 OFF ok VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xn5 ON OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xn6 ON OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 .ends isar_limiter
