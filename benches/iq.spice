@@ -23,6 +23,9 @@ rt0 T0 0 1k
 rlimen LIMEN VDD 1k
 rtest TEST 0 1k
 
+* both bridges start latched, as a field that goes away leaves them
+.ic v(xdut.xrect.BP)={vdd} v(xdut.xrect.BN)=0 v(xbridge.BP)={vdd} v(xbridge.BN)=0
+
 .save v(VDD) v(PG) i(v.xtester.vf) i(v.xtesterb.vf)
 .tran 10n 40u
 

@@ -2,7 +2,9 @@ powerup: cold start, power-good cycles and a lost field, whole macro
 .include spice/isarectifier.spice
 .include benches/board.spice
 
-.param pin_start=0 pin_cycle=-10 tcut=4u rload=100k
+.param pin_start=0 pin_cycle=-10 tcut=3u rload=100k
+.csparam tcut_s={tcut}
+.csparam rload_ohm={rload}
 
 * cold start at 0 dBm, field lost at tcut
 * Trim code 4 puts V_rise near 1.72 V, the lowest trimmed threshold, so V_fall is the lowest
@@ -32,11 +34,12 @@ rfuse23 B3 VDD2 100k
 rlimen2 B4 VDD2 100k
 rtest2 B5 0 100k
 
-* the hysteresis latch starts low, as below V_rise on a rising domain
-.ic v(VDD1)=0 v(VDD2)=1.70 v(PG1)=0 v(PG2)=0
+* the hysteresis latch starts low, as below V_rise on a rising domain, and the second bridge
+* starts latched, as the field that charged its store to 1.70 V would leave it
+.ic v(VDD1)=0 v(VDD2)=1.70 v(PG1)=0 v(PG2)=0 v(xdut2.xrect.BP)=1.70 v(xdut2.xrect.BN)=0
 
 .save v(VDD1) v(PG1) v(xmcu1.sw) v(VDD2) v(PG2) v(xmcu2.sw)
-.tran 0.1n 9u 0 25p
+.tran 0.1n 6.2u 0 25p
 
 .control
 set start = `date +%s`
@@ -68,10 +71,10 @@ meas tran t_fall2 when v(pg2)=0.9 fall=1
 meas tran pg_first_v find v(vdd1) when v(pg1)=0.9 rise=1
 meas tran vdd_fall1 find v(vdd1) when v(pg1)=0.9 fall=1
 meas tran vdd_fall2 find v(vdd2) when v(pg2)=0.9 fall=1
-let edges_ok = (t_fall1 gt t_rise1) * (t_fall2 gt t_rise2) * (t_rise1 lt {tcut}) * (t_fall1 gt {tcut})
+let edges_ok = (t_fall1 gt t_rise1) * (t_fall2 gt t_rise2) * (t_rise1 lt tcut_s) * (t_fall1 gt tcut_s)
 
 * load current before and after power-good
-let iload1 = (v(vdd1) - v(xmcu1.sw))/{rload}
+let iload1 = (v(vdd1) - v(xmcu1.sw))/rload_ohm
 let before = t_rise1 - 20n
 meas tran iload_before max iload1 from=0 to=$&before
 meas tran iload_on avg iload1 from=$&t_rise1 to=$&t_fall1

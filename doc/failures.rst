@@ -16,3 +16,129 @@ MOSFETs as M lines
 
 The kit's combined library defines each MOSFET as a subcircuit, so an M line naming it fails. Every transistor,
 the board's switch and mirror included, is an X instance.
+
+Bridge current through the match with no field (F12)
+----------------------------------------------------
+
+The first-cut bridge drew 85 uA at 1.8 V with no field (tt) because the board's match ties RFP to RFN at DC, so
+both lines sat at half the domain and all four devices conducted. Series 1 pF MIM capacitors between the port and
+the bridge nodes free the bridge's DC, so it latches with no current once the field is gone. The bridge alone with
+the match then drew 0.485 uA at 1.8 V, of which 0.35 uA is the SENSE divider (scratch run of the bridge alone,
+tt). A field cut at -10 dBm or 0 dBm left it latched and idle; a field returning at -10 dBm with the store at
+1.7 V unlatched it and charged the store (+12.6 uA).
+
+Bridge oscillating with the match inductor
+------------------------------------------
+
+Started from its symmetric operating point with no field, the coupled bridge drew 80.8 uA and delivered power
+out of the port: the cross-coupled pair's negative conductance and the match inductor form an oscillator. Some
+detuned matches under weak RF (240 nH with 80 fF) did the same. The benches start the bridge latched, as a field
+that goes away leaves it, and the match is kept at its tuned pair (255 nH, 80 fF). The hazard remains for a board
+with a detuned match.
+
+Reverse conduction at a high domain
+-----------------------------------
+
+With SENSE one lvt drop below the domain, MN5/MN6 lifted the PMOS gate trough only to 0.73 V at 1.8 V, so the
+PMOS conducted through most of the rise and the bridge drew 17 uA from the domain at -10 dBm (scratch run, tt). A
+resistive SENSE divider at 0.93 of the domain and smaller pumping capacitors moved the net output current at
+1.8 V to +10 uA.
+
+Pumped gates overstressed at -10 dBm (F14, part)
+------------------------------------------------
+
+Pumping capacitors of the full ratio swung GP1 to 3.26 V at -10 dBm. With 35 fF against about 20 fF of gate the
+peak at -10 dBm and 1.8 V fell to 2.30 V. At +10 dBm with the domain held at 1.885 V the worst terminal pair is
+still 3.34 V (MN1 gate to drain), above the 2.1 V target, because the bridge nodes themselves swing more than
+2.1 V; a limit on the pumped gates alone cannot close it.
+
+SENSE branch over its budget (F16) and an invalid ss bin (F15)
+--------------------------------------------------------------
+
+The MN3/MN4 branch drew 2.85 uA at 1.8 V (tt) and its w=0.42 l=20 device stopped every ss run. A 5 MOhm xhigh_po
+divider (0.35 uA at 1.8 V) replaces it. An operating point of every distinct geometry of the macro was run at ss,
+tt and ff; all solve. The limiter's lockout had the same bin (nfet and pfet w=0.42 l=20) and now uses w=1 l=20 and
+l=10.
+
+Match detuned by the wire loads
+-------------------------------
+
+Tuned without the macro's 15 fF wire loads (280 nH, 80 fF), the bridge drew 2.1 uA at 1.8 V once the loads were
+added. The match was retuned with them (255 nH, 80 fF). The tuning is sharp: 260 nH with 90 fF gave -2.4 uA.
+
+PCE sweep lost at low power
+---------------------------
+
+At -20 dBm the steady-state search stopped with the same store current at both bracket voltages, and at -14 dBm
+it found no settled window after three refinements, because the store current bends sharply there. The search
+now halves its bracket, starts from the nearest settled point and allows five refinements.
+
+Limiter never turned on (F13)
+-----------------------------
+
+The lockout detector's node had no DC path, so OFF stayed at the domain and the OTA, fast path and shunt were
+held off at every corner. A first replacement compared TAPL against an lvt threshold with a pull-up gated by its
+own output; its release spread over corners by 1/0.318 times the threshold spread, it never locked at ff 85 C,
+and its hysteresis gave the loop bench a second DC state at 0.75 V with the shunt on. The detector now is an
+inverter on TAPL with a 4 MOhm source resistor and no hysteresis; on a 19 mV/us ramp it releases at 1.29, 1.51 and
+1.11 V (tt, ss -40 C, ff 85 C) and holds the gate below 4 mV from 0.76 to 1.04 V.
+
+Limiter reference starved by body effect
+----------------------------------------
+
+A PMOS switch in the reference leg sat near 0.9 V with its body at the domain, so the reference and the OTA tail
+carried about 10 nA instead of 100 nA. The shunt gate floated up and the iq bench read 4.6 mA at tt. An NMOS
+switch now gates the reference. Subthreshold mirrors of w=0.42 and 0.5 also carried far less than their width
+ratio (a w=2 PFET carried 1.11 times a w=1 unit), so every mirror is built of 1 um wide units.
+
+Limiter stalls and inner loops
+------------------------------
+
+On slow settling runs the domain stalled near 0.9 V with the shunt on (tt, and 0.94 V with 0.48 mA at ss -40 C),
+because the rate path idled on the OTA's first-stage output while the bias was starved. The rate path now idles
+on its own diode. As a small-signal inner loop the rate path also gave -3 degrees at 4.5 MHz at 1 mA (loop bench,
+tt), which a dead zone in the push stage removed. At 10 uA the margin was 39 degrees with 1.57 pF and 1.14 MOhm;
+3.2 pF with 1.6 MOhm puts the zero near 30 kHz (63 to 91 degrees at every corner). An lvt push mirror leaked at
+ff 85 C and left the domain regulated at 1.56 V, so that mirror uses standard devices. With EN low the limiter drew
+16 to 19 uA because the held first-stage output drove the input pair backwards; a long pull-up brought it to
+0.5 uA.
+
+Loop bench operating point
+--------------------------
+
+The loop bench's operating point converged only from close node sets, and its transient fallback through the
+large break inductor ran for over ten minutes at ss. The bench steps its node-set guesses until every case lands
+near regulation and has the fallback off. Vectors made by ``let`` vanish with the next analysis, which had kept a
+stale unity-gain frequency between cases.
+
+Power-good during a slow start at ff 85 C
+-----------------------------------------
+
+On a slow ramp from 0 V the comparator's lockout released at about 0.74 V at ff 85 C, where the ramping reference
+is still below TAPC, so power-good reached 0.765 V at VDD = 0.766 V. Weaker, longer diodes in the lockout stack
+moved the release up; the highest power-good level on that ramp became 0.297 V, at VDD = 0.34 V.
+
+False operating point of the sense string
+-----------------------------------------
+
+With a 0.5 us maximum step the xhigh_po string jumped to a false state when HYST switched on the falling ramp
+(top nodes at kilovolts, the tester supplying 1.9 mA; trim bench, tt), and one mismatch sample started with TAPC
+at 4.3 V. The trim bench uses a 0.1 us maximum step and node sets on the string, and refuses a run in which a tap
+leaves 0.1 to 0.8 of the domain.
+
+Co-simulation start and reuse
+-----------------------------
+
+Icarus under d_cosim zeroes the logic's inputs at start without an edge, so the flip-flops stayed unknown until
+the bench gave reset a high-low-high edge. A VVP simulation cannot be reused after it has run, so the search and
+the threshold ramps are two ngspice sessions of the same deck and seed. The kit header's ``.temp`` also overrode a
+later temperature option, which first ran the search at the row's temperature; a ``.temp`` line after the header
+fixes it.
+
+Whole-macro simulation cost
+---------------------------
+
+The whole macro took about 54 to 65 s of CPU per simulated microsecond at 25 ps steps (tt), against 5.9 s for the
+rectifier and store alone. Runs with the sense string's xhigh_po resistors replaced by plain resistors took a
+third of the time: each xhigh_po instance carries a voltage-dependent body resistor that is evaluated at every
+iteration (about 1.2 s per simulated microsecond each). A first powerup run took 1312 s at tt.
