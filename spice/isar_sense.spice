@@ -1,35 +1,35 @@
 * isar_sense: sense string with trim and hysteresis legs
 .subckt isar_sense VDD VSS TAPC TAPL T0 T1 T2 T3 HYST
 
-* top section, six units of 311 kohm
+* top section, six units of 314 kohm
 * Every resistor is 0.69 um wide so that head resistance and edge bias track through the string.
-xrtop0 VDD top1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=98.75
-xrtop1 top1 top2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=98.75
-xrtop2 top2 top3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=98.75
-xrtop3 top3 top4 VSS sky130_fd_pr__res_xhigh_po_0p69 l=98.75
-xrtop4 top4 top5 VSS sky130_fd_pr__res_xhigh_po_0p69 l=98.75
-xrtop5 top5 top6 VSS sky130_fd_pr__res_xhigh_po_0p69 l=98.75
+xrtop0 VDD top1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=99.74
+xrtop1 top1 top2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=99.74
+xrtop2 top2 top3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=99.74
+xrtop3 top3 top4 VSS sky130_fd_pr__res_xhigh_po_0p69 l=99.74
+xrtop4 top4 top5 VSS sky130_fd_pr__res_xhigh_po_0p69 l=99.74
+xrtop5 top5 top6 VSS sky130_fd_pr__res_xhigh_po_0p69 l=99.74
 
 * upper legs, shorted while their bit is low
 * hysteresis leg: 47 kohm is 75 mV of threshold at code 8
-xruh top6 upper3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=14.85
-xru3 upper3 upper2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=12.27
-xru2 upper2 upper1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.14
-xru1 upper1 upper0 VSS sky130_fd_pr__res_xhigh_po_0p69 l=3.075
-xru0 upper0 TAPC VSS sky130_fd_pr__res_xhigh_po_0p69 l=1.542
+xruh top6 upper3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=15
+xru3 upper3 upper2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=12.395
+xru2 upper2 upper1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.2
+xru1 upper1 upper0 VSS sky130_fd_pr__res_xhigh_po_0p69 l=3.105
+xru0 upper0 TAPC VSS sky130_fd_pr__res_xhigh_po_0p69 l=1.555
 
 * lower legs, shorted while their bit is high
-xrl0 TAPC lower0 VSS sky130_fd_pr__res_xhigh_po_0p69 l=1.542
-xrl1 lower0 lower1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=3.075
-xrl2 lower1 lower2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.14
-xrl3 lower2 lower3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=12.27
-xrlh lower3 mid VSS sky130_fd_pr__res_xhigh_po_0p69 l=14.85
+xrl0 TAPC lower0 VSS sky130_fd_pr__res_xhigh_po_0p69 l=1.555
+xrl1 lower0 lower1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=3.105
+xrl2 lower1 lower2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.2
+xrl3 lower2 lower3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=12.395
+xrlh lower3 mid VSS sky130_fd_pr__res_xhigh_po_0p69 l=15
 
 * fixed part down to the limiter tap
-xrmid mid TAPL VSS sky130_fd_pr__res_xhigh_po_0p69 l=12.0
-xrbot0 TAPL bot1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=100
-xrbot1 bot1 bot2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=100
-xrbot2 bot2 VSS VSS sky130_fd_pr__res_xhigh_po_0p69 l=100
+xrmid mid TAPL VSS sky130_fd_pr__res_xhigh_po_0p69 l=12.12
+xrbot0 TAPL bot1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=101
+xrbot1 bot1 bot2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=101
+xrbot2 bot2 VSS VSS sky130_fd_pr__res_xhigh_po_0p69 l=101
 
 * leg switches
 * lvt for on-resistance near 3% of each leg at 1.62 V, ss -40 C; width halves as the leg doubles
@@ -56,6 +56,11 @@ xit3n T3B T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 xit3p T3B T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 xihn HYSTB HYST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 xihp HYSTB HYST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+
+* comparator tap lead
+* 110 fF from the domain pulls the tap ahead of a fast fall by about 60 ns, which the comparator's
+* own lag takes back. It adds no dc path, so the trimmed ratio stays exact.
+xcspeed VDD TAPC sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 
 * limiter tap bypass
 * 7 and 15 units of 0.37 pF give the string's 0.318 at the tap, 8 pF in all, so the tap follows the

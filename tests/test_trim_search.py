@@ -71,15 +71,31 @@ class FinalCode(unittest.TestCase):
 class CheckString(unittest.TestCase):
 
     def test_sane_taps_pass(self):
-        trim_search.check_string([0.5, 1.75, 1.8], [[0.1, 0.60, 0.62], [0.1, 0.56, 0.57]], 0.1, 0.8)
+        trim_search.check_string([0, 1e-6, 2e-6], [0.5, 1.75, 1.8], [[0.1, 0.60, 0.62], [0.1, 0.56, 0.57]],
+                                 0.1, 0.8)
 
     def test_tap_above_supply_fails(self):
         with self.assertRaises(trim_search.MeasureError):
-            trim_search.check_string([1.55, 1.55], [[0.53, 4.3], [0.49, 0.49]], 0.1, 0.8)
+            trim_search.check_string([0, 1e-6], [1.55, 1.55], [[0.53, 4.3], [0.49, 0.49]], 0.1, 0.8)
 
     def test_negative_tap_fails(self):
         with self.assertRaises(trim_search.MeasureError):
-            trim_search.check_string([1.6, 1.6], [[0.55, 0.55], [-0.62, 0.5]], 0.1, 0.8)
+            trim_search.check_string([0, 1e-6], [1.6, 1.6], [[0.55, 0.55], [-0.62, -0.6]], 0.1, 0.8)
+
+    def test_short_glitch_passes(self):
+        times = [k * 1e-8 for k in range(400)]
+        supply = [1.55] * 400
+        tap = [0.53] * 400
+        for k in range(200, 211):
+            tap[k] = 0.14
+        trim_search.check_string(times, supply, [tap], 0.1, 0.8)
+
+    def test_lasting_excursion_fails(self):
+        times = [k * 1e-8 for k in range(400)]
+        supply = [1.71] * 400
+        tap = [0.58] * 200 + [-0.59] * 200
+        with self.assertRaises(trim_search.MeasureError):
+            trim_search.check_string(times, supply, [tap], 0.1, 0.8)
 
 
 class ReadTable(unittest.TestCase):

@@ -13,8 +13,12 @@ V_FORCE = V_TARGET + LSB / 2
 TRIM_TEMP = 27.0
 NOMINAL_CODE = 8
 
-CLOCK_PERIOD = 10e-6
-CLOCK_START = 5e-6
+# The decision reads pg one period after the trial. At half an lsb of overdrive, after a step of
+# eight lsb across the threshold, tap and comparator take up to 0.9 us (ss, 27 C).
+CLOCK_PERIOD = 4e-6
+
+# the limiter tap's 8 pF bypass settles to the string's ratio about 5 us after the supply rises
+CLOCK_START = 40e-6
 SEARCH_CLOCKS = 13
 
 RAMP_LOW = 1.55
@@ -22,8 +26,16 @@ RAMP_HIGH = 1.90
 RAMP_RATE = 1e3
 RAMP_HOLD = 20e-6
 
+# Both decks start from an unpowered part with every node at 0 V (uic), because a solved
+# operating point can land on a false branch of res_xhigh_po even at zero supply.
+SUPPLY_RISE = 2e-6
+
 
 class MeasureError(Exception):
+    pass
+
+
+class FalsePointError(MeasureError):
     pass
 
 
@@ -99,27 +111,27 @@ def ramp_plan():
     }
 
 
-def string_nodeset(supply):
-    top = [supply * (1 - (1 - 0.40) * k / 6) for k in range(1, 7)]
-    nodes = ["v(xsense.top%d)=%.4f" % (k + 1, level) for k, level in enumerate(top)]
-    nodes.append("v(TAPC)=%.4f" % (0.343 * supply))
-    nodes.append("v(TAPL)=%.4f" % (0.318 * supply))
-    return " ".join(nodes)
-
-
-def check_string(supply, taps, low, high):
-    """Fails on a tap outside [low, high] of the supply, the mark of a false operating point."""
-    for index, level in enumerate(supply):
-        for tap in taps:
+def check_string(times, supply, taps, low, high, longest=1e-6):
+    """Fails on a tap outside [low, high] of the supply for longer than `longest`, the mark of a
+    false operating point. Shorter excursions are the switches' charge at a code change."""
+    for tap in taps:
+        began = None
+        for index, level in enumerate(supply):
             if level > 1.0 and not low * level <= tap[index] <= high * level:
-                raise MeasureError("string tap at %.3f V with the supply at %.3f V" % (tap[index], level))
+                if began is None:
+                    began = index
+                if times[index] - times[began] > longest or index == len(supply) - 1:
+                    raise FalsePointError("string tap at %.3f V with the supply at %.3f V"
+                                          % (tap[index], level))
+            else:
+                began = None
 
 
 def pwl(points):
     return " ".join("%.9g %.9g" % point for point in points)
 
 
-def deck(phase, header, netlist, vvp, temp, fuse_points, test_points, tester_points, stop, data):
+def deck(phase, header, netlist, vvp, temp, fuse_points, test_points, tester_points, stop, data, options):
     fuse_lines = []
     for bit in range(4):
         fuse_lines.append("vfuse%d fuse%d 0 PWL(%s)" % (bit, bit, pwl(fuse_points[bit])))
@@ -140,9 +152,8 @@ xsense VDD 0 TAPC TAPL T0 T1 T2 T3 HYST isar_sense
 xlim VDD 0 TAPL VREF IBIAS IBC 0 isar_limiter
 xpg VDD 0 TAPC VREF IBC TEST PG HYST isar_pgcomp
 
-* res_xhigh_po can settle in a false operating point hundreds of volts off, so the string starts
-* from its own ratios, and every point is checked below
-.nodeset {nodeset}
+* every point of the string is checked for the false branch of res_xhigh_po
+{options}
 
 * wire loads as in the top level
 cwtapc TAPC 0 5f
@@ -188,7 +199,7 @@ xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 .control
 set num_threads=1
 {alter}
-tran 0.1u {stop} 0 0.1u
+tran 0.1u {stop} 0 0.1u uic
 wrdata {data} v(VDD) v(PG) v(code3) v(code2) v(code1) v(code0) v(done) v(TAPC) v(TAPL)
 .endc
 .end
@@ -197,7 +208,7 @@ wrdata {data} v(VDD) v(PG) v(code3) v(code2) v(code1) v(code0) v(done) v(TAPC) v
         clock_start=CLOCK_START, clock_high=CLOCK_PERIOD / 2 - 1e-9, clock_period=CLOCK_PERIOD,
         test=pwl(test_points), fuses="\n".join(fuse_lines), vvp=vvp,
         alter="alter @v.xtester.vf[pwl] = [ %s ]" % pwl(tester_points) if tester_points else "",
-        stop=stop, data=data, nodeset=string_nodeset(tester_points[0][1] if tester_points else V_FORCE))
+        stop=stop, options=options, data=data)
 
 
 def simulate(directory, name, text):
@@ -215,6 +226,21 @@ def simulate(directory, name, text):
             raise MeasureError("%s: %s (see %s)" % (name, marker, log))
     if result.returncode != 0:
         raise MeasureError("%s: ngspice exited with %d (see %s)" % (name, result.returncode, log))
+
+
+def run_checked(directory, name, make, data):
+    """Runs a deck and reads its taps. A run that jumped onto the string's false branch at a fast
+    edge is repeated once with gear integration and a tighter tolerance."""
+    for options in ("", ".options method=gear reltol=1e-4"):
+        simulate(directory, name, make(options))
+        times, values = read_table(data, 9)
+        try:
+            check_string(times, values[0], values[7:9], 0.1, 0.8)
+            return times, values
+        except FalsePointError as error:
+            failure = error
+            print("%s: %s with options '%s'" % (name, error, options), file=sys.stderr)
+    raise failure
 
 
 def fuse_steps(first, changes):
@@ -245,11 +271,10 @@ def main():
     if forced in ("", "auto"):
         stop = CLOCK_START + (SEARCH_CLOCKS + 1) * CLOCK_PERIOD
         data = os.path.join(directory, "search.txt")
-        simulate(directory, "search", deck(
+        times, values = run_checked(directory, "search", lambda options: deck(
             "search", header, netlist, vvp, TRIM_TEMP, fuse_steps(0, []),
-            [(0.0, 0.0), (1e-6, 0.0), (1.002e-6, 1.8)], None, stop, data))
-        times, values = read_table(data, 9)
-        check_string(values[0], values[7:9], 0.1, 0.8)
+            [(0.0, 0.0), (1e-6, 0.0), (1.002e-6, 1.8)], [(0.0, 0.0), (SUPPLY_RISE, V_FORCE)], stop, data,
+            options), data)
         code = final_code(times, values[2:6], values[6])
     else:
         code = int(forced)
@@ -258,15 +283,13 @@ def main():
 
     # thresholds at the row's temperature, fuses at the code, then at code 8
     plan = ramp_plan()
-    tester = [(0.0, RAMP_LOW), (plan["rise"][0], RAMP_LOW), (plan["rise"][1], RAMP_HIGH),
+    tester = [(0.0, 0.0), (SUPPLY_RISE, RAMP_LOW), (plan["rise"][0], RAMP_LOW), (plan["rise"][1], RAMP_HIGH),
               (plan["fall"][1], RAMP_LOW), (plan["untrimmed"][0], RAMP_LOW),
               (plan["untrimmed"][1], RAMP_HIGH)]
     data = os.path.join(directory, "ramps.txt")
-    simulate(directory, "ramps", deck(
+    times, values = run_checked(directory, "ramps", lambda options: deck(
         "ramps", header, netlist, vvp, temp, fuse_steps(code, [(plan["switch"], NOMINAL_CODE)]),
-        [(0.0, 0.0), (1e-6, 0.0)], tester, plan["end"], data))
-    times, values = read_table(data, 9)
-    check_string(values[0], values[7:9], 0.1, 0.8)
+        [(0.0, 0.0), (1e-6, 0.0)], tester, plan["end"], data, options), data)
     supply, output = values[0], values[1]
     vth_rise = edge_supply(times, supply, output, plan["rise"][0], plan["rise"][1], True)
     v_fall = edge_supply(times, supply, output, plan["fall"][0], plan["fall"][1], False)
