@@ -2,56 +2,40 @@ softstart: limiter and power-good held off while the domain rises
 .include spice/isarectifier.spice
 .include benches/board.spice
 
-.param pin1=-10 islow=0 rise_ua=10u
+.param pin=-10 islow=0 vstart=1.0
 
-* -10 dBm from a store at 1.0 V, no load
-xdut1 RFP1 RFN1 VDD1 0 VREF1 IBIAS1 A0 A1 A2 A3 A4 A5 PG1 isarectifier
-xrf1 RFP1 RFN1 0 isar_rf pin={pin1}
-xref1 VDD1 0 VREF1 isar_vref vref={vref}
-xbias1 VDD1 0 IBIAS1 isar_ibias ibias={ibias}
-rfuse10 A0 0 100k
-rfuse11 A1 0 100k
-rfuse12 A2 0 100k
-rfuse13 A3 VDD1 100k
-rlimen1 A4 VDD1 100k
-rtest1 A5 0 100k
+* no load; fuses at code 8 from t = 0
+xdut RFP RFN VDD 0 VREF IBIAS T0 T1 T2 T3 LIMEN TEST PG isarectifier
+xrf RFP RFN 0 isar_rf pin={pin}
+xref VDD 0 VREF isar_vref vref={vref}
+xbias VDD 0 IBIAS isar_ibias ibias={ibias}
+islow 0 VDD {islow}
+rt0 T0 0 100k
+rt1 T1 0 100k
+rt2 T2 0 100k
+rt3 T3 VDD 100k
+rlimen LIMEN VDD 100k
+rtest TEST 0 100k
 
-* slow rise from an empty store, no field
-* A 10 uA source charges the store at about 50 mV/us, slower than any field that can start the
-* macro, so the reference lags the domain for longest.
-xdut2 RFP2 RFN2 VDD2 0 VREF2 IBIAS2 B0 B1 B2 B3 B4 B5 PG2 isarectifier
-xrf2 RFP2 RFN2 0 isar_rf pin=-10 tcut=0
-xref2 VDD2 0 VREF2 isar_vref vref={vref}
-xbias2 VDD2 0 IBIAS2 isar_ibias ibias={ibias}
-islow 0 VDD2 {islow}
-rfuse20 B0 0 100k
-rfuse21 B1 0 100k
-rfuse22 B2 0 100k
-rfuse23 B3 VDD2 100k
-rlimen2 B4 VDD2 100k
-rtest2 B5 0 100k
+.ic v(VDD)={vstart} v(PG)=0
 
-.ic v(VDD1)=1.0 v(VDD2)=0 v(PG1)=0 v(PG2)=0
-
-.save v(VDD1) v(PG1) v(VDD2) v(PG2) v(xdut1.xlim.gate) v(xdut2.xlim.gate)
-.save @m.xdut1.xlim.xsh.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut2.xlim.xsh.msky130_fd_pr__nfet_01v8[id]
+.save v(VDD) v(PG) v(xdut.xlim.gate)
+.save @m.xdut.xlim.xsh.msky130_fd_pr__nfet_01v8[id]
+.tran 0.1n 1n
 
 .control
 set start = `date +%s`
 
-* field part, stopped once the domain passes 1.62 V
-stop when v(vdd1) > 1.62
-tran 0.1n 40u 0 25p
-let rising1 = v(vdd1) le 1.6
-let shunt1 = rising1*@m.xdut1.xlim.xsh.msky130_fd_pr__nfet_01v8[id]
-let pg1 = rising1*v(pg1)
-let ishunt1_ua = 1e6*vecmax(shunt1)
-let pgmax1 = vecmax(pg1)
-let gate1 = rising1*v(xdut1.xlim.gate)
-let gatemax1 = vecmax(gate1)
-let vdd_end1 = vecmax(v(vdd1))
-meas tran t_16 when v(vdd1)=1.6 rise=1
+* field part: -10 dBm from a store at 1.0 V, stopped once the domain passes 1.62 V
+stop when v(vdd) > 1.62
+tran 0.1n 30u 0 25p
+let rising = v(vdd) le 1.6
+let shunt = rising*@m.xdut.xlim.xsh.msky130_fd_pr__nfet_01v8[id]
+let ishunt1_ua = 1e6*vecmax(shunt)
+let pgmax1 = vecmax(rising*v(pg))
+let gatemax1 = vecmax(rising*v(xdut.xlim.gate))
+let vdd_end1 = vecmax(v(vdd))
+meas tran t_16 when v(vdd)=1.6 rise=1
 let t_rise_us = t_16*1e6
 set ishunt1 = "$&ishunt1_ua"
 set pgmax1 = "$&pgmax1"
@@ -59,36 +43,31 @@ set gatemax1 = "$&gatemax1"
 set vddend1 = "$&vdd_end1"
 set trise = "$&t_rise_us"
 
-* slow part from 0 V
+* slow part: no field, 10 uA charges the empty store at 50 mV/us, so the reference lags
+* the domain for longest
+destroy all
 delete all
-alterparam islow={rise_ua}
-alterparam pin1=-200
+alterparam pin = -200
+alterparam islow = 10u
+alterparam vstart = 0
 reset
-stop when v(vdd2) > 1.62
-tran 10n 80u 0 5n
-let rising2 = v(vdd2) le 1.6
-let shunt2 = rising2*@m.xdut2.xlim.xsh.msky130_fd_pr__nfet_01v8[id]
-let pg2 = rising2*v(pg2)
-let ishunt2_ua = 1e6*vecmax(shunt2)
-let pgmax2 = vecmax(pg2)
-let gate2 = rising2*v(xdut2.xlim.gate)
-let gatemax2 = vecmax(gate2)
-let vdd_end2 = vecmax(v(vdd2))
+stop when v(vdd) > 1.62
+tran 10n 40u 0 5n
+let rising = v(vdd) le 1.6
+let shunt = rising*@m.xdut.xlim.xsh.msky130_fd_pr__nfet_01v8[id]
+let ishunt2_ua = 1e6*vecmax(shunt)
+let pgmax2 = vecmax(rising*v(pg))
+let gatemax2 = vecmax(rising*v(xdut.xlim.gate))
+let vdd_end2 = vecmax(v(vdd))
 set stop = `date +%s`
+
 let ishunt1_ua = $ishunt1
 let pgmax1 = $pgmax1
 let gatemax1 = $gatemax1
 let vdd_end1 = $vddend1
 let t_rise_us = $trise
-
-let ishunt_ua = ishunt1_ua
-if ishunt2_ua gt ishunt1_ua
-  let ishunt_ua = ishunt2_ua
-end
-let pg_max_v = pgmax1
-if pgmax2 gt pgmax1
-  let pg_max_v = pgmax2
-end
+let ishunt_ua = max(ishunt1_ua, ishunt2_ua)
+let pg_max_v = max(pgmax1, pgmax2)
 let run_s = $stop - $start
 
 * both parts must carry the domain past 1.6 V, or nothing is judged

@@ -1,14 +1,11 @@
 * isar_sense: sense string with trim and hysteresis legs
 .subckt isar_sense VDD VSS TAPC TAPL T0 T1 T2 T3 HYST
 
-* top section, six units of 314 kohm
-* Every resistor is 0.69 um wide so that head resistance and edge bias track through the string.
-xrtop0 VDD top1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=99.74
-xrtop1 top1 top2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=99.74
-xrtop2 top2 top3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=99.74
-xrtop3 top3 top4 VSS sky130_fd_pr__res_xhigh_po_0p69 l=99.74
-xrtop4 top4 top5 VSS sky130_fd_pr__res_xhigh_po_0p69 l=99.74
-xrtop5 top5 top6 VSS sky130_fd_pr__res_xhigh_po_0p69 l=99.74
+* top section, 1.88 Mohm
+* One instance stands for the six units of the layout, because every xhigh_po instance is costly
+* in a transient; the heads it drops are under 0.1% of the section. Every resistor is 0.69 um wide
+* so that head resistance and edge bias track through the string.
+xrtop VDD top6 VSS sky130_fd_pr__res_xhigh_po_0p69 l=598.44
 
 * upper legs, shorted while their bit is low
 * hysteresis leg: 47 kohm is 75 mV of threshold at code 8
@@ -27,9 +24,8 @@ xrlh lower3 mid VSS sky130_fd_pr__res_xhigh_po_0p69 l=15
 
 * fixed part down to the limiter tap
 xrmid mid TAPL VSS sky130_fd_pr__res_xhigh_po_0p69 l=12.12
-xrbot0 TAPL bot1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=101
-xrbot1 bot1 bot2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=101
-xrbot2 bot2 VSS VSS sky130_fd_pr__res_xhigh_po_0p69 l=101
+* one instance for three units, as above
+xrbot TAPL VSS VSS sky130_fd_pr__res_xhigh_po_0p69 l=303
 
 * leg switches
 * lvt for on-resistance near 3% of each leg at 1.62 V, ss -40 C; width halves as the leg doubles
