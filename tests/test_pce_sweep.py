@@ -5,7 +5,8 @@ import unittest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "tools"))
 
-from pce_sweep import expected_output, next_start, powers  # noqa: E402
+from pce_sweep import (first_guess, local_slope, next_start, past_rating, powers, refine,  # noqa: E402
+                       settled_level)
 
 
 class Powers(unittest.TestCase):
@@ -46,15 +47,87 @@ class NextStart(unittest.TestCase):
         self.assertAlmostEqual(next_start([(1.0, 7e-6), (1.2, 5e-6)]), 1.7)
 
 
-class ExpectedOutput(unittest.TestCase):
-    def test_from_the_point_below(self):
+class OneRun(unittest.TestCase):
+    def test_carried_along_the_slope(self):
+        # charging by 3 uA at 1.2 V, losing 50 uA a volt: settled 60 mV higher
+        self.assertAlmostEqual(next_start([(1.2, 3e-6)], slope=-50e-6), 1.26)
+
+    def test_draining_moves_down(self):
+        self.assertAlmostEqual(next_start([(1.2, -3e-6)], slope=-50e-6), 1.14)
+
+    def test_step_is_limited(self):
+        self.assertAlmostEqual(next_start([(1.0, 200e-6)], slope=-50e-6), 2.0)
+
+
+class Refine(unittest.TestCase):
+    def test_bracket(self):
+        finals = [(0.66, 0.35e-6), (0.67, -0.65e-6), (0.60, 5e-6)]
+        self.assertAlmostEqual(refine(finals, slope=-50e-6), 0.6635)
+
+    def test_same_side_steps_along_the_slope(self):
+        # two finals that barely differ would send their own line far off
+        finals = [(0.6536, 0.352e-6), (0.6597, 0.348e-6)]
+        self.assertAlmostEqual(refine(finals, slope=-50e-6), 0.6597 + 0.348 / 50)
+
+
+class LocalSlope(unittest.TestCase):
+    def test_two_closest_runs(self):
+        tried = [(0.5, 30e-6), (1.0, 5e-6), (1.1, 0.0)]
+        self.assertAlmostEqual(local_slope(tried, 1.05), -50e-6)
+
+    def test_one_run_has_none(self):
+        self.assertIsNone(local_slope([(1.0, 5e-6)], 1.0))
+
+    def test_rising_current_is_refused(self):
+        self.assertIsNone(local_slope([(1.0, 5e-6), (1.1, 6e-6)], 1.0))
+
+
+class PastRating(unittest.TestCase):
+    def test_above_and_charging(self):
+        self.assertTrue(past_rating(1.97, 0.5e-6))
+
+    def test_above_and_draining_may_settle_below(self):
+        self.assertFalse(past_rating(1.97, -0.5e-6))
+
+    def test_below_and_charging_may_settle_below(self):
+        self.assertFalse(past_rating(1.90, 5e-6))
+
+
+class SettledLevel(unittest.TestCase):
+    def test_exponential(self):
+        # 1 - 0.5 ** n: each window halves what is left
+        self.assertAlmostEqual(settled_level(0.5, 0.75, 0.875), 1.0)
+
+    def test_falling(self):
+        self.assertAlmostEqual(settled_level(2.0, 1.5, 1.25), 1.0)
+
+    def test_settled_or_not_shrinking_is_kept(self):
+        self.assertEqual(settled_level(1.0, 1.0, 1.0), 1.0)
+        self.assertEqual(settled_level(1.0, 1.1, 1.2), 1.2)
+        self.assertEqual(settled_level(1.0, 1.1, 1.0), 1.0)
+
+
+class FirstGuess(unittest.TestCase):
+    def test_growth_carried_on(self):
+        # 0.5 V at -12 dBm and 0.8 V at -10 dBm: 1.28 V at -8 dBm
+        settled = [(-10.0, 0.8), (-12.0, 0.5), (-20.0, 0.05)]
+        self.assertAlmostEqual(first_guess(-8.0, settled), 1.28, places=6)
+
+    def test_growth_over_a_wider_step(self):
+        settled = [(-12.0, 0.5), (-10.0, 0.8)]
+        self.assertAlmostEqual(first_guess(-6.0, settled), 0.8 * 1.6 ** 2, places=6)
+
+    def test_from_one_point(self):
         # 6 dB more power doubles the voltage into the same load
-        settled = [{"pin_dbm": -12.0, "vout": 0.5}, {"pin_dbm": -20.0, "vout": 0.1}]
-        self.assertAlmostEqual(expected_output(-6.0, settled), 0.5 * 10 ** 0.3, places=6)
+        self.assertAlmostEqual(first_guess(-6.0, [(-12.0, 0.5)]), 0.5 * 10 ** 0.3, places=6)
+
+    def test_points_above_are_left_out(self):
+        self.assertAlmostEqual(first_guess(-12.0, [(-10.0, 0.8)]), (0.15e-4 / 10 ** 0.2 * 30e3) ** 0.5,
+                               places=6)
 
     def test_without_points(self):
-        # 35% of 100 uW into 30 kohm
-        self.assertAlmostEqual(expected_output(-10.0, []), (0.35e-4 * 30e3) ** 0.5, places=6)
+        # 15% of 100 uW into 30 kohm
+        self.assertAlmostEqual(first_guess(-10.0, []), (0.15e-4 * 30e3) ** 0.5, places=6)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "tools"))
 
 from steady_state import (PERIOD, NotSettled, measure, read_waveforms,  # noqa: E402
-                          settle_point, window_mean)
+                          settle_point, store_state, window_mean)
 
 
 def case(name):
@@ -50,6 +50,11 @@ class PortResistor(unittest.TestCase):
         waves["i_rfn"] = [0.0] * len(waves["time"])
         figures = measure(waves, p_available=200e-6, cycles=10)
         self.assertAlmostEqual(figures["pce_pct"], 45.0, delta=0.06)
+
+    def test_store_state(self):
+        volts, amperes = store_state(self.waves, cycles=10)
+        self.assertAlmostEqual(volts, 1.5, delta=1e-4)
+        self.assertAlmostEqual(amperes, 0.075e-6, delta=0.002e-6)
 
     def test_window_longer_than_run(self):
         with self.assertRaises(ValueError):

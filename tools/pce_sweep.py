@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -12,13 +13,26 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
 from pce_reduce import RATING_V, reduce_sweep  # noqa: E402
-from steady_state import PERIOD, NotSettled, measure, read_waveforms, settle_point, window_mean  # noqa: E402
+from steady_state import (PERIOD, NotSettled, measure, read_waveforms, settle_point,  # noqa: E402
+                          store_state, window_mean)
 
 LOAD_OHM = 30e3
-SHORT_S, SHORT_CYCLES = 0.6e-6, 270
-FINAL_S, FINAL_CYCLES = 2e-6, 900
-REFINEMENTS = 5
-GUESS_EFFICIENCY = 0.35
+DEFAULT_SWEEP = "-12:0:2"
+GUESS_EFFICIENCY = 0.15
+
+# With the bridge nodes started near their mean under rf, the bridge, its gate bias and the
+# match settle within 0.1 us, after which the store current decays with the store's own time
+# constant of about 3 us.
+START_S = 0.1e-6
+BRIDGE_NODES = ("bp", "bn", "gp1", "gp2")
+STATE_CYCLES = 45
+SHORT_CYCLES = 90
+FIRST_SHORT_CYCLES = 540
+RATING_PROBE_V = RATING_V + 0.005
+FINAL_CYCLES = 900
+SHORTS = 4
+REFINEMENTS = 4
+CLOSE_SHARE = 0.015
 
 DECK = """pce point {pin} dBm from {vstart:.4f} V
 .include {header}
@@ -41,9 +55,9 @@ rt0 T0 0 1k
 rlimen LIMEN 0 1k
 rtest TEST 0 1k
 
-.ic v(VDD)={vstart:.6f}
+.ic v(VDD)={vstart:.6f}{bridge_ic}
 .save v(RFP) v(RFN) i(v.xrf.vport) i(v.xrf.vportn) v(VDD) i(vload)
-+ @c.xdut.xstore.xc0.c1[i] v(xdut.xrect.BP) v(xdut.xrect.BN)
++ @c.xdut.xstore.xc0.c1[i] v(xdut.xrect.BP) v(xdut.xrect.BN) v(xdut.xrect.GP1) v(xdut.xrect.GP2)
 .options method=gear
 .tran 25p {stop} {start} 25p
 
@@ -59,9 +73,11 @@ let i_load = i(vload)
 let i_store = @c.xdut.xstore.xc0.c1[i]
 let v_bp = v(xdut.xrect.BP)
 let v_bn = v(xdut.xrect.BN)
+let v_gp1 = v(xdut.xrect.GP1)
+let v_gp2 = v(xdut.xrect.GP2)
 set wr_vecnames
 set wr_singlescale
-wrdata {waves} v_rfp v_rfn i_rfp i_rfn v_dd i_load i_store v_bp v_bn
+wrdata {waves} v_rfp v_rfn i_rfp i_rfn v_dd i_load i_store v_bp v_bn v_gp1 v_gp2
 .endc
 .end
 """
@@ -82,13 +98,25 @@ def powers(text):
     return [round(start + index * step, 6) for index in range(count)]
 
 
-def simulate(folder, name, pin, vstart, stop, cycles):
-    """One transient; returns its waveforms from the window's start on."""
+def tag(pin):
+    return ("%+.2f" % pin).replace("+", "p").replace("-", "m").replace(".", "_")
+
+
+def simulate(folder, name, pin, vstart, cycles, ratios=None):
+    """One transient from the store at vstart; returns its waveforms over the last cycles.
+
+    ratios gives the bridge nodes' start as a share of the store voltage. Without it they start
+    from the operating point without rf, from where the pumped gates take about 1 us to settle
+    at low power, since only their 8.7 Mohm resistors move them while the clamps are off.
+    """
     deck = os.path.join(folder, name + ".sp")
     waves = os.path.join(folder, name + ".tsv")
+    stop = START_S + cycles * PERIOD
+    bridge_ic = "".join(" v(xdut.xrect.%s)=%.6f" % (node.upper(), ratios[node] * vstart)
+                        for node in BRIDGE_NODES) if ratios else ""
     with open(deck, "w") as handle:
         handle.write(DECK.format(
-            pin=pin, vstart=vstart, stop=stop, start=stop - cycles * PERIOD - 50e-12,
+            pin=pin, vstart=vstart, bridge_ic=bridge_ic, stop=stop, start=START_S - 50e-12,
             header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
             root=ROOT, load=LOAD_OHM, waves=waves))
     with open(os.path.join(folder, name + ".log"), "w") as log:
@@ -103,74 +131,176 @@ def simulate(folder, name, pin, vstart, stop, cycles):
         os.remove(waves)
 
 
-def store_current(waves, cycles):
+def bridge_ratios(waves, extrapolate=False):
+    """Bridge nodes' means at the end of a run, each as a share of the store voltage there.
+
+    With extrapolate, the means over the three thirds of a long run are carried on to where they
+    head, taking each node as settling on one exponential.
+    """
     time_axis = waves["time"]
-    return window_mean(time_axis, waves["i_store"], time_axis[-1] - cycles * PERIOD, time_axis[-1])
+    stop = time_axis[-1]
+    width = STATE_CYCLES * PERIOD
+    if extrapolate:
+        width = math.floor((stop - time_axis[0]) / 3 / PERIOD) * PERIOD
+    supply = window_mean(time_axis, waves["v_dd"], stop - width, stop)
+    ratios = {}
+    for node in BRIDGE_NODES:
+        values = waves["v_" + node]
+        level = window_mean(time_axis, values, stop - width, stop)
+        if extrapolate:
+            means = [window_mean(time_axis, values, stop - (3 - index) * width, stop - (2 - index) * width)
+                     for index in range(3)]
+            level = settled_level(*means)
+        ratios[node] = level / supply
+    return ratios
 
 
-def expected_output(pin, settled):
-    """Output expected at pin: from the nearest settled point below it, else from a plain efficiency."""
-    below = [row for row in settled if row["pin_dbm"] < pin]
+def settled_level(first, second, third):
+    """Where three means over equal, successive windows head if they settle on one exponential."""
+    early, late = second - first, third - second
+    if early == 0 or not 0 < late / early < 0.9:
+        return third
+    share = late / early
+    return third + late * share / (1 - share)
+
+
+def first_guess(pin, settled):
+    """Store voltage to start a new power from, given (pin_dbm, volts) of the points below it.
+
+    From the last two points the output is carried on at the same growth in dB; from one point it
+    grows with the square root of the power; with none it comes from a plain efficiency.
+    """
+    below = sorted(item for item in settled if item[0] < pin)
+    if len(below) >= 2:
+        (p_one, v_one), (p_two, v_two) = below[-2:]
+        return v_two * (v_two / v_one) ** ((pin - p_two) / (p_two - p_one))
     if below:
-        nearest = max(below, key=lambda row: row["pin_dbm"])
-        return max(nearest["vout"], 0.05) * 10 ** ((pin - nearest["pin_dbm"]) / 20)
+        p_one, v_one = below[-1]
+        return v_one * 10 ** ((pin - p_one) / 20)
     return math.sqrt(GUESS_EFFICIENCY * 1e-3 * 10 ** (pin / 10) * LOAD_OHM)
 
 
-def point(folder, pin, settled):
-    """Steady-state figures at one input power.
+def next_start(tried, slope=None):
+    """Store voltage at which the store current is expected to cross zero.
 
-    Two short runs with the store started by .ic about the expected output give the store current
-    there; the line through them gives the settled voltage, and a final run from it is measured over
-    its last microsecond. A final run that has not settled adds its own point to the line.
+    tried holds (volts, amperes) of the runs made at this power. One run is carried along the
+    slope in amperes per volt found at the power below; two or more give their own line, between
+    the closest pair that brackets the crossing when there is one, otherwise through the two
+    points of least current, at most a factor of two beyond the points tried.
+    """
+    voltages = [point[0] for point in tried]
+    if len(tried) == 1:
+        (volts, amperes), = tried
+        estimate = volts - amperes / slope
+    else:
+        charging = [point for point in tried if point[1] > 0]
+        draining = [point for point in tried if point[1] <= 0]
+        if charging and draining:
+            low = max(charging)
+            high = min(draining)
+            estimate = settle_point(low[0], low[1], high[0], high[1])
+            if len(tried) > 3:
+                # the store current can bend sharply near a block's turn-on, where a straight line
+                # keeps landing on one side: move halfway to the middle of the bracket as well
+                estimate = (estimate + (low[0] + high[0]) / 2) / 2
+            return estimate
+        one, two = sorted(tried, key=lambda point: abs(point[1]))[:2]
+        estimate = settle_point(one[0], one[1], two[0], two[1])
+    return min(max(estimate, 0.5 * min(voltages), 0.01), 2 * max(voltages), 3.0)
+
+
+def refine(finals, slope):
+    """Next start from the final runs at one power.
+
+    Between the closest pair that brackets the crossing when there is one. Otherwise a step along
+    the slope of the short runs from the final of least current: two finals close together can
+    differ by as much through the bridge's own slow settling as through the store voltage, so
+    their own line is not trusted.
+    """
+    charging = [point for point in finals if point[1] > 0]
+    draining = [point for point in finals if point[1] <= 0]
+    if charging and draining:
+        low = max(charging)
+        high = min(draining)
+        return settle_point(low[0], low[1], high[0], high[1])
+    volts, amperes = min(finals, key=lambda point: abs(point[1]))
+    return volts - amperes / slope
+
+
+def local_slope(tried, volts):
+    """Slope of the store current against voltage from the two runs closest to volts, or None."""
+    if len(tried) < 2:
+        return None
+    one, two = sorted(tried, key=lambda point: abs(point[0] - volts))[:2]
+    if one[0] == two[0] or one[1] == two[1]:
+        return None
+    slope = (one[1] - two[1]) / (one[0] - two[0])
+    return slope if slope < 0 else None
+
+
+def past_rating(volts, amperes):
+    """True when a run shows the settled output above the rating: above it and still charging."""
+    return volts > RATING_V and amperes > 0
+
+
+def approach(folder, pin, guess, slope, ratios):
+    """Short runs at one power until the next start moves by less than CLOSE_SHARE.
+
+    The first short run of a sweep is longer, so the bridge nodes it hands on are near their
+    settled means. A start beyond the rating is first tried just above it, where a store still
+    charging ends the sweep without a final run. Returns the start for the final runs, the slope
+    and bridge ratios found, and whether the point lies past the rating.
+    """
+    tried = []
+    vstart = guess
+    probed = False
+    for index in range(SHORTS):
+        cycles = SHORT_CYCLES if ratios else FIRST_SHORT_CYCLES
+        waves = simulate(folder, "%s_short%d" % (tag(pin), index), pin, vstart, cycles, ratios)
+        volts, amperes = store_state(waves, cycles)
+        ratios = bridge_ratios(waves, extrapolate=cycles > SHORT_CYCLES)
+        tried.append((volts, amperes))
+        print("  %g dBm short at %.4f V: store %+.3f uA" % (pin, volts, 1e6 * amperes), flush=True)
+        if past_rating(volts, amperes):
+            return volts, slope, ratios, True
+        slope = local_slope(tried, volts) or slope
+        following = next_start(tried, slope)
+        if following > RATING_V and not probed:
+            following, probed = RATING_PROBE_V, True
+        elif abs(following - volts) <= CLOSE_SHARE * volts:
+            break
+        vstart = following
+    return following, slope, ratios, False
+
+
+def settle(folder, pin, vstart, slope, ratios):
+    """Final runs of 1 us at one power until one settles.
+
+    Each refinement steps from the final runs alone, since a short window still carries a little
+    of the start.
+    Returns the figures of the settled window, or the store's state when a run lies past the
+    rating, since no point beyond the rating is refined.
     """
     p_available = 1e-3 * 10 ** (pin / 10)
-    guess = expected_output(pin, settled)
-    tag = ("%+.2f" % pin).replace("+", "p").replace("-", "m").replace(".", "_")
-
     tried = []
-    for index, vstart in enumerate((0.75 * guess, 1.25 * guess)):
-        waves = simulate(folder, "%s_short%d" % (tag, index), pin, vstart, SHORT_S, SHORT_CYCLES)
-        tried.append((vstart, store_current(waves, SHORT_CYCLES)))
-        print("  %g dBm from %.4f V: store %+.3f uA" % (pin, vstart, 1e6 * tried[-1][1]), flush=True)
-
     for attempt in range(REFINEMENTS + 1):
-        vstart = next_start(tried)
-        waves = simulate(folder, "%s_final%d" % (tag, attempt), pin, vstart, FINAL_S, FINAL_CYCLES)
+        waves = simulate(folder, "%s_final%d" % (tag(pin), attempt), pin, vstart, FINAL_CYCLES, ratios)
+        volts, amperes = store_state(waves, FINAL_CYCLES)
         try:
             figures = measure(waves, p_available, FINAL_CYCLES)
         except NotSettled:
-            tried.append((vstart, store_current(waves, FINAL_CYCLES)))
-            print("  %g dBm from %.4f V: store %+.3f uA, not settled"
-                  % (pin, vstart, 1e6 * tried[-1][1]), flush=True)
+            print("  %g dBm final at %.4f V: store %+.3f uA, not settled"
+                  % (pin, volts, 1e6 * amperes), flush=True)
+            if past_rating(volts, amperes):
+                return {"pin_dbm": pin, "vout": volts, "past_rating": True}
+            tried.append((volts, amperes))
+            ratios = bridge_ratios(waves, extrapolate=True)
+            vstart = refine(tried, slope)
             continue
         figures["pin_dbm"] = pin
         figures["v_start"] = vstart
         return figures
     raise SimulationFailed("no settled window at %g dBm after %d refinements" % (pin, REFINEMENTS))
-
-
-def next_start(tried):
-    """Store voltage at which the store current is expected to cross zero.
-
-    Between the closest pair that brackets the crossing when there is one, otherwise on the line
-    through the two points of least current, at most a factor of two beyond the points tried.
-    """
-    charging = [point for point in tried if point[1] > 0]
-    draining = [point for point in tried if point[1] <= 0]
-    if charging and draining:
-        low = max(charging)
-        high = min(draining)
-        estimate = settle_point(low[0], low[1], high[0], high[1])
-        if len(tried) > 3:
-            # the store current can bend sharply near a block's turn-on, where a straight line
-            # keeps landing on one side: move halfway to the middle of the bracket as well
-            estimate = (estimate + (low[0] + high[0]) / 2) / 2
-        return estimate
-    one, two = sorted(tried, key=lambda point: abs(point[1]))[:2]
-    estimate = settle_point(one[0], one[1], two[0], two[1])
-    voltages = [point[0] for point in tried]
-    return min(max(estimate, 0.5 * min(voltages), 0.01), 2 * max(voltages), 3.0)
 
 
 def interpolate(rows, pin, key):
@@ -181,34 +311,60 @@ def interpolate(rows, pin, key):
     raise ValueError("%g dBm lies outside the sweep" % pin)
 
 
-def main():
-    started = time.time()
-    folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    sweep = powers(os.environ.get("PCE_SWEEP", "-20:10:1"))
-    jobs = max(1, int(os.environ.get("PCE_JOBS", "4")))
+def sweep_points(folder, sweep, jobs):
+    """Rows of the sweep up to the first point past the rating.
 
-    rows = []
-    with ThreadPoolExecutor(jobs) as pool:
-        pending = [pool.submit(point, folder, pin, rows) for pin in sweep[:jobs]]
-        following = sweep[jobs:]
-        while pending:
-            row = pending.pop(0).result()
+    The short runs go from point to point in order, each power starting from the settled
+    estimate of the powers below it; the final runs go side by side behind them.
+    """
+    estimates = []
+    slope = -2 / LOAD_OHM
+    ratios = None
+    finals = []
+    with ThreadPoolExecutor(max(1, jobs - 1)) as pool:
+        for pin in sweep:
+            guess = first_guess(pin, estimates)
+            vstart, slope, ratios, past = approach(folder, pin, guess, slope, ratios)
+            if past:
+                print("point %+6.2f dBm  past the rating, store charging at %.4f V"
+                      % (pin, vstart), flush=True)
+                break
+            estimates.append((pin, vstart))
+            finals.append(pool.submit(settle, folder, pin, vstart, slope, ratios))
+            if vstart > RATING_V or jobs == 1:
+                row = finals[-1].result()
+                if row.get("past_rating") or row["vout"] > RATING_V:
+                    break
+
+        rows = []
+        for future in finals:
+            row = future.result()
+            if row.get("past_rating"):
+                print("point %+6.2f dBm  past the rating, store charging at %.4f V"
+                      % (row["pin_dbm"], row["vout"]), flush=True)
+                break
             rows.append(row)
             print("point %+6.2f dBm  vout %.4f V  pce %.2f %%  eff_av %.2f %%  store %.2f %%  v_rf_max %.3f V"
                   % (row["pin_dbm"], row["vout"], row["pce_pct"], row["eff_av_pct"],
                      row["store_pct"], row["v_rf_max"]), flush=True)
             if row["vout"] > RATING_V:
-                for later in pending:
-                    later.cancel()
                 break
-            if following:
-                pending.append(pool.submit(point, folder, following.pop(0), rows))
+    return rows
 
+
+def main():
+    started = time.time()
+    folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    sweep = powers(os.environ.get("PCE_SWEEP") or DEFAULT_SWEEP)
+    jobs = max(1, int(os.environ.get("PCE_JOBS", "4")))
+
+    rows = sweep_points(folder, sweep, jobs)
     with open(os.path.join(folder, "sweep.tsv"), "w") as handle:
-        handle.write("pin_dbm pce_pct vout v_rf_max eff_av_pct store_pct\n")
+        handle.write("pin_dbm pce_pct vout v_rf_max eff_av_pct store_pct v_start\n")
         for row in rows:
-            handle.write("%g %.4f %.5f %.4f %.4f %.4f\n" % tuple(
-                row[key] for key in ("pin_dbm", "pce_pct", "vout", "v_rf_max", "eff_av_pct", "store_pct")))
+            handle.write("%g %.4f %.5f %.4f %.4f %.4f %.5f\n" % tuple(
+                row[key] for key in ("pin_dbm", "pce_pct", "vout", "v_rf_max", "eff_av_pct",
+                                     "store_pct", "v_start")))
 
     figures = reduce_sweep(rows)
     rated = [row for row in rows if row["vout"] <= RATING_V]
@@ -226,6 +382,8 @@ def main():
             print("vout_%s = %.4f" % (edge, figures["vout_" + edge]))
             print("v_rf_max_%s = %.4f" % (edge, interpolate(rated, figures[key], "v_rf_max")))
     print("v_rf_max = %.4f" % figures["v_rf_max"])
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("cpu_s = %.0f" % (usage.ru_utime + usage.ru_stime))
     print("run_s = %.0f" % (time.time() - started))
     return 0
 

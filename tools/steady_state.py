@@ -61,6 +61,14 @@ def window_mean(time, values, start, stop):
     return area / (stop - start)
 
 
+def store_state(waves, cycles, period=PERIOD):
+    """Mean domain voltage and mean store current over the last whole rf cycles of a run."""
+    time = waves["time"]
+    start = time[-1] - cycles * period
+    return (window_mean(time, waves["v_dd"], start, time[-1]),
+            window_mean(time, waves["i_store"], start, time[-1]))
+
+
 def settle_point(v_low, i_low, v_high, i_high):
     """Domain voltage where the store current crosses zero, on the line through two short runs."""
     if i_low == i_high:
