@@ -154,3 +154,6 @@ The first-cut netlists were simulated block by block, which showed six more faul
      - medium
      - The bench reads the limiter's shunt ``xsh``; a missing vector stops the run, so no figure is printed.
      - softstart at tt
+
+Note that TAPC carries a 110 fF MIM lead capacitor from the domain, which speeds the comparator's falling response at
+ss -40 C. It is not a divider of the tap's ratio, and TAPC's capacitance stays at 0.254 pF, within its 0.3 pF.

@@ -142,3 +142,41 @@ The whole macro took about 54 to 65 s of CPU per simulated microsecond at 25 ps 
 rectifier and store alone. Runs with the sense string's xhigh_po resistors replaced by plain resistors took a
 third of the time: each xhigh_po instance carries a voltage-dependent body resistor that is evaluated at every
 iteration (about 1.2 s per simulated microsecond each). A first powerup run took 1312 s at tt.
+
+Limiter fast attack, three attempts (F1, R2)
+--------------------------------------------
+
+The limiter must catch a domain rising at up to 10 V/us (2 mA into the 200 pF store) within 1.95 V and then hold
+it within 1.82 to 1.95 V. Three forms were tried; none meets this yet.
+
+1. A level path (a second pair with a built-in offset driving a PMOS mirror onto the shunt gate) and a rate path
+   coupled from the domain. In the first powerup run at tt the 0 dBm cold start peaked at 2.011 V with power-good
+   high, a margin of -61 mV (powerup, tt, 1312 s).
+2. The same paths rebuilt from unit devices, with a dead zone in the push stage. A current step from 1.75 V into
+   the store with string and limiter (scratch deck, 30 us) peaked at 2.28, 2.31 and 2.25 V at 2 mA (tt, ss -40 C,
+   ff 85 C) and then ran a relaxation oscillation with dips to 1.49 V for 5 to 35 us: below regulation the first
+   stage winds up to its rail, and every move of the gate recharges the 3.2 pF Miller capacitor through sub-uA
+   currents. At +10 dBm from an empty store the clamp bench at tt ended in such a dip (1.30 to 1.75 V over the
+   final window, 0.68 mA of shunt current, power-good low).
+3. A 0.29 pF capacitor from the domain to the shunt gate for damping, a bounded level path, a clamp on the first
+   stage's output and a path that lets a lift of the gate charge the Miller capacitor. The step test peaked at
+   2.02 to 2.03 V at 2 mA and 1.94 V at 0.5 mA at every corner, with no relaxation, and the loop kept 56 to 94
+   degrees. On the whole macro, though, the rate path fires on every fast rise, far below regulation as well:
+   the +10 dBm cold start stalled at 1.44 to 1.55 V with 0.71 mA in the shunt (clamp, tt, 245 s), and the 0 dBm
+   cold start of powerup reached only 1.37 V in 6.2 us, so power-good never rose (powerup, tt, 781 s). The
+   domain then creeps up at the rate the rate path allows.
+
+The rate path has to be enabled only near regulation (a level window ahead of the fast path) and the first edge
+still needs about 70 mV less overshoot. Until then clamp and powerup stay on the open-item list with these figures.
+Smaller faults met on the way: a push mirror at 0.15 um leaked at ff 85 C and held the shunt on at 1.75 V (fixed
+at 0.3 um), and halving the output sink's limit cost the loop 49.6 and 41.5 degrees at 10 uA (tt, ff), so it stays
+at four units.
+
+Comparator offset against the trim range
+----------------------------------------
+
+With a 4 um2 lvt input pair the untrimmed threshold of the mismatch samples reached 1.827 V and 1.683 V at tt, so
+the search ran to codes 0 and 15: lvt PMOS matching is about 10.9 mV um, three times what the pair was sized for.
+A 16 um2 pair with a 4 um2 mirror brought the sigma at TAPC from about 8 to 4.3 mV. At ss -40 C the falling delay
+was then 0.235 us against 0.2 us; a shorter gain device, narrow output pull-ups and a 110 fF lead capacitor from
+the domain to TAPC brought it to 0.156 us (TAPC carries 0.254 pF in all, within its 0.3 pF).

@@ -1,39 +1,88 @@
 # isarectifier
 
-isarectifier is a 900 MHz RF-to-DC harvester macro on SKY130 for a batteryless microcontroller, at transistor
-level. A differential, fully cross-coupled rectifier with pumping capacitors and adaptive PMOS gate bias charges a
-200 pF MIM store. A shunt limiter holds the domain within 1.62 to 1.95 V, and a power-good comparator with
-trimmed, ratio-set hysteresis enables the microcontroller.
+isarectifier is a 900 MHz RF-to-DC harvester macro on SKY130 for a batteryless microcontroller, designed at
+transistor level in hand-written SPICE. A differential, fully cross-coupled rectifier charges a 200 pF MIM store.
+The PMOS gates of the bridge are decoupled by pumping capacitors and biased adaptively by two feedback NMOS from a
+SENSE divider of the domain, which cuts reverse conduction at a high domain without costing sensitivity. A shunt
+limiter holds the domain within 1.62 to 1.95 V, and a power-good comparator with trimmed, ratio-set hysteresis
+enables the microcontroller. The main figure is 1.0 V held across 100 kOhm from -10 dBm of available power.
 
 ```
- 50 ohm source ── L-match (Q = 40, off-core) ── RFP/RFN
-   isar_rect ──► VDD ◄── isar_store (200 pF)
-   isar_sense (trim T0..T3, HYST) ─ TAPL ─► isar_limiter (shunt, LIMEN)
-                                  ─ TAPC ─► isar_pgcomp ─► PG
-   isar_trim (SystemVerilog SAR, not built yet)
+ 50 ohm source ── L-match (255 nH, 80 fF, inductor Q = 40, off-core) ── RFP/RFN
+   isar_rect (1 pF series port capacitors, latched bridge, pumped PMOS gates,
+              MN5/MN6 from SENSE) ──► VDD ◄── isar_store (200 pF)
+   isar_sense (trim T0..T3, HYST) ─ TAPL ─► isar_limiter (OTA, fast path, shunt, lockout, LIMEN)
+                                  ─ TAPC ─► isar_pgcomp (lockout, TEST) ─► PG ─► microcontroller enable
+   rtl/isar_trim.sv: 4-bit SAR that sets T0..T3 in test mode, fuses in mission mode
 ```
 
 ## Results
 
-No row of the specification has a figure yet: the blocks are first cuts still being brought up, and every row
-stands in `signoff/pending` with its reason.
+Figures from one `signoff run signoff/isarectifier.toml` of this tree (schematic, no layout extracted yet;
+tt 27 C, ss -40 C, ff 85 C; mismatch samples where a row names them). Worst figure over the corners the row names.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| every row | the specification's | none yet | not run |
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Output into 100 kOhm at -10 dBm | >= 1.0 V | 1.387 V (1.530 tt, 1.526 ss) | ff | met, schematic |
+| Peak PCE into 30 kOhm, limiter off | >= 30% | 61.7% (63.0 tt, 63.2 ff), at -6 dBm | ss | met, schematic |
+| PCE range at >= 0.9 of peak | >= 3.5x (stretch 4.5x) | 0x: upper edge not reached within 1.95 V | tt | open |
+| Output at +10 dBm, no load | 1.82 to 1.95 V | 1.10 V, power-good never rises | ss | open |
+| Limiter phase margin, 10 uA to 2 mA | >= 50 deg | 56.0 deg | ff, 10 uA | met, schematic |
+| Rising power-good threshold after trim | 1.72 to 1.78 V | 1.744 to 1.759 V over 72 runs | ff 85 C | met, schematic |
+| Hysteresis | 60 to 140 mV | 73.6 to 84.7 mV over 72 runs | tt 85 C | met, schematic |
+| Quiescent current at 1.8 V | <= 4 uA | 2.43 uA (bridge with match 0.48 uA) | tt | met, schematic |
+| Window margin with power-good high | >= 0 mV | no figure: 0 dBm cold start stalls below 1.6 V | every corner | open |
+| Shunt current from 1.0 to 1.6 V | <= 1 uA | 10.3 uA in the slow rise | tt | open |
+| Power-good level from 1.0 to 1.6 V | <= 0.3 V | 0.091 V (ff); no figure at ss | ff, ss | open |
+| Model, trim logic, flow | see the specification | not built yet | | open |
+
+Every open row stands in `signoff/pending` with its figure. The run took 2318 s for the rows on 8 cores, and
+34 s for the planted fault (the limiter's nulling resistor a tenth of its length, caught by the phase-margin row).
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make sim CORNER=tt TEMP=27 PIN=-10` | one steady-state transient of the whole macro (sens bench) |
-| `make pce SWEEP=-20:10:1` | PCE against input power |
-| `make trim CODE=auto` | the trim search bench |
+| `make sim CORNER=tt TEMP=27 PIN=-10` | one steady-state transient of the whole macro into 100 kOhm (sens bench) |
+| `make pce SWEEP=-20:10:1` | PCE against input power into 30 kOhm, limiter disabled |
+| `make trim CODE=auto` | the trim search bench (or `CODE=0..15` to force a code) |
 | `make layout`, `make model` | not built yet: they say so and exit non-zero |
-| `make test` | the project's own tests, then `signoff run`, then the open-item list |
+| `make test` | the project's own tests, then `signoff run` on each configuration, then the open-item list |
 
-`signoff` is a tool the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+`make sim` and `make test` do all the set-up on a fresh machine; `.ci/run` installs the system packages and calls
+`make test`. Each target checks its variables before anything runs, so a bad corner, power, sweep or code stops
+with an error and writes nothing.
+
+`signoff` is a tool the project needs: it runs every bench at every corner the specification names, with the
+mismatch samples where matching matters, and judges each figure against the locked limits. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. Rows not met yet, and parts not built yet, stand in
+`signoff/pending` with their figures, and `make test` prints that list.
 
 ## Design review
 
-The findings and their coverage are in doc/design_review.rst. None of the runs that answer them has been made yet.
+| Finding | Failing case, in short | Answered by | Status |
+|---|---|---|---|
+| F1 | a 0 dBm cold start outruns a slow limiter | powerup `window_margin_mv` (upper side), clamp `vdd_peak_start` | open: the 0 dBm cold start stalls below power-good (see doc/failures.rst) |
+| F2 | the trim search decides on a stale power-good | trim `code` against `vth_untrimmed`; three clocks a bit in rtl/isar_trim.sv | three clocks a bit; code against untrimmed threshold in 72 trim runs |
+| F3 | an inverted microcontroller enable loads the empty store | powerup `iload_before_ua`, `iload_on_ua` (NMOS low-side switch) | NMOS switch in the board; no figure while part one shows no edge |
+| F4 | the first power-good uses fuses that power-good holds off | fuses tied from t = 0 in powerup, softstart, sens, clamp, iq | tied in every deck |
+| F5 | a loose settling check lets the store feed the load | sens `store_pct`, tests/test_steady_state.py (a settling store is refused) | met: store 0.7% of the load current or less in sens |
+| F6 | overstressed points set the PCE peak | pce reduction on rated points only; tests/test_pce_reduce.py | met by the reduction and its tests |
+| F7 | the microcontroller runs below 1.62 V in intermittent operation | powerup `window_margin_mv` (lower side) | -10 dBm cycle 55.8 mV (tt), 60.1 mV (ss); no edge at ff |
+| F8 | the loop bench cannot make the 2 kOhm case | loop bench Thevenin feeds and `ishunt_dc` | met: ishunt_dc within 0.1% at every corner |
+| F9 | bridge devices above their rating at +10 dBm | clamp and pce `v_rf_max` | open: 2.06 V in pce, 2.93 V in clamp |
+| F10 | no total CI budget | `run_s` of every bench | every bench prints run_s; whole run about 40 min on 8 cores |
+| F11 | the string's capacitance in the limiter loop | loop `pm_deg` at every corner with the string's MIM divider | met: 56 to 94 deg at every corner |
+| F12 | the bridge conducts through the match with no field | iq `i_bridge_ua`; powerup part at -10 dBm | met at tt: 0.48 uA; -10 dBm cycle shows power-good at tt and ss |
+| F13 | the limiter's lockout never releases | softstart `shunt_gate_max_*_v`, clamp | met: lockout releases at 1.29, 1.51, 1.11 V (tt, ss, ff) |
+| F14 | pumped gates overstressed at +10 dBm | clamp `v_ox_max` | open: 3.40 V |
+| F15 | an invalid ss model bin stops every ss run | the ss runs of every bench; an operating point of every geometry at ss, tt, ff | met: every bench ran at ss |
+| F16 | the SENSE branch breaks the quiescent-current row | iq `idd_ua` | met: SENSE divider 0.35 uA, iq 2.43 uA |
+| F17 | softstart reads a shunt that does not exist | softstart at tt | met: softstart reads xsh |
+| R1 | shunt and power-good on during a slow start | softstart slow part from 0 V | open: 10.3 uA shunt at tt; stall at 1.589 V at ss |
+| R2 | fast attack too slow for +10 dBm | clamp `vout_max` with the cold-start peak | open: cold start never reaches the clamp |
+| R3 | a lost field takes the domain below 1.62 V before power-good falls | powerup part with the field cut at code 4 | open: part one shows no power-good edge; falling delay 0.06 to 0.16 us (scratch runs) |
+| R4 | start-up benches pass without reaching 1.6 V or power-good edges | softstart and powerup print only with the rise and both edges | met: both benches printed no figure without the rise and the edges |
+
+The findings are kept with their failing cases in doc/design_review.rst, and design failures met on the way, with
+their causes and fixes, in doc/failures.rst.
