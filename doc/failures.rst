@@ -180,3 +180,37 @@ the search ran to codes 0 and 15: lvt PMOS matching is about 10.9 mV um, three t
 A 16 um2 pair with a 4 um2 mirror brought the sigma at TAPC from about 8 to 4.3 mV. At ss -40 C the falling delay
 was then 0.235 us against 0.2 us; a shorter gain device, narrow output pull-ups and a 110 fF lead capacitor from
 the domain to TAPC brought it to 0.156 us (TAPC carries 0.254 pF in all, within its 0.3 pF).
+
+PCE range against the rating, three attempts
+--------------------------------------------
+
+The range row needs PCE to fall below 0.9 of its peak before the output at 30 kOhm passes 1.95 V. In the whole
+sign-off run PCE peaked at 63.0% at -6 dBm (1.62 V, tt) and was still near its peak at the rating, so the reduction
+found no upper edge (range 0). Three changes were screened on the bridge alone into 30 kOhm with 1.95 uA for the
+rest of the macro, match fixed (scratch runs, tt and ff):
+
+1. A bridge of half the size with scaled pumping capacitors: PCE fell to 18 to 57% and the unloaded domain at
+   -10 dBm no longer passed 1.8 V (-1.9 uA at 1.8 V, tt).
+2. SENSE at 0.80 of the domain: a peak appeared (65.2% at -6 dBm), but -4 dBm was still 0.95 of it at 2.00 V, and
+   reverse conduction at 1.8 V under a weak field took -9.7 uA at ff.
+3. SENSE at 0.97: lower everywhere and still rising at 2.03 V.
+
+The two needs pull against each other: an upper edge below the rating needs reverse conduction near 1.8 to 1.95 V,
+and at ff that conduction keeps the unloaded domain at -10 dBm from passing 1.80 V. The row stays open.
+
+PCE sweep at ss and its time step
+---------------------------------
+
+At ss the sweep found no settled window at -12 dBm: the pumped gates settle through their 8.7 MOhm resistors
+slowly at a low domain, so two final runs 6 mV apart differed by 4 nA and the line through them jumped to 1.16 V.
+The bridge nodes now start from the previous run's means and refinement follows the short runs' slope. A 50 ps
+step was tried to save time; the port power came out 8% low against 25 ps (78.6 against 85.5 uW at -8 dBm) for a
+25% saving, so 25 ps stays.
+
+Bridge current with no field above its limit (F12)
+--------------------------------------------------
+
+The iq bench read 0.478 uA from the bridge with the match at 1.8 V (tt), above its 0.3 uA, because the 5 MOhm SENSE
+divider alone draws 0.35 uA. A 16 MOhm divider at the same ratio measured 0.216 uA at tt (0.175 ss, 0.508 ff) in a
+later run and kept the unloaded domain at -10 dBm above 1.80 V at every corner (+8.3, +6.8, +1.6 uA at 1.8 V), but
+it came after the whole sign-off run of this release and is not in it.

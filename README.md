@@ -73,11 +73,11 @@ verdict, and only SIGNOFF PASS is signed off. Rows not met yet, and parts not bu
 | F9 | bridge devices above their rating at +10 dBm | clamp and pce `v_rf_max` | open: 2.06 V in pce, 2.93 V in clamp |
 | F10 | no total CI budget | `run_s` of every bench | every bench prints run_s; whole run about 40 min on 8 cores |
 | F11 | the string's capacitance in the limiter loop | loop `pm_deg` at every corner with the string's MIM divider | met: 56 to 94 deg at every corner |
-| F12 | the bridge conducts through the match with no field | iq `i_bridge_ua`; powerup part at -10 dBm | met at tt: 0.48 uA; -10 dBm cycle shows power-good at tt and ss |
+| F12 | the bridge conducts through the match with no field | iq `i_bridge_ua`; powerup part at -10 dBm | open: bridge 0.48 uA at 1.8 V (tt) against 0.3 uA; the -10 dBm cycle shows power-good at tt and ss |
 | F13 | the limiter's lockout never releases | softstart `shunt_gate_max_*_v`, clamp | met: lockout releases at 1.29, 1.51, 1.11 V (tt, ss, ff) |
 | F14 | pumped gates overstressed at +10 dBm | clamp `v_ox_max` | open: 3.40 V |
 | F15 | an invalid ss model bin stops every ss run | the ss runs of every bench; an operating point of every geometry at ss, tt, ff | met: every bench ran at ss |
-| F16 | the SENSE branch breaks the quiescent-current row | iq `idd_ua` | met: SENSE divider 0.35 uA, iq 2.43 uA |
+| F16 | the SENSE branch breaks the quiescent-current row | iq `idd_ua` | met: SENSE divider 0.35 uA of its 0.6 uA, iq 2.43 uA |
 | F17 | softstart reads a shunt that does not exist | softstart at tt | met: softstart reads xsh |
 | R1 | shunt and power-good on during a slow start | softstart slow part from 0 V | open: 10.3 uA shunt at tt; stall at 1.589 V at ss |
 | R2 | fast attack too slow for +10 dBm | clamp `vout_max` with the cold-start peak | open: cold start never reaches the clamp |
