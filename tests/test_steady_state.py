@@ -99,21 +99,12 @@ class Window(unittest.TestCase):
 
 
 class Garbled(unittest.TestCase):
-    def test_missing_column(self):
-        with self.assertRaises(ValueError):
-            case("waveform_missing_column.tsv")
-
-    def test_not_a_number(self):
-        with self.assertRaises(ValueError):
-            case("waveform_garbled.tsv")
-
-    def test_short_line(self):
-        with self.assertRaises(ValueError):
-            case("waveform_short_line.tsv")
-
-    def test_empty_file(self):
-        with self.assertRaises(ValueError):
-            case("waveform_empty.tsv")
+    def test_refused(self):
+        for name in ("waveform_missing_column.tsv", "waveform_garbled.tsv",
+                     "waveform_short_line.tsv", "waveform_empty.tsv"):
+            with self.subTest(name=name):
+                with self.assertRaises(ValueError):
+                    case(name)
 
     def test_missing_file(self):
         with self.assertRaises(OSError):
