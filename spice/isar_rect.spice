@@ -29,10 +29,12 @@ xr3 GP1 BN VSS sky130_fd_pr__res_xhigh_po_0p35 l=1200
 xr4 GP2 BP VSS sky130_fd_pr__res_xhigh_po_0p35 l=1200
 
 * sense divider
-* 5 Mohm, 0.35 uA at 1.8 V. Sense sits at 0.93 of the domain, so the clamp below holds the
-* gate trough near 1.05 V at 1.8 V and near 0.4 V at 1.0 V.
-xr5 VDD SENSE VSS sky130_fd_pr__res_xhigh_po_0p35 l=50
-xr6 SENSE VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=650
+* 16 Mohm, 0.11 uA at 1.8 V, so the latched bridge with its divider stays near 0.2 uA. Sense
+* sits at 0.93 of the domain, so the clamp below holds the gate trough near 1.05 V at 1.8 V and
+* near 0.4 V at 1.0 V. A lower ratio lifts the mid-power efficiency but lets the bridge conduct
+* in reverse at 1.8 V under weak rf, which at ff loses more than the macro's quiescent current.
+xr5 VDD SENSE VSS sky130_fd_pr__res_xhigh_po_0p35 l=200
+xr6 SENSE VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=2600
 
 * feedback nmos
 * Each clamps the trough of its pmos gate at sense less one lvt threshold. At high domain and

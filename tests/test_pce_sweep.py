@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 import unittest
@@ -5,7 +6,7 @@ import unittest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "tools"))
 
-from pce_sweep import (first_guess, local_slope, next_start, past_rating, powers, refine,  # noqa: E402
+from pce_sweep import (PERIOD, bridge_ratios, first_guess, local_slope, next_start, past_rating, powers, refine,  # noqa: E402
                        settled_level)
 
 
@@ -105,6 +106,26 @@ class SettledLevel(unittest.TestCase):
         self.assertEqual(settled_level(1.0, 1.0, 1.0), 1.0)
         self.assertEqual(settled_level(1.0, 1.1, 1.2), 1.2)
         self.assertEqual(settled_level(1.0, 1.1, 1.0), 1.0)
+
+
+class BridgeRatios(unittest.TestCase):
+    def setUp(self):
+        # 0.9 us of a store at 0.5 V; the gates head for 0.55 V with a 0.3 us time constant
+        time = [index * PERIOD / 8 for index in range(8 * 810 + 1)]
+        self.waves = {"time": time, "v_dd": [0.5] * len(time),
+                      "v_bp": [0.45] * len(time), "v_bn": [0.45] * len(time)}
+        for node in ("v_gp1", "v_gp2"):
+            self.waves[node] = [0.55 - 0.1 * math.exp(-instant / 0.3e-6) for instant in time]
+
+    def test_end_of_run(self):
+        ratios = bridge_ratios(self.waves)
+        self.assertAlmostEqual(ratios["bp"], 0.9)
+        self.assertAlmostEqual(ratios["gp1"], (0.55 - 0.1 * math.exp(-3)) / 0.5, delta=0.002)
+
+    def test_extrapolated(self):
+        ratios = bridge_ratios(self.waves, extrapolate=True)
+        self.assertAlmostEqual(ratios["bn"], 0.9)
+        self.assertAlmostEqual(ratios["gp2"], 1.1, delta=0.001)
 
 
 class FirstGuess(unittest.TestCase):

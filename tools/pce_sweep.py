@@ -20,9 +20,9 @@ LOAD_OHM = 30e3
 DEFAULT_SWEEP = "-12:0:2"
 GUESS_EFFICIENCY = 0.15
 
-# With the bridge nodes started near their mean under rf, the bridge, its gate bias and the
-# match settle within 0.1 us, after which the store current decays with the store's own time
-# constant of about 3 us.
+# Every run after the first starts the bridge nodes near their means under rf, from where the
+# bridge, its gate bias and the match settle within 0.1 us. The store current then decays with
+# the store's own time constant of about 3 us.
 START_S = 0.1e-6
 BRIDGE_NODES = ("bp", "bn", "gp1", "gp2")
 STATE_CYCLES = 45

@@ -30,7 +30,7 @@ tt 27 C, ss -40 C, ff 85 C; mismatch samples where a row names them). Worst figu
 | Limiter phase margin, 10 uA to 2 mA | >= 50 deg | 56.0 deg | ff, 10 uA | met, schematic |
 | Rising power-good threshold after trim | 1.72 to 1.78 V | 1.744 to 1.759 V over 72 runs | ff 85 C | met, schematic |
 | Hysteresis | 60 to 140 mV | 73.6 to 84.7 mV over 72 runs | tt 85 C | met, schematic |
-| Quiescent current at 1.8 V | <= 4 uA | 2.43 uA (bridge with match 0.48 uA) | tt | met, schematic |
+| Quiescent current at 1.8 V | <= 4 uA | 2.17 uA (bridge with match 0.22 uA; iq bench alone, 16 MOhm sense divider) | tt | met, schematic |
 | Window margin with power-good high | >= 0 mV | no figure: 0 dBm cold start stalls below 1.6 V | every corner | open |
 | Shunt current from 1.0 to 1.6 V | <= 1 uA | 10.3 uA in the slow rise | tt | open |
 | Power-good level from 1.0 to 1.6 V | <= 0.3 V | 0.091 V (ff); no figure at ss | ff, ss | open |
@@ -73,7 +73,7 @@ verdict, and only SIGNOFF PASS is signed off. Rows not met yet, and parts not bu
 | F9 | bridge devices above their rating at +10 dBm | clamp and pce `v_rf_max` | open: 2.06 V in pce, 2.93 V in clamp |
 | F10 | no total CI budget | `run_s` of every bench | every bench prints run_s; whole run about 40 min on 8 cores |
 | F11 | the string's capacitance in the limiter loop | loop `pm_deg` at every corner with the string's MIM divider | met: 56 to 94 deg at every corner |
-| F12 | the bridge conducts through the match with no field | iq `i_bridge_ua`; powerup part at -10 dBm | open: bridge 0.48 uA at 1.8 V (tt) against 0.3 uA; the -10 dBm cycle shows power-good at tt and ss |
+| F12 | the bridge conducts through the match with no field | iq `i_bridge_ua`; powerup part at -10 dBm | open: bridge 0.22 uA at 1.8 V (tt, iq bench) against 0.3 uA, but 0.51 uA at ff in a scratch run; the -10 dBm cycle shows power-good at tt and ss |
 | F13 | the limiter's lockout never releases | softstart `shunt_gate_max_*_v`, clamp | met: lockout releases at 1.29, 1.51, 1.11 V (tt, ss, ff) |
 | F14 | pumped gates overstressed at +10 dBm | clamp `v_ox_max` | open: 3.40 V |
 | F15 | an invalid ss model bin stops every ss run | the ss runs of every bench; an operating point of every geometry at ss, tt, ff | met: every bench ran at ss |
