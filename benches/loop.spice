@@ -28,13 +28,13 @@ vinject inject 0 dc 0 ac 1
 
 * rectifier output resistance: thevenin sources behind 2 kohm, 100 kohm and 1 Mohm, and a current
 * source for the open case
-vs2k s2k 0 {1.885 + (ishunt + iq)*2k}
+vs2k s2k 0 {1.865 + (ishunt + iq)*2k}
 rs2k s2k d2k 2k
 x2k d2k isar_loopcase
-vs100k s100k 0 {1.885 + (ishunt + iq)*100k}
+vs100k s100k 0 {1.865 + (ishunt + iq)*100k}
 rs100k s100k d100k 100k
 x100k d100k isar_loopcase
-vs1m s1m 0 {1.885 + (ishunt + iq)*1meg}
+vs1m s1m 0 {1.865 + (ishunt + iq)*1meg}
 rs1m s1m d1m 1meg
 x1m d1m isar_loopcase
 iopen 0 dopen {ishunt + iq}
@@ -48,30 +48,30 @@ vtarget target 0 {ishunt}
 * skew moves the bias nodes toward their ss -40 C values (1) or their ff 85 C values (-1).
 .param gate_shift=0 skew=0
 .param gate_guess={(ishunt < 100u ? 0.7 + 0.15*log10(ishunt/100u) : 0.7 + 0.28*log10(ishunt/100u)) + gate_shift}
-.nodeset v(d2k)=1.885 v(x2k.tapl)=0.6 v(x2k.taplin)=0.6 v(x2k.ibias)={0.587 + 0.055*skew} v(x2k.xlim.gate)={gate_guess}
+.nodeset v(d2k)=1.865 v(x2k.tapl)=0.6 v(x2k.taplin)=0.6 v(x2k.ibias)={0.587 + 0.055*skew} v(x2k.xlim.gate)={gate_guess}
 + v(x2k.xlim.x)={0.553 + 0.065*skew} v(x2k.xlim.y)={0.554 + 0.06*skew} v(x2k.xlim.mid)={0.553 + 0.065*skew}
 + v(x2k.xlim.tail)={1.137 + 0.18*skew} v(x2k.xlim.pb)={0.842 - 0.1*skew} v(x2k.xlim.pbd)={0.841 - 0.1*skew} v(x2k.xlim.ol)=0.009
-+ v(x2k.xlim.atail)={1.115 + 0.16*skew} v(x2k.xlim.hit)=0.05 v(x2k.xlim.push)=1.84 v(x2k.xlim.pon)=1.885 v(x2k.xlim.kick)={0.49 + 0.075*skew}
-+ v(x2k.xlim.det)=1.867 v(x2k.xlim.dp)=1.877 v(x2k.xlim.ds)=0.104 v(x2k.xlim.low)=0 v(x2k.xlim.ok)=1.885
-+ v(x2k.xlim.off)=0 v(x2k.xlim.on)=1.885 v(x2k.xlim.nand)=0
-.nodeset v(d100k)=1.885 v(x100k.tapl)=0.6 v(x100k.taplin)=0.6 v(x100k.ibias)={0.587 + 0.055*skew} v(x100k.xlim.gate)={gate_guess}
++ v(x2k.xlim.atail)={1.115 + 0.16*skew} v(x2k.xlim.hit)=0.05 v(x2k.xlim.push)=1.82 v(x2k.xlim.pon)=1.865 v(x2k.xlim.kick)={0.49 + 0.075*skew}
++ v(x2k.xlim.det)=1.847 v(x2k.xlim.dp)=1.857 v(x2k.xlim.ds)=0.104 v(x2k.xlim.low)=0 v(x2k.xlim.ok)=1.865
++ v(x2k.xlim.off)=0 v(x2k.xlim.on)=1.865 v(x2k.xlim.nand)=0
+.nodeset v(d100k)=1.865 v(x100k.tapl)=0.6 v(x100k.taplin)=0.6 v(x100k.ibias)={0.587 + 0.055*skew} v(x100k.xlim.gate)={gate_guess}
 + v(x100k.xlim.x)={0.553 + 0.065*skew} v(x100k.xlim.y)={0.554 + 0.06*skew} v(x100k.xlim.mid)={0.553 + 0.065*skew}
 + v(x100k.xlim.tail)={1.137 + 0.18*skew} v(x100k.xlim.pb)={0.842 - 0.1*skew} v(x100k.xlim.pbd)={0.841 - 0.1*skew} v(x100k.xlim.ol)=0.009
-+ v(x100k.xlim.atail)={1.115 + 0.16*skew} v(x100k.xlim.hit)=0.05 v(x100k.xlim.push)=1.84 v(x100k.xlim.pon)=1.885 v(x100k.xlim.kick)={0.49 + 0.075*skew}
-+ v(x100k.xlim.det)=1.867 v(x100k.xlim.dp)=1.877 v(x100k.xlim.ds)=0.104 v(x100k.xlim.low)=0 v(x100k.xlim.ok)=1.885
-+ v(x100k.xlim.off)=0 v(x100k.xlim.on)=1.885 v(x100k.xlim.nand)=0
-.nodeset v(d1m)=1.885 v(x1m.tapl)=0.6 v(x1m.taplin)=0.6 v(x1m.ibias)={0.587 + 0.055*skew} v(x1m.xlim.gate)={gate_guess}
++ v(x100k.xlim.atail)={1.115 + 0.16*skew} v(x100k.xlim.hit)=0.05 v(x100k.xlim.push)=1.82 v(x100k.xlim.pon)=1.865 v(x100k.xlim.kick)={0.49 + 0.075*skew}
++ v(x100k.xlim.det)=1.847 v(x100k.xlim.dp)=1.857 v(x100k.xlim.ds)=0.104 v(x100k.xlim.low)=0 v(x100k.xlim.ok)=1.865
++ v(x100k.xlim.off)=0 v(x100k.xlim.on)=1.865 v(x100k.xlim.nand)=0
+.nodeset v(d1m)=1.865 v(x1m.tapl)=0.6 v(x1m.taplin)=0.6 v(x1m.ibias)={0.587 + 0.055*skew} v(x1m.xlim.gate)={gate_guess}
 + v(x1m.xlim.x)={0.553 + 0.065*skew} v(x1m.xlim.y)={0.554 + 0.06*skew} v(x1m.xlim.mid)={0.553 + 0.065*skew}
 + v(x1m.xlim.tail)={1.137 + 0.18*skew} v(x1m.xlim.pb)={0.842 - 0.1*skew} v(x1m.xlim.pbd)={0.841 - 0.1*skew} v(x1m.xlim.ol)=0.009
-+ v(x1m.xlim.atail)={1.115 + 0.16*skew} v(x1m.xlim.hit)=0.05 v(x1m.xlim.push)=1.84 v(x1m.xlim.pon)=1.885 v(x1m.xlim.kick)={0.49 + 0.075*skew}
-+ v(x1m.xlim.det)=1.867 v(x1m.xlim.dp)=1.877 v(x1m.xlim.ds)=0.104 v(x1m.xlim.low)=0 v(x1m.xlim.ok)=1.885
-+ v(x1m.xlim.off)=0 v(x1m.xlim.on)=1.885 v(x1m.xlim.nand)=0
-.nodeset v(dopen)=1.885 v(xopen.tapl)=0.6 v(xopen.taplin)=0.6 v(xopen.ibias)={0.587 + 0.055*skew} v(xopen.xlim.gate)={gate_guess}
++ v(x1m.xlim.atail)={1.115 + 0.16*skew} v(x1m.xlim.hit)=0.05 v(x1m.xlim.push)=1.82 v(x1m.xlim.pon)=1.865 v(x1m.xlim.kick)={0.49 + 0.075*skew}
++ v(x1m.xlim.det)=1.847 v(x1m.xlim.dp)=1.857 v(x1m.xlim.ds)=0.104 v(x1m.xlim.low)=0 v(x1m.xlim.ok)=1.865
++ v(x1m.xlim.off)=0 v(x1m.xlim.on)=1.865 v(x1m.xlim.nand)=0
+.nodeset v(dopen)=1.865 v(xopen.tapl)=0.6 v(xopen.taplin)=0.6 v(xopen.ibias)={0.587 + 0.055*skew} v(xopen.xlim.gate)={gate_guess}
 + v(xopen.xlim.x)={0.553 + 0.065*skew} v(xopen.xlim.y)={0.554 + 0.06*skew} v(xopen.xlim.mid)={0.553 + 0.065*skew}
 + v(xopen.xlim.tail)={1.137 + 0.18*skew} v(xopen.xlim.pb)={0.842 - 0.1*skew} v(xopen.xlim.pbd)={0.841 - 0.1*skew} v(xopen.xlim.ol)=0.009
-+ v(xopen.xlim.atail)={1.115 + 0.16*skew} v(xopen.xlim.hit)=0.05 v(xopen.xlim.push)=1.84 v(xopen.xlim.pon)=1.885 v(xopen.xlim.kick)={0.49 + 0.075*skew}
-+ v(xopen.xlim.det)=1.867 v(xopen.xlim.dp)=1.877 v(xopen.xlim.ds)=0.104 v(xopen.xlim.low)=0 v(xopen.xlim.ok)=1.885
-+ v(xopen.xlim.off)=0 v(xopen.xlim.on)=1.885 v(xopen.xlim.nand)=0
++ v(xopen.xlim.atail)={1.115 + 0.16*skew} v(xopen.xlim.hit)=0.05 v(xopen.xlim.push)=1.82 v(xopen.xlim.pon)=1.865 v(xopen.xlim.kick)={0.49 + 0.075*skew}
++ v(xopen.xlim.det)=1.847 v(xopen.xlim.dp)=1.857 v(xopen.xlim.ds)=0.104 v(xopen.xlim.low)=0 v(xopen.xlim.ok)=1.865
++ v(xopen.xlim.off)=0 v(xopen.xlim.on)=1.865 v(xopen.xlim.nand)=0
 .option itl1=500 gminsteps=50 rshunt=1e12
 
 .control

@@ -44,7 +44,8 @@ set vddend1 = "$&vdd_end1"
 set trise = "$&t_rise_us"
 
 * slow part: no field, 10 uA charges the empty store at 50 mV/us, so the reference lags
-* the domain for longest
+* the domain for longest; the macro's own current stretches the rise to about 40 us at
+* ss -40 C, so the run may last 50 us
 destroy all
 delete all
 alterparam pin = -200
@@ -52,7 +53,7 @@ alterparam islow = 10u
 alterparam vstart = 0
 reset
 stop when v(vdd) > 1.62
-tran 10n 40u 0 5n
+tran 10n 50u 0 5n
 let rising = v(vdd) le 1.6
 let shunt = rising*@m.xdut.xlim.xsh.msky130_fd_pr__nfet_01v8[id]
 let ishunt2_ua = 1e6*vecmax(shunt)

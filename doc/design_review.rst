@@ -89,14 +89,17 @@ Findings
      - At +10 dBm the store charges at up to 10 V/us, and the fast attack was sized for 1.5 V/us. No row judged
        the cold-start peak.
      - high
-     - The clamp bench folds the cold-start peak into ``vout_max``; the fast attack is sized for 10 V/us.
+     - The clamp bench folds the cold-start peak into ``vout_max``; the fast attack is sized for 10 V/us, and
+       acts only near regulation so that it does not throttle a fast start far below it.
      - clamp ``vout_max`` at every corner with mismatch
    * - R3
      - When the field is lost with the load running, the domain falls at about 97 mV/us, so after 0.5 us of
        delay it is below 1.62 V with power-good still high.
      - high
      - A falling delay of about 0.2 us, and a powerup part that cuts the field with power-good high at the
-       lowest trimmed threshold.
+       lowest trimmed threshold. The shunt must let go at once when the field goes (two units of tail in the
+       limiter's first stage), and the limiter tap's bypass must match the string's ratio, since a tap left high
+       by a fast start holds the comparator's tap high for 10 us.
      - powerup ``window_margin_mv``, part from an empty store with the field cut
    * - R4
      - The -10 dBm start-up benches could pass with the domain stalled below 1.6 V or power-good never rising.

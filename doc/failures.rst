@@ -172,6 +172,62 @@ Smaller faults met on the way: a push mirror at 0.15 um leaked at ff 85 C and he
 at 0.3 um), and halving the output sink's limit cost the loop 49.6 and 41.5 degrees at 10 uA (tt, ff), so it stays
 at four units.
 
+Limiter fast attack, fourth form: a windowed rate path and a bias that keeps up (F1, R1, R2, R3)
+-------------------------------------------------------------------------------------------------
+
+Scratch decks of the store, the sense string and the limiter alone (3 s each) charged the empty store from 3 V
+behind 4 kOhm (about the 0 dBm cold start), 4 V behind 1 kOhm (+10 dBm), 2.3 V behind 30 kOhm (-10 dBm) and 10 uA
+(the slow rise), and cut the source at 3 us with 100 kOhm on the domain. With the third form they showed four
+causes, each in its own node:
+
+1. The rate path fired on any rise faster than about 0.05 V/us, at any level: at tt the 0 dBm start reached 1.52 V,
+   fell to 0.96 V with the shunt gate at 0.9 V, and then crept up at the rate the path allowed.
+2. The pmos bias rode up with the domain on a fast rise and its 100 nA took about 3.5 us to pull it back; the IBIAS
+   node (about half a picofarad of gates) took about 3 us to charge from the pin. Until then push had no source,
+   and the output stage, the tail and the level path were off.
+3. The amplifier's source of 100 nA moved the gate at 31 mV/us through cc, so after the first catch the level path
+   did the regulating in bursts, about 40 mV each way at 2.5 MHz (tt).
+4. In the slow rise at ss -40 C, x and mid followed the domain through 0.7 V and cc carried the gate with them:
+   6.2 uA in the shunt at 0.73 V, because OFF reached only 0.47 V and the gate's pull-down was off.
+
+The fourth form steers the rate current through an lvt pmos pair on the tap and the reference, so that only the
+excess of the reference side over half the tap side reaches push (the domain above about 1.81 V); starts both
+bias nodes with a detector of their own (two copies against 10 MOhm); keeps the pmos bias on through the lockout;
+holds hit low while off; gives the output stage four units of source and the first stage two of tail; and makes
+the gate's pull-down and the pull-ups of the enable logic lvt. Figures from the scratch decks (peak, then the
+range over the final 3 us), tt / ss -40 C / ff 85 C:
+
+- 0 dBm start: 1.915 / 1.905 / 1.885 V, settled within 1.869 to 1.901 V.
+- +10 dBm start: 1.901 / 1.947 / 1.895 V, settled within 1.875 to 1.916 V.
+- -10 dBm start: 1.918 / 1.935 / 1.908 V; at ss still moving between 1.911 and 1.934 V after 20 us.
+- slow rise: at most 0.001 / 0.014 / 0.0002 uA in the shunt below 1.6 V.
+- field cut: near 1.65 V the domain falls at about 100 mV/us (tt), set by the load; 140 mV/us at ff.
+
+Loop bench (signoff sim at each corner): 61.4 deg worst (tt, 1 mA), 66.1 (ss), 65.9 (ff). The iq bench at tt gave
+2.90 uA (2.17 uA before). The planted fault (rz a tenth) still gives 3.1 to 27.9 deg at tt.
+
+Tried and dropped on the way: an nmos steering pair (its tail had no headroom at ss -40 C: +10 dBm peak 2.15 V); a
+dead zone of four units after the window (the 0 dBm start at ss rose too slowly for it and peaked at 1.99 V); the
+level path's threshold 10 mV higher (every peak higher); a comparator that pulls the gate down below 1.80 V (it
+fought the fast attack at +10 dBm: 2.23 V tt, 2.29 V ss). Still open: from 1.75 V at rest, a step of an ideal
+2 mA current source peaks at 2.06 to 2.08 V before the rate path wakes, and at ss a 50 uA or 500 uA step still
+relaxes between 1.80 and 2.02 V (scratch decks, 20 us); no bench of the specification starts this way.
+
+Limiter tap ratio after a fast start (R3)
+----------------------------------------
+
+With the fourth form of the limiter the power-good edge of the lost field in powerup still came 2.5 mV below
+1.62 V at tt (powerup, tt, 1024 s). A scratch run of the same part showed the domain falling at 94 mV/us, set by
+the load, with the shunt already off, but the comparator's tap 1.2% above the string's ratio. The bypass
+capacitors at the limiter tap gave 0.323 with the string's own and the limiter's capacitance against the string's
+0.318, so after a fast start both taps sat high and relaxed over 10 to 20 us (scratch deck of the string alone,
+ramp to 1.883 V in 2 us). A 37 fF trim unit on the lower side matches them. The limiter tap moved to 0.3216 (length
+moved from the fixed middle section to the bottom, which leaves the comparator's tap and every threshold as they
+were), so the domain rests near 1.865 V and the fast starts keep the margin that the high ratio had given them.
+powerup then gave 6.3 mV at tt and 7.8 mV at ss; at ff its -10 dBm cycle never reaches power-good (powerup, 1031 to
+1053 s each). The loop bench's starting guesses moved with the set point (1.865 V): with the old ones the operating
+point at 10 uA landed at 0.25 V and the bench printed no margin.
+
 Comparator offset against the trim range
 ----------------------------------------
 

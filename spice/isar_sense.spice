@@ -23,9 +23,12 @@ xrl3 lower2 lower3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=12.395
 xrlh lower3 mid VSS sky130_fd_pr__res_xhigh_po_0p69 l=15
 
 * fixed part down to the limiter tap
-xrmid mid TAPL VSS sky130_fd_pr__res_xhigh_po_0p69 l=12.12
+* The limiter tap sits at 0.3216, so the domain is held near 1.865 V at rest and its overshoots
+* on a fast start stay under 1.95 V. Moving length from here to the bottom leaves the comparator's
+* tap and every threshold as they were.
+xrmid mid TAPL VSS sky130_fd_pr__res_xhigh_po_0p69 l=8.87
 * one instance for three units, as above
-xrbot TAPL VSS VSS sky130_fd_pr__res_xhigh_po_0p69 l=303
+xrbot TAPL VSS VSS sky130_fd_pr__res_xhigh_po_0p69 l=306.25
 
 * leg switches
 * lvt for on-resistance near 3% of each leg at 1.62 V, ss -40 C; width halves as the leg doubles
@@ -59,8 +62,11 @@ xihp HYSTB HYST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 xcspeed VDD TAPC sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 
 * limiter tap bypass
-* 7 and 15 units of 0.37 pF give the string's 0.318 at the tap, 8 pF in all, so the tap follows the
-* domain capacitively above 30 kHz. Units are separate instances because the mim model ignores mult.
+* 7 and 15 units of 0.37 pF and a trim unit of 37 fF set 0.3216 at the tap with the string's own
+* and the limiter's capacitance, so the tap follows the domain capacitively above 30 kHz at the
+* string's ratio. Without the trim unit the tap sat 1.5% high for 10 us after a fast start, which
+* held the comparator's tap high too and let power-good fall 13 mV late. Units are separate
+* instances because the mim model ignores mult.
 xcbt0 VDD TAPL sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 xcbt1 VDD TAPL sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 xcbt2 VDD TAPL sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
@@ -83,4 +89,5 @@ xcbb11 TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 xcbb12 TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 xcbb13 TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 xcbb14 TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcbb15 TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 .ends isar_sense
