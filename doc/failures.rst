@@ -209,7 +209,9 @@ Loop bench (signoff sim at each corner): 61.4 deg worst (tt, 1 mA), 66.1 (ss), 6
 Tried and dropped on the way: an nmos steering pair (its tail had no headroom at ss -40 C: +10 dBm peak 2.15 V); a
 dead zone of four units after the window (the 0 dBm start at ss rose too slowly for it and peaked at 1.99 V); the
 level path's threshold 10 mV higher (every peak higher); a comparator that pulls the gate down below 1.80 V (it
-fought the fast attack at +10 dBm: 2.23 V tt, 2.29 V ss). Still open: from 1.75 V at rest, a step of an ideal
+fought the fast attack at +10 dBm: 2.23 V tt, 2.29 V ss); a level path acting sooner (three or two units on
+the tap side instead of four), which took over regulation from the amplifier and held the domain at 1.83 to 1.85 V
+or 1.76 to 1.78 V. Still open: from 1.75 V at rest, a step of an ideal
 2 mA current source peaks at 2.06 to 2.08 V before the rate path wakes, and at ss a 50 uA or 500 uA step still
 relaxes between 1.80 and 2.02 V (scratch decks, 20 us); no bench of the specification starts this way.
 

@@ -32,7 +32,7 @@ form (doc/failures.rst). Worst figure over the corners the row names.
 | Limiter phase margin, 10 uA to 2 mA | >= 50 deg | 60.9 deg (signoff sim) | tt, 1 mA | met, schematic |
 | Rising power-good threshold after trim | 1.72 to 1.78 V | 1.744 to 1.759 V over 72 runs | ff 85 C | met, schematic |
 | Hysteresis | 60 to 140 mV | 73.6 to 84.7 mV over 72 runs | tt 85 C | met, schematic |
-| Quiescent current at 1.8 V | <= 4 uA | 2.17 uA (bridge with match 0.22 uA; iq bench alone, 16 MOhm sense divider) | tt | met, schematic |
+| Quiescent current at 1.8 V | <= 4 uA | 2.90 uA, of it the bridge with the match 0.22 uA (signoff sim) | tt | met, schematic |
 | Window margin with power-good high, typical | >= 0 mV | 6.3 mV (signoff sim) | tt | met, schematic |
 | Window margin with power-good high | >= 0 mV | 6.3 mV tt, 7.8 mV ss; no figure at ff, where the -10 dBm cycle never reaches power-good (signoff sim) | ff | open |
 | Shunt current from 1.0 to 1.6 V | <= 1 uA | 0.011 uA in the slow rise from 0 V (signoff sim) | ss | met, schematic |
@@ -75,12 +75,12 @@ verdict, and only SIGNOFF PASS is signed off. Rows not met yet, and parts not bu
 | F8 | the loop bench cannot make the 2 kOhm case | loop bench Thevenin feeds and `ishunt_dc` | met: ishunt_dc within 0.1% at every corner |
 | F9 | bridge devices above their rating at +10 dBm | clamp and pce `v_rf_max` | open: 2.06 V in pce, 2.93 V in clamp |
 | F10 | no total CI budget | `run_s` of every bench | every bench prints run_s; whole run about 40 min on 8 cores |
-| F11 | the string's capacitance in the limiter loop | loop `pm_deg` at every corner with the string's MIM divider | met: 56 to 94 deg at every corner |
+| F11 | the string's capacitance in the limiter loop | loop `pm_deg` at every corner with the string's MIM divider | met: 60.9 to 78.3 deg at every corner (signoff sim) |
 | F12 | the bridge conducts through the match with no field | iq `i_bridge_ua`; powerup part at -10 dBm | open: bridge 0.22 uA at 1.8 V (tt, iq bench) against 0.3 uA, but 0.51 uA at ff in a scratch run; the -10 dBm cycle shows power-good at tt and ss |
 | F13 | the limiter's lockout never releases | softstart `shunt_gate_max_*_v`, clamp | met: lockout releases at 1.29, 1.51, 1.11 V (tt, ss, ff) |
 | F14 | pumped gates overstressed at +10 dBm | clamp `v_ox_max` | open: 3.58 to 3.62 V in the nominal clamp runs |
 | F15 | an invalid ss model bin stops every ss run | the ss runs of every bench; an operating point of every geometry at ss, tt, ff | met: every bench ran at ss |
-| F16 | the SENSE branch breaks the quiescent-current row | iq `idd_ua` | met: SENSE divider 0.35 uA of its 0.6 uA, iq 2.43 uA |
+| F16 | the SENSE branch breaks the quiescent-current row | iq `idd_ua` | met: SENSE divider 0.11 uA of its 0.6 uA, iq 2.90 uA (signoff sim, tt) |
 | F17 | softstart reads a shunt that does not exist | softstart at tt | met: softstart reads xsh |
 | R1 | shunt and power-good on during a slow start | softstart slow part from 0 V | met: at most 0.011 uA in the shunt and 0.091 V on power-good at every corner (signoff sim) |
 | R2 | fast attack too slow for +10 dBm | clamp `vout_max` with the cold-start peak | open: met nominal at tt and ff, 1.964 V at ss, and up to 2.011 V over the ss samples |
