@@ -6,8 +6,10 @@ SWEEP ?= -20:10:1
 CODE ?= auto
 SIGNOFF ?= signoff
 PYTHON ?= python3
+# the kit's layout scripts need the python that carries the klayout module
+PYTHON_EXE ?= python3
 
-.PHONY: sim pce trim layout model test unit signoff pending clean
+.PHONY: sim pce trim layout layout-plot model test unit signoff pending clean
 
 sim:
 	@$(PYTHON) tools/check_args.py CORNER=$(CORNER) TEMP=$(TEMP) PIN=$(PIN)
@@ -25,14 +27,22 @@ trim:
 		--samples 0 --out build/sim/trim-$(CORNER)
 
 layout:
-	@echo "make layout: the drawn core is not built yet (signoff/pending, isar_rect layout)" >&2
-	@exit 1
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/isar_rect.py build/gds/isar_rect.gds
+	$(SIGNOFF) extract -D core_netlist= signoff/isar_rect.toml isar_rect
+	$(PYTHON) tools/merge_resistors.py build/extracted/isar_rect.spice build/extracted/isar_rect_merged.spice
+	$(SIGNOFF) run signoff/isar_rect.toml
+
+layout-plot:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/isar_rect.py build/gds/isar_rect.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/isar_rect.gds doc/isar_rect_layout.png
 
 model:
 	@echo "make model: the SystemVerilog model is not built yet (signoff/pending, model)" >&2
 	@exit 1
 
-test: unit signoff pending
+test: unit layout signoff pending
 
 unit:
 	$(PYTHON) tests/run_tests.py

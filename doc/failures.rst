@@ -230,6 +230,26 @@ powerup then gave 6.3 mV at tt and 7.8 mV at ss; at ff its -10 dBm cycle never r
 1053 s each). The loop bench's starting guesses moved with the set point (1.865 V): with the old ones the operating
 point at 10 uA landed at 0.25 V and the bench printed no margin.
 
+Drawn core: latch-up rule, simulation cost and doubled RF loads
+---------------------------------------------------------------
+
+The first DRC of the drawn core (``signoff run signoff/isar_rect.toml --only drc``) failed Magic's LU.2 three times:
+MN5 and MN6 sat 17 um from the only substrate tap. A second tap strip above them, tied to the VSS riser, cleared it.
+
+The resistors are drawn as 104 straight xhigh_po segments of 50 um, and every xhigh_po instance costs about as much
+simulation time as the rest of the core: rect_core took 395 to 418 s a corner on the extracted core against about
+20 s on the schematic. tools/merge_resistors.py rewrites Magic's netlist with the inner segments of each chain as
+one instance (97 segments into 4), which brought rect_core to 54 to 56 s with the output within 2.2 mV, and holds
+88% of Magic's capacitance. Merging whole chains did not serve: the kit's xhigh_po model puts half of the body
+capacitance on each terminal (about 22 fF for 1200 um), and drawn, the first 50 um segment hides it from GP1, GP2,
+BP and BN. Merged whole, the core gave 1.408 V and still fell 66 mV over the final window, against 1.602 V (tt).
+The schematic's single l=1200 instances of xr3 and xr4 have the same fault, so rect_core on the schematic reads
+1.40 V and is still falling after 3 us.
+
+In the macro, the extracted core carries its own RF feed (about 42 fF from each port to its bridge node and 25 fF
+to ground), so the top level's wire-load estimates on RFP and RFN counted it twice and detuned the match: the sens
+bench gave 1.335 V at tt instead of 1.536 V. Without them it gave 1.5365 V (scratch configuration).
+
 Comparator offset against the trim range
 ----------------------------------------
 

@@ -37,10 +37,19 @@ form (doc/failures.rst). Worst figure over the corners the row names.
 | Window margin with power-good high | >= 0 mV | 6.3 mV tt, 7.8 mV ss; no figure at ff, where the -10 dBm cycle never reaches power-good (signoff sim) | ff | open |
 | Shunt current from 1.0 to 1.6 V | <= 1 uA | 0.011 uA in the slow rise from 0 V (signoff sim) | ss | met, schematic |
 | Power-good level from 1.0 to 1.6 V | <= 0.3 V | 0.091 V (signoff sim) | ff | met, schematic |
+| Drawn core alone, -10 dBm into 100 kOhm (isar_rect configuration) | >= 1.0 V | 1.5825 V, extracted (`make layout`) | ff | met, extracted |
 | Model, trim logic, flow | see the specification | not built yet | | open |
 
 Every open row stands in `signoff/pending` with its figure. The run took 2318 s for the rows on 8 cores, and
 34 s for the planted fault (the limiter's nulling resistor a tenth of its length, caught by the phase-margin row).
+
+## Layout
+
+The rectifier core is drawn by a klayout.db script (layout/isar_rect.py), 127.0 x 130.35 um. The bridge devices are
+interdigitated about the RFP/RFN axis, the port and pumping capacitors are mirrored, and the four xhigh_po
+resistors lie as 50 um segments in a bank below. The picture is made by `make layout-plot`.
+
+![drawn rectifier core](doc/isar_rect_layout.png)
 
 ## Use
 
@@ -49,7 +58,9 @@ Every open row stands in `signoff/pending` with its figure. The run took 2318 s 
 | `make sim CORNER=tt TEMP=27 PIN=-10` | one steady-state transient of the whole macro into 100 kOhm (sens bench) |
 | `make pce SWEEP=-20:10:1` | PCE against input power into 30 kOhm, limiter disabled |
 | `make trim CODE=auto` | the trim search bench (or `CODE=0..15` to force a code) |
-| `make layout`, `make model` | not built yet: they say so and exit non-zero |
+| `make layout` | draws the rectifier core (layout/isar_rect.py), extracts it, merges the inner resistor segments (tools/merge_resistors.py) and runs `signoff run signoff/isar_rect.toml`: DRC, LVS and the core's own bench |
+| `make layout-plot` | redraws doc/isar_rect_layout.png from the GDS |
+| `make model` | not built yet: says so and exits non-zero |
 | `make test` | the project's own tests, then `signoff run` on each configuration, then the open-item list |
 
 `make sim` and `make test` do all the set-up on a fresh machine; `.ci/run` installs the system packages and calls
