@@ -18,7 +18,7 @@ enables the microcontroller. The main figure is 1.0 V held across 100 kOhm from 
 
 ## Results
 
-Figures on the schematic (no layout extracted yet; tt 27 C, ss -40 C, ff 85 C). Rows marked "whole run" come from
+Figures on the schematic, from runs made before the rectifier core was drawn (tt 27 C, ss -40 C, ff 85 C); every macro bench now simulates the core extracted from its layout, and the drawn core's own figures are marked extracted. Rows marked "whole run" come from
 one `signoff run signoff/isarectifier.toml` with the mismatch samples the row names; rows marked "signoff sim"
 come from `signoff sim` of the bench alone at each corner, without mismatch samples, after the limiter's fourth
 form (doc/failures.rst). Worst figure over the corners the row names.
@@ -61,7 +61,7 @@ resistors lie as 50 um segments in a bank below. The picture is made by `make la
 | `make layout` | draws the rectifier core (layout/isar_rect.py), extracts it, merges the inner resistor segments (tools/merge_resistors.py) and runs `signoff run signoff/isar_rect.toml`: DRC, LVS and the core's own bench |
 | `make layout-plot` | redraws doc/isar_rect_layout.png from the GDS |
 | `make model` | not built yet: says so and exits non-zero |
-| `make test` | the project's own tests, then `signoff run` on each configuration, then the open-item list |
+| `make test` | the project's own tests, then `make layout` (the core's configuration), `signoff run` on the macro's configuration, and the open-item list |
 
 `make sim` and `make test` do all the set-up on a fresh machine; `.ci/run` installs the system packages and calls
 `make test`. Each target checks its variables before anything runs, so a bad corner, power, sweep or code stops
