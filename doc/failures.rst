@@ -250,6 +250,16 @@ In the macro, the extracted core carries its own RF feed (about 42 fF from each 
 to ground), so the top level's wire-load estimates on RFP and RFN counted it twice and detuned the match: the sens
 bench gave 1.335 V at tt instead of 1.536 V. Without them it gave 1.5365 V (scratch configuration).
 
+Extracted core in the macro's benches
+-------------------------------------
+
+With the extracted core in every macro bench (and the top level's RF wire estimates dropped), scratch runs met the
+main figure (1.537 V tt, 1.558 V ss, 1.490 V ff), softstart at every corner and powerup at every corner (6.3, 8.0
+and 0.7 mV), but the whole sign-off run failed in the PCE sweep at ss: at -12 dBm the domain sat near 0.65 V and
+every final run still charged the store by 0.43 uA, so after four refinements no settled window was found
+(whole run, 3487 s for the rows). The macro's configuration went back to the schematic core until the sweep settles
+there.
+
 Comparator offset against the trim range
 ----------------------------------------
 

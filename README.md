@@ -18,7 +18,7 @@ enables the microcontroller. The main figure is 1.0 V held across 100 kOhm from 
 
 ## Results
 
-Figures on the schematic, from runs made before the rectifier core was drawn (tt 27 C, ss -40 C, ff 85 C); every macro bench now simulates the core extracted from its layout, and the drawn core's own figures are marked extracted. Rows marked "whole run" come from
+Figures on the schematic (the rectifier core is drawn and signed off alone, but the macro's benches simulate its schematic; tt 27 C, ss -40 C, ff 85 C). Rows marked "whole run" come from
 one `signoff run signoff/isarectifier.toml` with the mismatch samples the row names; rows marked "signoff sim"
 come from `signoff sim` of the bench alone at each corner, without mismatch samples, after the limiter's fourth
 form (doc/failures.rst). Worst figure over the corners the row names.
