@@ -25,23 +25,25 @@ form (doc/failures.rst). Worst figure over the corners the row names.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Output into 100 kOhm at -10 dBm | >= 1.0 V | 1.387 V (1.530 tt, 1.526 ss) | ff | met, schematic |
-| Peak PCE into 30 kOhm, limiter off | >= 30% | 61.7% (63.0 tt, 63.2 ff), at -6 dBm | ss | met, schematic |
-| PCE range at >= 0.9 of peak | >= 3.5x (stretch 4.5x) | 0x: upper edge not reached within 1.95 V | tt | open |
-| Output at +10 dBm, no load | 1.82 to 1.95 V | 1.835 to 1.964 V nominal (signoff sim); with 8 samples at ss 1.660 V low and 2.011 V high | ss | open |
+| Output into 100 kOhm at -10 dBm | >= 1.0 V | 1.371 V (1.536 tt, 1.513 ss) (signoff sim) | ff | met, schematic |
+| Peak PCE into 30 kOhm, limiter off | >= 30% | 61.7% (63.0 tt, 63.3 ff) (signoff sim) | ss | met, schematic |
+| PCE range at >= 0.9 of peak | >= 3.5x (stretch 4.5x) | 0x: upper edge not reached within 1.95 V (signoff sim) | tt | open, schematic |
+| Output at +10 dBm, no load | 1.82 to 1.95 V | 1.835 to 1.964 V nominal (signoff sim); with 8 samples at ss 1.660 V low and 2.011 V high | ss | open, schematic |
 | Limiter phase margin, 10 uA to 2 mA | >= 50 deg | 60.9 deg (signoff sim) | tt, 1 mA | met, schematic |
-| Rising power-good threshold after trim | 1.72 to 1.78 V | 1.744 to 1.759 V over 72 runs | ff 85 C | met, schematic |
-| Hysteresis | 60 to 140 mV | 73.6 to 84.7 mV over 72 runs | tt 85 C | met, schematic |
+| Rising power-good threshold after trim | 1.72 to 1.78 V | 1.745 to 1.756 V over 72 runs (whole run) | tt -40 C | met, schematic |
+| Hysteresis | 60 to 140 mV | 73.0 to 77.1 mV over 72 runs (whole run) | tt 85 C | met, schematic |
 | Quiescent current at 1.8 V | <= 4 uA | 2.90 uA, of it the bridge with the match 0.22 uA (signoff sim) | tt | met, schematic |
 | Window margin with power-good high, typical | >= 0 mV | 6.3 mV (signoff sim) | tt | met, schematic |
-| Window margin with power-good high | >= 0 mV | 6.3 mV tt, 7.8 mV ss; no figure at ff, where the -10 dBm cycle never reaches power-good (signoff sim) | ff | open |
+| Window margin with power-good high | >= 0 mV | 6.3 mV tt, 7.8 mV ss; no figure at ff, where the -10 dBm cycle never reaches power-good (signoff sim) | ff | open, schematic |
 | Shunt current from 1.0 to 1.6 V | <= 1 uA | 0.011 uA in the slow rise from 0 V (signoff sim) | ss | met, schematic |
 | Power-good level from 1.0 to 1.6 V | <= 0.3 V | 0.091 V (signoff sim) | ff | met, schematic |
 | Drawn core alone, -10 dBm into 100 kOhm (isar_rect configuration) | >= 1.0 V | 1.5825 V, extracted (`make layout`) | ff | met, extracted |
 | Model, trim logic, flow | see the specification | not built yet | | open |
 
-Every open row stands in `signoff/pending` with its figure. The run took 2318 s for the rows on 8 cores, and
-34 s for the planted fault (the limiter's nulling resistor a tenth of its length, caught by the phase-margin row).
+Every open row stands in `signoff/pending` with its figure. The whole run is the sign-off run of commit 88ceeb8
+(extracted core in the benches; the trim bench does not simulate the rectifier, so its rows hold for this tree):
+3487 s for the rows on 8 cores, and 33 s for the planted fault (the limiter's nulling resistor a tenth of its
+length, caught by the phase-margin row). The whole CI was not run on this tree.
 
 ## Layout
 
