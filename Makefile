@@ -9,7 +9,7 @@ PYTHON ?= python3
 # the kit's layout scripts need the python that carries the klayout module
 PYTHON_EXE ?= python3
 
-.PHONY: sim pce trim layout layout-plot model test unit signoff pending clean
+.PHONY: sim pce trim layout layout-plot model test unit signoff pending crossings clean
 
 sim:
 	@$(PYTHON) tools/check_args.py CORNER=$(CORNER) TEMP=$(TEMP) PIN=$(PIN)
@@ -53,6 +53,31 @@ signoff:
 pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep . || true
+
+# crossings of the specification's ranges, outside CI
+CROSSINGS_JOBS ?= 2
+CROSSING_BENCHES ?= sens loop trim
+CROSSING_CASES := ss_m40c ff_85c ss_85c ff_m40c ss_rc_low ff_rc_high
+
+# These benches take no {vdd} (the rectifier, the limiter or the tester sets the domain), and
+# signoff refuses --at vdd for them, so each case is set by its corner and temperature alone.
+crossing_ss_m40c := --corner ss --at temp=-40
+crossing_ff_85c := --corner ff --at temp=85
+crossing_ss_85c := --corner ss --at temp=85
+crossing_ff_m40c := --corner ff --at temp=-40
+crossing_ss_rc_low := --corner ss_rc_low --at temp=-40
+crossing_ff_rc_high := --corner ff_rc_high --at temp=85
+
+crossings:
+	$(MAKE) -k -j $(CROSSINGS_JOBS) $(addprefix crossing-,$(CROSSING_CASES))
+	@for case in $(CROSSING_CASES); do echo "crossing $$case"; cat build/crossings/$$case/spec/table.md || exit 1; done
+
+# A missed row must not stop the other cases, so the recipe ignores signoff's exit status and
+# the table shows each case's verdict.
+crossing-%:
+	@mkdir -p build/crossings
+	-$(SIGNOFF) sim corners/crossings.toml $(CROSSING_BENCHES) $(crossing_$*) --samples 0 -j 1 \
+		--out build/crossings/$* > build/crossings/$*.log 2>&1
 
 clean:
 	rm -rf build

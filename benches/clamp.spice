@@ -19,7 +19,8 @@ rtest TEST 0 100k
 
 .ic v(VDD)=0 v(PG)=0
 
-.save v(VDD) v(PG) v(RFP) v(RFN) v(xdut.xrect.GP1) v(xdut.xrect.GP2)
+.save v(VDD) v(PG) v(RFP) v(RFN)
+.save v(xdut.xrect.BP) v(xdut.xrect.BN) v(xdut.xrect.GP1) v(xdut.xrect.GP2) v(xdut.xrect.SENSE)
 .save @m.xdut.xlim.xsh.msky130_fd_pr__nfet_01v8[id]
 .tran 0.1n {tstop} 0 25p
 
@@ -41,15 +42,57 @@ meas tran pg_win_min min v(pg) from=$&tbeg to=$&tend
 meas tran vdd_win_avg avg v(vdd) from=$&tbeg to=$&tend
 meas tran ishunt avg @m.xdut.xlim.xsh.msky130_fd_pr__nfet_01v8[id] from=$&tbeg to=$&tend
 
-* device stress over the whole run: rf lines against both rails, pumped gates against the lines
+* rf lines against both rails, over the whole run
 let pull_up = max(v(rfp), v(rfn))
 let pull_down = max(v(vdd) - v(rfp), v(vdd) - v(rfn))
-let rf_stress = max(pull_up, pull_down)
-let ox1 = max(abs(v(xdut.xrect.gp1) - v(rfp)), abs(v(xdut.xrect.gp1) - v(vdd)))
-let ox2 = max(abs(v(xdut.xrect.gp2) - v(rfn)), abs(v(xdut.xrect.gp2) - v(vdd)))
-let ox3 = max(abs(v(rfp) - v(rfn)), max(ox1, ox2))
-let v_rf_max = vecmax(rf_stress)
-let v_ox_max = vecmax(ox3)
+let v_rf_max = vecmax(max(pull_up, pull_down))
+
+* bridge and clamp devices, every terminal pair, over the whole run and over the window
+* The port lines sit behind the series capacitors, so every pair is taken on the core's own
+* nodes. A vector that is missing leaves stress_ok at zero, and no stress figure is printed.
+let stress_ok = 0
+let bp = v(xdut.xrect.bp)
+let bn = v(xdut.xrect.bn)
+let gp1 = v(xdut.xrect.gp1)
+let gp2 = v(xdut.xrect.gp2)
+let sense = v(xdut.xrect.sense)
+let domain = v(vdd)
+let stress_ok = (length(bp) + length(bn) + length(gp1) + length(gp2) + length(sense) + length(domain)) eq 6*length(time)
+
+if stress_ok
+  * gate against drain, source and bulk
+  let ox_mn1 = max(abs(bn - bp), abs(bn))
+  let ox_mn2 = max(abs(bp - bn), abs(bp))
+  let ox_mp1 = max(abs(gp1 - bp), abs(gp1 - domain))
+  let ox_mp2 = max(abs(gp2 - bn), abs(gp2 - domain))
+  let ox_mn5 = max(max(abs(sense - gp1), abs(sense - domain)), abs(sense))
+  let ox_mn6 = max(max(abs(sense - gp2), abs(sense - domain)), abs(sense))
+
+  * drain to source and the junctions
+  let ds_mn1 = abs(bp)
+  let ds_mn2 = abs(bn)
+  let ds_mp1 = abs(domain - bp)
+  let ds_mp2 = abs(domain - bn)
+  let ds_mn5 = max(abs(domain - gp1), abs(gp1))
+  let ds_mn6 = max(abs(domain - gp2), abs(gp2))
+
+  let ox_all = max(max(max(ox_mn1, ox_mn2), max(ox_mp1, ox_mp2)), max(ox_mn5, ox_mn6))
+  let ds_all = max(max(max(ds_mn1, ds_mn2), max(ds_mp1, ds_mp2)), max(ds_mn5, ds_mn6))
+  let v_ox_max = vecmax(ox_all)
+  let v_ox_win = vecmax(ox_all*(time ge tbeg))
+  let v_ds_max = vecmax(ds_all)
+  let t_ox_max_us = 1e6*vecmax(time*(ox_all ge v_ox_max))
+
+  set worst = none
+  let worst_v = 0
+  foreach device mn1 mn2 mp1 mp2 mn5 mn6
+    let device_v = vecmax(ox_$device)
+    if device_v gt worst_v
+      let worst_v = device_v
+      set worst = $device
+    end
+  end
+end
 
 let vout_max = vdd_peak_start
 if vdd_win_max gt vout_max
@@ -69,7 +112,15 @@ echo "vdd_peak_start = $&vdd_peak_start"
 echo "vout_avg = $&vdd_win_avg"
 echo "ishunt_ma = $&ishunt_ma"
 echo "v_rf_max = $&v_rf_max"
-echo "v_ox_max = $&v_ox_max"
+if stress_ok
+  echo "v_ox_max = $&v_ox_max"
+  echo "t_ox_max_us = $&t_ox_max_us"
+  echo "v_ox_win = $&v_ox_win"
+  echo "v_ds_max = $&v_ds_max"
+  echo "clamp: worst oxide on x$worst"
+else
+  echo "clamp: a bridge node was not saved, no stress figure printed"
+end
 echo "run_s = $&run_s"
 .endc
 .end

@@ -260,6 +260,14 @@ every final run still charged the store by 0.43 uA, so after four refinements no
 (whole run, 3487 s for the rows). The macro's configuration went back to the schematic core until the sweep settles
 there.
 
+The cause was in the sweep's refinement, not in the core. A final run that had not settled stepped along the short
+runs' slope from the final of least current, which was always the first one, so every later final started from the
+same 0.6486 V and ended at 0.6494 V with 0.43 uA still charging the store. Within one final run the domain and the
+store current move along the same line as between settled points, because the store's own time constant (about
+5 us here) is longer than the run. Refinement now steps from the latest final along that run's own slope. The
+sweep at ss then settled at -12 dBm on its third final (0.658 V, 0.30% of the load current in the store) and gave
+a peak of 64.4% at -6 dBm on the extracted core (``signoff sim signoff/isarectifier.toml pce --corner ss``, 545 s).
+
 Comparator offset against the trim range
 ----------------------------------------
 
@@ -302,3 +310,28 @@ The iq bench read 0.478 uA from the bridge with the match at 1.8 V (tt), above i
 divider alone draws 0.35 uA. A 16 MOhm divider at the same ratio measured 0.216 uA at tt (0.175 ss, 0.508 ff) in a
 later run and kept the unloaded domain at -10 dBm above 1.80 V at every corner (+8.3, +6.8, +1.6 uA at 1.8 V), but
 it came after the whole sign-off run of this release and is not in it.
+
+Oxide stress at +10 dBm, three attempts (F14)
+---------------------------------------------
+
+The clamp bench now takes every terminal pair of the core's devices on the core's own nodes (BP, BN, GP1, GP2,
+SENSE, the domain and ground), since the port lines sit behind the series capacitors. On the schematic at tt the
+worst pair is MN1's gate against its drain (BN against BP), 3.37 V at 1.41 us of the cold start: the bridge nodes
+swing 0.5 to 0.8 V beyond both rails at milliampere currents (BP from -0.41 to 2.68 V with the domain held at
+1.884 V), so holding the domain does not bound the bridge's gate-drain voltage (clamp, tt, schematic). Three changes
+were tried at tt, each driven by the limiter's shunt gate:
+
+1. SENSE pulled to ground by a small nmos on the shunt gate: the pumped gates stay within 0.19 to 1.79 V (3.8 V
+   before), but BP still reaches 2.68 V and v_ox_max is 3.15 V (scratch run of the clamp deck).
+2. As 1, with an nmos of 4 um between BP and BN: the switch conducts near the swing's peaks, the shunt gate
+   settles near 0.82 V and the limiter's current halves (0.31 mA). v_ox_max 3.04 V, 2.71 V over the clamped window,
+   v_rf_max 2.76 V, the clamped domain 1.878 to 1.882 V, and -10 dBm into 100 kOhm 1.526 V (clamp and sens, tt,
+   schematic).
+3. As 1, with an nmos from each bridge node to ground (w=4, and lvt w=8): they saturate with the gate near 0.8 V and
+   act as current limits, v_ox_max 3.09 and 3.06 V (scratch runs).
+
+Every path driven by the limiter is idle during the cold start, where BN against BP reaches 3.0 to 3.1 V before
+the limiter catches: from about 0.9 V on the domain the full field drives the gate-drain pair past 2.1 V. The row
+needs a limit driven by the swing itself, which also acts in the cold start, or bridge devices of the kit's 5 V
+oxide; neither is built. None of the three was kept, since each adds a port to the drawn core and none meets the
+row. The row stays open with the figure of the landed core.

@@ -8,9 +8,7 @@ xlim VDD VSS TAPL VREF IBIAS IBC LIMEN isar_limiter
 xpg VDD VSS TAPC VREF IBC TEST PG HYST isar_pgcomp
 
 * wire loads, estimated from the floorplan
-* rf feed: 150 um of met3 each side at about 0.1 fF/um
-cwrfp RFP VSS 15f
-cwrfn RFN VSS 15f
+* the rf feed is inside the drawn core's extraction (about 42 fF to each bridge node)
 * domain and ground are wide straps, their capacitance is inside the store
 * tap lines: 60 um of met1 at about 0.08 fF/um
 cwtapc TAPC VSS 5f

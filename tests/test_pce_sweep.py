@@ -7,7 +7,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "tools"))
 
 from pce_sweep import (PERIOD, bridge_ratios, first_guess, local_slope, next_start, past_rating, powers, refine,  # noqa: E402
-                       settled_level)
+                       run_slope, settled_level)
 
 
 class Powers(unittest.TestCase):
@@ -69,6 +69,31 @@ class Refine(unittest.TestCase):
         # two finals that barely differ would send their own line far off
         finals = [(0.6536, 0.352e-6), (0.6597, 0.348e-6)]
         self.assertAlmostEqual(refine(finals, slope=-50e-6), 0.6597 + 0.348 / 50)
+
+    def test_latest_final_along_its_own_slope(self):
+        # the final of least current would send every refinement back to one start
+        finals = [(0.6445, 0.274e-6), (0.6494, 0.415e-6)]
+        latest = (0.6494, 0.415e-6, -45e-6)
+        self.assertAlmostEqual(refine(finals, -66e-6, latest), 0.6494 + 0.415 / 45)
+
+    def test_bracket_before_own_slope(self):
+        finals = [(0.66, 0.35e-6), (0.67, -0.65e-6)]
+        self.assertAlmostEqual(refine(finals, -50e-6, (0.67, -0.65e-6, -20e-6)), 0.6635)
+
+
+class RunSlope(unittest.TestCase):
+    def waves(self, tau):
+        # a store of 200 pF charging towards 0.70 V through 25 kohm from 0.65 V
+        time = [index * PERIOD / 4 for index in range(4 * 900 + 1)]
+        v_dd = [0.70 - 0.05 * math.exp(-instant / tau) for instant in time]
+        i_store = [(0.70 - volts) / 25e3 for volts in v_dd]
+        return {"time": time, "v_dd": v_dd, "i_store": i_store}
+
+    def test_store_time_constant(self):
+        self.assertAlmostEqual(run_slope(self.waves(5e-6)), -1 / 25e3, delta=1e-9)
+
+    def test_still_domain_has_none(self):
+        self.assertIsNone(run_slope(self.waves(1.0)))
 
 
 class LocalSlope(unittest.TestCase):

@@ -209,13 +209,14 @@ def next_start(tried, slope=None):
     return min(max(estimate, 0.5 * min(voltages), 0.01), 2 * max(voltages), 3.0)
 
 
-def refine(finals, slope):
+def refine(finals, slope, latest=None):
     """Next start from the final runs at one power.
 
-    Between the closest pair that brackets the crossing when there is one. Otherwise a step along
-    the slope of the short runs from the final of least current: two finals close together can
-    differ by as much through the bridge's own slow settling as through the store voltage, so
-    their own line is not trusted.
+    Between the closest pair that brackets the crossing when there is one. Otherwise a step from
+    the latest final along its own slope (latest is its volts, amperes and slope along the run),
+    or, without that, along the slope of the short runs from the final of least current: two
+    finals can differ by as much through the bridge's own slow settling as through the store
+    voltage, so their line is not trusted.
     """
     charging = [point for point in finals if point[1] > 0]
     draining = [point for point in finals if point[1] <= 0]
@@ -223,8 +224,33 @@ def refine(finals, slope):
         low = max(charging)
         high = min(draining)
         return settle_point(low[0], low[1], high[0], high[1])
+    if latest:
+        volts, amperes, own = latest
+        return volts - amperes / own
     volts, amperes = min(finals, key=lambda point: abs(point[1]))
     return volts - amperes / slope
+
+
+def run_slope(waves):
+    """Slope of the store current against the domain along one run, from its last two thirds.
+
+    The store's own time constant is several microseconds, so within one final run the domain and
+    the store current move along the same line as between settled points. None when the domain
+    hardly moves or the current does not fall as the domain rises.
+    """
+    time_axis = waves["time"]
+    stop = time_axis[-1]
+    width = math.floor((stop - time_axis[0]) / 3 / PERIOD) * PERIOD
+    middle = (stop - 2 * width, stop - width)
+    last = (stop - width, stop)
+    v_middle = window_mean(time_axis, waves["v_dd"], *middle)
+    v_last = window_mean(time_axis, waves["v_dd"], *last)
+    if abs(v_last - v_middle) < 1e-4:
+        return None
+    i_middle = window_mean(time_axis, waves["i_store"], *middle)
+    i_last = window_mean(time_axis, waves["i_store"], *last)
+    slope = (i_last - i_middle) / (v_last - v_middle)
+    return slope if slope < 0 else None
 
 
 def local_slope(tried, volts):
@@ -295,7 +321,8 @@ def settle(folder, pin, vstart, slope, ratios):
                 return {"pin_dbm": pin, "vout": volts, "past_rating": True}
             tried.append((volts, amperes))
             ratios = bridge_ratios(waves, extrapolate=True)
-            vstart = refine(tried, slope)
+            own = run_slope(waves)
+            vstart = refine(tried, slope, (volts, amperes, own) if own else None)
             continue
         figures["pin_dbm"] = pin
         figures["v_start"] = vstart

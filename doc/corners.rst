@@ -1,0 +1,235 @@
+Corners and crossings
+=====================
+
+Every row of the macro's configuration holds at three corners. The supply is the domain's level wherever a bench
+forces it, and the bench supplies a 0.6 V reference and a PTAT bias of 100 nA at 27 C, so the bias follows the
+corner's temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+     - ``vref``
+     - ``ibias``
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+     - 0.6 V
+     - 100 nA
+   * - ss
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+     - 0.6 V
+     - 78 nA
+   * - ff
+     - ff
+     - 1.95 V
+     - 85 C
+     - low
+     - 0.6 V
+     - 119 nA
+
+Crossings
+---------
+
+The specification's ranges also allow corners that pair the devices with the other end of temperature, supply or
+passives. Each block's shortest bench is run once at these crossings, outside CI, by ``make crossings``. The
+benches are sens for the rectifier and the store, loop for the limiter, and trim for the sense string and the
+power-good comparator. At tt they took 318 s, 3 s for each of the four shunt currents, and 37 s. The softstart bench,
+which shows the limiter's start-up, takes 14 to 18 minutes a corner and was not run at the crossings.
+
+None of these benches takes the corner's supply. The rectifier makes the domain in sens, the limiter holds it in
+loop, and the tester ramps it from 1.55 to 1.90 V in trim, so signoff refuses ``--at vdd`` for them. A crossing
+in supply therefore reduces to its temperature, and the ff devices at 1.62 V and 85 C run as the ff corner. A
+temperature set by ``--at temp`` leaves the corner's bias as it is, so ``ss_85c`` runs with the 78 nA of the ss
+corner and ``ff_m40c`` with the 119 nA of the ff corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Devices
+     - Temperature
+     - Resistors and capacitors
+     - Crossing
+   * - ``ss_m40c``
+     - ss
+     - -40 C
+     - high
+     - ss at 1.62 V and -40 C, and passives high with ss devices (the ss corner)
+   * - ``ff_85c``
+     - ff
+     - 85 C
+     - low
+     - ff at 1.62 V and 85 C, and passives low with ff devices (the ff corner)
+   * - ``ss_85c``
+     - ss
+     - 85 C
+     - high
+     - ss at 1.95 V and 85 C
+   * - ``ff_m40c``
+     - ff
+     - -40 C
+     - low
+     - ff at 1.95 V and -40 C
+   * - ``ss_rc_low``
+     - ss
+     - -40 C
+     - low
+     - passives low with ss devices
+   * - ``ff_rc_high``
+     - ff
+     - 85 C
+     - high
+     - passives high with ff devices
+
+The two corners with passives opposite the devices are defined in corners/crossings.toml, which includes the
+macro's configuration and is never run by CI (it lies outside signoff/). They keep the supply, temperature, reference and bias of their device
+corner. The locked trim rows carry mismatch samples, which ``--samples 0`` leaves out, so the same file holds the
+nominal part to the same limits in the rows ``pg_rise_nominal`` and ``pg_hyst_nominal``.
+
+Each case runs as ``signoff sim corners/crossings.toml sens loop trim --corner CORNER --at temp=TEMP --samples 0
+-j 1 --out build/crossings/CASE``, two cases at a time, and ``make crossings`` then prints signoff's own table of each case. Note that a crossing run is no sign-off, and each verdict below is signoff's
+status of the row in that run.
+
+Results
+-------
+
+The table holds one run of every case on the schematic of commit 36999bc. The six cases took 31 minutes on two
+cores. The first four cases ran through signoff/isarectifier.toml, which has no nominal trim rows, so their trim
+rows below come from a second run of the trim bench alone through corners/crossings.toml, with ``--out
+build/crossings/CASE_trim``. The last two cases ran as ``make crossings`` runs them now. The sens
+row's own words say extracted core, but every figure here is from the schematic. The worst of the four shunt
+currents is given for loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Bench
+     - Row
+     - Figure
+     - Verdict
+     - Arguments after ``signoff sim CONFIG BENCHES``
+   * - ``ss_m40c``
+     - sens
+     - ``vout_m10dbm``
+     - 1.513 V
+     - met
+     - ``--corner ss --at temp=-40``
+   * - ``ss_m40c``
+     - loop
+     - ``limiter_pm``
+     - 65.0 deg at 1 mA
+     - met
+     - ``--corner ss --at temp=-40``
+   * - ``ss_m40c``
+     - trim
+     - ``pg_rise_nominal``, ``pg_hyst_nominal``
+     - 1.7511 V, 75.7 mV (code 7)
+     - met
+     - ``--corner ss --at temp=-40``
+   * - ``ff_85c``
+     - sens
+     - ``vout_m10dbm``
+     - 1.371 V
+     - met
+     - ``--corner ff --at temp=85``
+   * - ``ff_85c``
+     - loop
+     - ``limiter_pm``
+     - 65.4 deg at 1 mA
+     - met
+     - ``--corner ff --at temp=85``
+   * - ``ff_85c``
+     - trim
+     - ``pg_rise_nominal``, ``pg_hyst_nominal``
+     - 1.7492 V, 75.2 mV (code 8)
+     - met
+     - ``--corner ff --at temp=85``
+   * - ``ss_85c``
+     - sens
+     - ``vout_m10dbm``
+     - 1.523 V
+     - met
+     - ``--corner ss --at temp=85``
+   * - ``ss_85c``
+     - loop
+     - ``limiter_pm``
+     - 66.3 deg at 1 mA
+     - met
+     - ``--corner ss --at temp=85``
+   * - ``ss_85c``
+     - trim
+     - ``pg_rise_nominal``, ``pg_hyst_nominal``
+     - 1.7495 V, 75.3 mV (code 7)
+     - met
+     - ``--corner ss --at temp=85``
+   * - ``ff_m40c``
+     - sens
+     - ``vout_m10dbm``
+     - 1.401 V
+     - met
+     - ``--corner ff --at temp=-40``
+   * - ``ff_m40c``
+     - loop
+     - ``limiter_pm``
+     - 56.4 deg at 1 mA
+     - met
+     - ``--corner ff --at temp=-40``
+   * - ``ff_m40c``
+     - trim
+     - ``pg_rise_nominal``, ``pg_hyst_nominal``
+     - 1.7525 V, 75.9 mV (code 8)
+     - met
+     - ``--corner ff --at temp=-40``
+   * - ``ss_rc_low``
+     - sens
+     - ``vout_m10dbm``
+     - 1.335 V
+     - met
+     - ``--corner ss_rc_low --at temp=-40``
+   * - ``ss_rc_low``
+     - loop
+     - ``limiter_pm``
+     - 72.5 deg at 100 uA
+     - met
+     - ``--corner ss_rc_low --at temp=-40``
+   * - ``ss_rc_low``
+     - trim
+     - ``pg_rise_nominal``, ``pg_hyst_nominal``
+     - 1.7508 V, 75.4 mV (code 7)
+     - met
+     - ``--corner ss_rc_low --at temp=-40``
+   * - ``ff_rc_high``
+     - sens
+     - ``vout_m10dbm``
+     - 1.490 V
+     - met
+     - ``--corner ff_rc_high --at temp=85``
+   * - ``ff_rc_high``
+     - loop
+     - ``limiter_pm``
+     - 56.4 deg at 1 mA
+     - met
+     - ``--corner ff_rc_high --at temp=85``
+   * - ``ff_rc_high``
+     - trim
+     - ``pg_rise_nominal``, ``pg_hyst_nominal``
+     - 1.7496 V, 75.5 mV (code 8)
+     - met
+     - ``--corner ff_rc_high --at temp=85``
+
+Every case met every row, so no block stopped working at a crossing. The phase margin is lowest with ff devices
+(56.4 deg at 1 mA, both cold and with high passives), against 60.9 deg at tt. The lowest output is 1.335 V, with ss
+devices and low passives. The sens bench took 283 to 442 s a case, the trim bench 28 to 37 s, and each loop point
+2 to 45 s, except the 10 uA point at ss and -40 C. Its operating point landed only after several of the bench's
+node-set guesses, which took 672 s.
