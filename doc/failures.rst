@@ -335,3 +335,11 @@ the limiter catches: from about 0.9 V on the domain the full field drives the ga
 needs a limit driven by the swing itself, which also acts in the cold start, or bridge devices of the kit's 5 V
 oxide; neither is built. None of the three was kept, since each adds a port to the drawn core and none meets the
 row. The row stays open with the figure of the landed core.
+
+Reset test blind to a flop
+--------------------------
+
+In the first form of the trim logic's reset test, TEST took random known values before reset. A known low on TEST
+clears ``done`` through the mission-mode branch, so a copy of the logic with the reset of ``done`` removed still
+printed ``reset_unknown = 0`` (scratch copy, Icarus). TEST now stays unknown until reset is asserted, and the same
+copy gives 8 unknown output bits; copies without the reset of ``code`` or ``trial`` give 116 and 16.
