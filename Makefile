@@ -9,7 +9,7 @@ PYTHON ?= python3
 # the kit's layout scripts need the python that carries the klayout module
 PYTHON_EXE ?= python3
 
-.PHONY: sim pce trim layout layout-plot model test unit signoff pending crossings clean
+.PHONY: sim pce trim layout layout-plot flow model test unit signoff pending crossings clean
 
 sim:
 	@$(PYTHON) tools/check_args.py CORNER=$(CORNER) TEMP=$(TEMP) PIN=$(PIN)
@@ -37,6 +37,9 @@ layout-plot:
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/isar_rect.py build/gds/isar_rect.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/isar_rect.gds doc/isar_rect_layout.png
+
+flow:
+	$(PYTHON) flow/run.py
 
 model:
 	@echo "make model: the SystemVerilog model is not built yet (signoff/pending, model)" >&2
