@@ -9,28 +9,39 @@ PYTHON ?= python3
 # the kit's layout scripts need the python that carries the klayout module
 PYTHON_EXE ?= python3
 
-.PHONY: sim pce trim layout layout-plot flow model test unit signoff pending crossings clean
+.PHONY: sim pce trim core layout layout-plot flow model test unit signoff pending crossings clean
+
+# the macro's benches simulate the drawn core as extracted
+CORE_GDS := build/gds/isar_rect.gds
+CORE_NETLIST := build/extracted/isar_rect_merged.spice
 
 sim:
 	@$(PYTHON) tools/check_args.py CORNER=$(CORNER) TEMP=$(TEMP) PIN=$(PIN)
+	@$(MAKE) --no-print-directory core
 	$(SIGNOFF) sim $(CONFIG) sens --corner $(CORNER) --at temp=$(TEMP) --at pin=$(PIN) \
 		--samples 0 --out build/sim/sens-$(CORNER)
 
 pce:
 	@$(PYTHON) tools/check_args.py CORNER=$(CORNER) SWEEP=$(SWEEP)
+	@$(MAKE) --no-print-directory core
 	PCE_SWEEP=$(SWEEP) $(SIGNOFF) sim $(CONFIG) pce --corner $(CORNER) \
 		--samples 0 --out build/sim/pce-$(CORNER)
 
 trim:
 	@$(PYTHON) tools/check_args.py CORNER=$(CORNER) TEMP=$(TEMP) CODE=$(CODE)
+	@$(MAKE) --no-print-directory core
 	ISAR_TRIM_CODE=$(CODE) $(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --at temp=$(TEMP) \
 		--samples 0 --out build/sim/trim-$(CORNER)
 
-layout:
+core: $(CORE_NETLIST)
+
+$(CORE_NETLIST): layout/isar_rect.py spice/isar_rect.spice tools/merge_resistors.py
 	mkdir -p build/gds
-	$(PYTHON_EXE) layout/isar_rect.py build/gds/isar_rect.gds
+	$(PYTHON_EXE) layout/isar_rect.py $(CORE_GDS)
 	$(SIGNOFF) extract -D core_netlist= signoff/isar_rect.toml isar_rect
-	$(PYTHON) tools/merge_resistors.py build/extracted/isar_rect.spice build/extracted/isar_rect_merged.spice
+	$(PYTHON) tools/merge_resistors.py build/extracted/isar_rect.spice $(CORE_NETLIST)
+
+layout: core
 	$(SIGNOFF) run signoff/isar_rect.toml
 
 layout-plot:
@@ -50,7 +61,7 @@ test: unit layout signoff pending
 unit:
 	$(PYTHON) tests/run_tests.py
 
-signoff:
+signoff: core
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
@@ -71,7 +82,7 @@ crossing_ff_m40c := --corner ff --at temp=-40
 crossing_ss_rc_low := --corner ss_rc_low --at temp=-40
 crossing_ff_rc_high := --corner ff_rc_high --at temp=85
 
-crossings:
+crossings: core
 	$(MAKE) -k -j $(CROSSINGS_JOBS) $(addprefix crossing-,$(CROSSING_CASES))
 	@for case in $(CROSSING_CASES); do echo "crossing $$case"; cat build/crossings/$$case/spec/table.md || exit 1; done
 

@@ -129,34 +129,39 @@ The first-cut netlists were simulated block by block, which showed six more faul
      - high
      - The bridge draws at most 0.3 uA at 1.8 V with no field and the domain passes 1.80 V at -10 dBm with no
        load; the match stays a DC path in every bench.
-     - iq ``i_bridge_ua``; powerup, part at -10 dBm (power-good rises) and part with the field cut
+     - iq ``i_bridge_ua`` (the project's row ``bridge_current``); powerup, part at -10 dBm (power-good rises) and part
+       with the field cut. Met: 0.217 uA at 1.8 V at tt, 0.152 uA at ss and 0.655 uA at ff (1.95 V) printed;
+       power-good rises in the -10 dBm part at every corner (signoff sim of iq and powerup, extracted core).
    * - F13
      - The limiter's supply lockout had a node with no DC path, so it never released and the limiter never
        turned on.
      - high
      - A detector whose diodes conduct, released between 1.0 and 1.6 V at every corner.
-     - softstart ``shunt_gate_max_*_v`` over the whole rise; clamp at every corner
+     - softstart ``shunt_gate_max_*_v`` over the whole rise; clamp at every corner. Met: the lockout releases at
+       1.29, 1.51 and 1.11 V (tt, ss, ff).
    * - F14
      - At +10 dBm the pumped PMOS gates swung to 3.8 V with the domain held at 1.885 V, 4.3 V across a 1.8 V
        oxide.
      - high
      - Every 1.8 V device within 2.1 V peak on every terminal pair at +10 dBm.
-     - clamp ``v_rf_max`` and ``v_ox_max``
+     - clamp ``v_rf_max`` and ``v_ox_max`` over every terminal pair of the core's devices (the project's row
+       ``oxide_stress``). Open: 3.43, 3.39 and 3.40 V (tt, ss, ff, extracted core) with three attempts recorded
+       in the design-failure notes.
    * - F15
      - nfet_01v8 at w=0.42 l=20 falls in a model bin whose ss parameters are invalid, which stopped every ss run.
      - high
      - Only geometries that solve at ss, tt and ff.
-     - the ss runs of every bench
+     - the ss runs of every bench. Met: every bench runs at ss.
    * - F16
      - The SENSE branch drew 2.85 uA at 1.8 V (tt) against its 0.6 uA budget.
      - medium
      - A branch within 0.6 uA at 1.8 V.
-     - iq ``idd_ua`` at tt
+     - iq ``idd_ua`` at tt. Met: 2.90 uA, of it the SENSE divider 0.11 uA.
    * - F17
      - softstart read a shunt device that the limiter does not have, so its shunt current was never formed.
      - medium
      - The bench reads the limiter's shunt ``xsh``; a missing vector stops the run, so no figure is printed.
-     - softstart at tt
+     - softstart at tt. Met: it reads ``xsh`` at every corner.
 
 Note that TAPC carries a 110 fF MIM lead capacitor from the domain, which speeds the comparator's falling response at
 ss -40 C. It is not a divider of the tap's ratio, and TAPC's capacitance stays at 0.254 pF, within its 0.3 pF.
