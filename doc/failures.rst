@@ -343,3 +343,23 @@ In the first form of the trim logic's reset test, TEST took random known values 
 clears ``done`` through the mission-mode branch, so a copy of the logic with the reset of ``done`` removed still
 printed ``reset_unknown = 0`` (scratch copy, Icarus). TEST now stays unknown until reset is asserted, and the same
 copy gives 8 unknown output bits; copies without the reset of ``code`` or ``trial`` give 116 and 16.
+
+Clamp over mismatch at ss
+-------------------------
+
+With the extracted core, the clamp bench at ss over its eight samples gave 1.677 V low (sample 4) and 2.014 V high
+(sample 6), and two samples held power-good low over the final window (``signoff sim ... clamp --corner ss
+--samples 8``); the nominal corners clamp within 1.870 to 1.946 V. Sample 4, rerun with every limiter node saved,
+showed the sequence: the lockout released at 1.735 V while the pmos bias (pb) was still 1.2 V below the domain
+after its start-up pull-down, and IBIAS was only at 0.1 V because its node charges from the 78 nA pin and its
+start-up detector lags behind 10 MOhm of xhigh_po. With the sinks starved and the sources overdriven, the output
+stage lifted the shunt gate to the domain at once, the domain fell to 1.03 V, and the falling domain dragged pb
+below ground through the pmos gates, which held the shunt on for another microsecond.
+
+A scratch deck of the store, the string and the limiter fed by 0.65 mA (about the +10 dBm start) with twelve
+mismatch seeds reproduces the spread at ss (peaks 1.935 to 2.023 V and, from 3 to 6 us, ranges as wide as 1.70 to
+1.98 V) and shows a second cause in the steady state: where a sample's level path fires near the amplifier's set
+point, the two take turns with a period of about 2 us, because the amplifier's output slews at about 0.1 V/us
+through its 3.2 pF Miller capacitor. The level pair (four 1 x 1 um lvt units a side) has about 5.5 mV sigma at the
+tap against a threshold about 10 mV above the reference. A stronger IBIAS start-up, a weaker or faster pb start-up
+and a 5 MOhm pb detector did not change the spread (the same scratch deck, twelve seeds each).

@@ -1,0 +1,256 @@
+isarectifier datasheet
+======================
+
+isarectifier is a 900 MHz RF-to-DC harvester macro on SKY130 that powers a batteryless microcontroller. A
+differential, fully cross-coupled rectifier with adaptively biased PMOS gates charges a 200 pF MIM store. A shunt
+limiter holds the domain within 1.82 to 1.95 V at high field, and a power-good comparator with trimmed, ratio-set
+hysteresis enables the microcontroller. A 4-bit successive-approximation search, clocked by the production tester,
+trims the rising power-good threshold to 1.75 V, and the code is kept in fuses.
+
+The rectifier core is drawn (127.0 x 130.35 um, 16555 um2) and its extracted netlist is what the macro's benches
+simulate. The store, the sense string, the limiter and the comparator are schematics with estimated wire loads.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - RFP, RFN
+     - input
+     - Differential RF from the antenna through the board's L-match (255 nH in series, 80 fF across the port)
+   * - VDD
+     - supply out
+     - The harvested domain, on the 200 pF store
+   * - VSS
+     - ground
+     -
+   * - VREF
+     - input
+     - 0.6 V reference from the SoC's bandgap
+   * - IBIAS
+     - input
+     - PTAT bias current, 100 nA at 27 C, sourced into the pin
+   * - T0 to T3
+     - input
+     - Trim code for the rising threshold, from the fuses in mission mode or from the trim logic in test
+   * - LIMEN
+     - input
+     - Limiter enable, high in use; low only for characterisation
+   * - TEST
+     - input
+     - High during production trim: power-good carries no hysteresis
+   * - PG
+     - output
+     - Power-good, high while the domain is above the falling threshold after crossing the rising one
+
+The trim logic (rtl/isar_trim.sv) has the ports clk, rst_n, test, pg, fuse[3:0], trim[3:0], code[3:0] and done.
+Outside test, trim equals fuse.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply where forced
+     - Temperature
+     - Passives
+     - IBIAS
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+     - 100 nA
+   * - ss
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+     - 78 nA
+   * - ff
+     - ff
+     - 1.95 V
+     - 85 C
+     - low
+     - 119 nA
+
+The field is 900 MHz from a 50 Ohm differential source, -20 to +10 dBm available. The microcontroller is modelled
+as 100 kOhm behind a low-side NMOS switch driven by PG. The crossings of these corners (devices against
+temperature and against the passives) are given in the corners and crossings page.
+
+Operation
+---------
+
+From an empty store, PG is low and the microcontroller draws nothing while the field charges the store. PG rises
+at the trimmed threshold (1.75 V) and the microcontroller runs. If the harvest is smaller than the load, the domain
+falls to the falling threshold (about 75 mV lower), PG falls within 0.2 us, and the store recharges. Above the
+load's need the limiter shunts the excess and holds the domain near 1.866 V. The limiter and the comparator are
+held off below about 1.0 V by supply lockouts that do not depend on VREF.
+
+Results
+-------
+
+Figures from ``signoff sim`` of each bench alone at each corner, nominal unless samples are named, with the
+extracted core. The whole sign-off run and its figures are listed in the README with the commit they come from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - View
+   * - Output into 100 kOhm at -10 dBm
+     - >= 1.0 V
+     - 1.537
+     - 1.558
+     - 1.490
+     - extracted core
+   * - Peak PCE into 30 kOhm, limiter off
+     - >= 30%
+     - 64.0
+     - 64.4
+     - 62.5
+     - extracted core
+   * - PCE range at >= 0.9 of peak
+     - >= 3.5x
+     - 0 (not met)
+     -
+     -
+     - extracted core
+   * - Output at +10 dBm, no load, lowest
+     - >= 1.82 V
+     - 1.881
+     - 1.677 over 8 samples (not met)
+     - 1.870
+     - extracted core
+   * - Output at +10 dBm, no load, highest
+     - <= 1.95 V
+     - 1.946
+     - 2.014 over 8 samples (not met)
+     - 1.873
+     - extracted core
+   * - Limiter phase margin, 10 uA to 2 mA
+     - >= 50 deg
+     - 60.9
+     - 65.0
+     - 65.4
+     - schematic
+   * - Rising threshold after trim
+     - 1.72 to 1.78 V
+     - 1.745 to 1.756 V over 72 runs (8 samples at -40, 27 and 85 C at each corner)
+     -
+     -
+     - schematic
+   * - Hysteresis
+     - 60 to 140 mV
+     - 73.0 to 77.1 mV over the same 72 runs
+     -
+     -
+     - schematic
+   * - Quiescent current at 1.8 V
+     - <= 4 uA
+     - 2.90
+     -
+     -
+     - extracted core
+   * - Window margin with PG high
+     - >= 0 mV
+     - 6.3
+     - 8.0
+     - 0.69
+     - extracted core
+   * - Shunt current from 1.0 to 1.6 V
+     - <= 1 uA
+     - 0.0018
+     - 0.011
+     - 0.0013
+     - schematic core
+   * - PG level from 1.0 to 1.6 V
+     - <= 0.3 V
+     - 0.029
+     - 0.047
+     - 0.091
+     - schematic core
+   * - Bridge current with the match, no field, 1.8 V
+     - <= 0.3 uA at tt
+     - 0.217
+     - 0.152
+     - 0.655 (1.95 V)
+     - extracted core
+   * - Model against transistors at -10 dBm
+     - <= 5%
+     - not built
+     -
+     -
+     -
+   * - Trim logic: reset test, unknown outputs
+     - 0
+     - 0
+     -
+     -
+     - RTL
+   * - Trim logic routed: setup and hold slack, violations
+     - >= 0 ns, 0
+     - 2396.6 ns, 0.172 ns, 0
+     -
+     -
+     - routed, slow and fast corners
+
+RF stress
+---------
+
+At +10 dBm the bridge nodes swing 0.5 to 0.8 V beyond both rails at milliampere currents, and the pumped PMOS gates
+follow the opposite node. The worst peak on any terminal pair of the core's 1.8 V devices is 3.43 V at tt (3.39 V
+ss, 3.40 V ff), on MP2, and the port lines reach 3.10 V against the rails (clamp bench, extracted core). This is
+above the 2.1 V that the design holds itself to, until a swing-driven RF limit or thick-oxide bridge devices are
+built (see the design-failure notes). At the PCE peak (-6 dBm, limiter off, 1.63 V on 30 kOhm) the bridge nodes
+reach 2.09 V against the rails, so the limit is passed somewhere between -6 and +10 dBm. That crossing power was
+not measured.
+
+Production trim
+---------------
+
+1. Hold the field off and force VDD to 1.754 V (1.750 V plus half an LSB) through the tester's 10 Ohm force line.
+2. Drive TEST high and release rst_n of the trim logic.
+3. Clock the logic at 250 kHz (4 us a period, three comparator delays or more) for 13 clocks. Each bit is tried MSB
+   first, held for two clocks while PG passes the two-flop synchroniser, and decided on the third.
+4. Read code[3:0] when done is high and blow it into the fuses. With TEST low the trim follows the fuses.
+
+One LSB moves the rising threshold by about 8 mV. Code 8 gives about 1.75 V on a nominal part, and the range is
+-64 to +56 mV about it.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - View
+   * - Rectifier core
+     - 127.0 x 130.35 um (16555 um2)
+     - drawn, DRC and LVS clean
+   * - Trim logic
+     - 60 x 60 um die, about 46% placed
+     - routed by the stock flow on sky130hd
+   * - Store
+     - about 0.1 mm2 of MIM (200 pF)
+     - schematic
+
+What was not run
+----------------
+
+The real-number model and its bench, the trim logic's self-checking bench around the model, the PCE sweep and the
+long start-up on the model, and the reader ramp are not built. The clamp rows over mismatch at ss, the PCE range
+and the oxide stress are not met. The softstart figures above are from the schematic core.
