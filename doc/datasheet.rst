@@ -206,6 +206,16 @@ extracted core. The whole sign-off run and its figures are listed in the README 
      -
      - routed, slow and fast corners
 
+Curves
+------
+
+.. image:: pce.png
+
+PCE and output on 30 kOhm against available power, limiter off, at each corner (pce bench, ``signoff sim`` at
+tt, ss and ff on the extracted core). The sweep stops at the last point below the 1.95 V rating. The picture is
+made by ``python3 tools/plot_pce.py doc/pce.png tt=LOG ss=LOG ff=LOG`` from the point lines that the bench prints
+into its command.log.
+
 RF stress
 ---------
 

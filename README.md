@@ -113,5 +113,5 @@ verdict, and only SIGNOFF PASS is signed off. Rows not met yet, and parts not bu
 | R3 | a lost field takes the domain below 1.62 V before power-good falls | powerup part with the field cut at code 4 | power-good falls at 1.626 V (tt), 1.628 V (ss), 1.621 V (ff) |
 | R4 | start-up benches pass without reaching 1.6 V or power-good edges | softstart and powerup print only with the rise and both edges | met: both benches printed no figure without the rise and the edges |
 
-The findings are kept with their failing cases in doc/design_review.rst, and design failures met on the way, with
+The datasheet (doc/datasheet.rst) gives the pins, corners, operation, production trim and RF stress. The findings are kept with their failing cases in doc/design_review.rst, and design failures met on the way, with
 their causes and fixes, in doc/failures.rst.
