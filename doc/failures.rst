@@ -336,6 +336,12 @@ needs a limit driven by the swing itself, which also acts in the cold start, or 
 oxide; neither is built. None of the three was kept, since each adds a port to the drawn core and none meets the
 row. The row stays open with the figure of the landed core.
 
+The plan's fallback was then tried on the schematic core at tt: the bridge as nfet_g5v0d10v5 (w=4 l=0.5) and
+pfet_g5v0d10v5 (w=8 l=0.5), and MN5/MN6 as nfet_g5v0d10v5 (w=2 l=0.5). The clamp held the domain within 1.881 to
+1.884 V with 4.36 V as the worst terminal pair, which a 5 V oxide carries, but at -10 dBm into 100 kOhm the domain
+fell to 0.28 V with the store still feeding the load (sens and clamp, ``--schematic``, scratch copy): the thick
+oxide's threshold costs the main figure, so the fallback was dropped.
+
 Reset test blind to a flop
 --------------------------
 
