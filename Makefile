@@ -53,8 +53,9 @@ flow:
 	$(PYTHON) flow/run.py
 
 model:
-	@echo "make model: the SystemVerilog model is not built yet (signoff/pending, model)" >&2
-	@exit 1
+	@$(PYTHON) tools/check_args.py CORNER=$(CORNER)
+	@$(MAKE) --no-print-directory core
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/sim/model-$(CORNER)
 
 test: unit layout signoff pending
 

@@ -189,10 +189,10 @@ extracted core. The whole sign-off run and its figures are listed in the README 
      - extracted core
    * - Model against transistors at -10 dBm
      - <= 5%
-     - not built
-     -
-     -
-     -
+     - 0.009
+     - 0.068
+     - 0.022
+     - model against extracted core
    * - Trim logic: reset test, unknown outputs
      - 0
      - 0
@@ -261,6 +261,6 @@ Area
 What was not run
 ----------------
 
-The real-number model and its bench, the trim logic's self-checking bench around the model, the PCE sweep and the
-long start-up on the model, and the reader ramp are not built. The clamp rows over mismatch at ss, the PCE range
+The trim logic's self-checking bench around the model, the PCE sweep and the long start-up on the model, the reader
+ramp and the planted fault that moves a model figure are not built. The clamp rows over mismatch at ss, the PCE range
 and the oxide stress are not met. The softstart figures above are from the schematic core.

@@ -369,3 +369,15 @@ point, the two take turns with a period of about 2 us, because the amplifier's o
 through its 3.2 pF Miller capacitor. The level pair (four 1 x 1 um lvt units a side) has about 5.5 mV sigma at the
 tap against a threshold about 10 mV above the reference. A stronger IBIAS start-up, a weaker or faster pb start-up
 and a 5 MOhm pb detector did not change the spread (the same scratch deck, twelve seeds each).
+
+Model fit of the limiter
+------------------------
+
+The first limiter fit forced the domain at 1.87 to 1.93 V through the tester's 10 Ohm line, which put both shunt
+points within 0.2 mV because the loop is stiff; the line through them gave 13.7 S in one run and a falling line in
+the next, so the bench failed. The bench now forces rising currents of 10 uA to 2 mA into the domain and fits the
+voltage against the current. A falling step (2 mA to 1 mA) took the domain to 1.69 V with power-good low for about
+10 us, the held gate of the open clamp rows, so the currents only rise. The limiter's V(I) is not monotonic (1.884,
+1.903, 1.904 and 1.891 V at 0.006, 0.1, 1 and 2 mA, tt), so its transconductance is only roughly fitted; the -10 dBm
+figure does not depend on it. The -20 dBm row of the rectifier table still drifts between windows at 1.4 to 1.6 V
+(-0.83 against -1.30 uA); the -10 and 0 dBm rows agree within 0.01 uA.

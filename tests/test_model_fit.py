@@ -1,0 +1,324 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+from model_fit import (PERIOD, SHUNT_CURRENTS_A, block_figures, crossing, current_staircase,  # noqa: E402
+                       cycle_mean, figure, fit_line, interpolate, limiter_figures, parameter_text,
+                       read_columns, rect_current, staircase)
+
+
+def case(name):
+    return os.path.join(HERE, "cases", name)
+
+
+class Interpolate(unittest.TestCase):
+    def test_between_levels(self):
+        self.assertAlmostEqual(interpolate([0.6, 1.0, 1.4], [10.0, 6.0, 0.0], 1.2), 3.0)
+        self.assertAlmostEqual(interpolate([0.6, 1.0, 1.4], [10.0, 6.0, 0.0], 0.7), 9.0)
+
+    def test_carried_on_outside(self):
+        self.assertAlmostEqual(interpolate([0.6, 1.0, 1.4], [10.0, 6.0, 0.0], 1.6), -3.0)
+        self.assertAlmostEqual(interpolate([0.6, 1.0, 1.4], [10.0, 6.0, 0.0], 0.4), 12.0)
+
+    def test_garbled_tables(self):
+        for levels, values in (([1.0], [1.0]), ([0.6, 1.0], [1.0]), ([1.0, 0.6], [1.0, 2.0]),
+                               ([0.6, 0.6], [1.0, 2.0])):
+            with self.assertRaises(ValueError):
+                interpolate(levels, values, 0.8)
+
+
+class RectCurrent(unittest.TestCase):
+    powers = [-20.0, -10.0, 0.0]
+    levels = [0.6, 1.0, 1.4, 1.8]
+
+    def current(self, p_dbm, volts):
+        # a plane is met exactly by the bilinear table
+        return 30e-6 + 2e-6 * p_dbm - 20e-6 * volts
+
+    def table(self):
+        return [[self.current(p_dbm, volts) for volts in self.levels] for p_dbm in self.powers]
+
+    def test_plane(self):
+        for p_dbm, volts in ((-10.0, 1.5), (-15.0, 1.2), (-3.0, 0.7), (-12.5, 1.9)):
+            self.assertAlmostEqual(rect_current(self.powers, self.levels, self.table(), p_dbm, volts),
+                                   self.current(p_dbm, volts), delta=1e-12)
+
+    def test_power_held_to_the_span(self):
+        table = self.table()
+        self.assertAlmostEqual(rect_current(self.powers, self.levels, table, 10.0, 1.0),
+                               self.current(0.0, 1.0), delta=1e-12)
+        self.assertAlmostEqual(rect_current(self.powers, self.levels, table, -30.0, 1.0),
+                               self.current(-20.0, 1.0), delta=1e-12)
+
+    def test_short_row_fails(self):
+        table = self.table()
+        table[1] = table[1][:-1]
+        with self.assertRaises(ValueError):
+            rect_current(self.powers, self.levels, table, -10.0, 1.0)
+
+
+class FitLine(unittest.TestCase):
+    def test_known_line(self):
+        slope, intercept = fit_line([(1.89, 0.25e-3), (1.91, 1.25e-3), (1.93, 2.25e-3)])
+        self.assertAlmostEqual(slope, 0.05, delta=1e-9)
+        self.assertAlmostEqual(-intercept / slope, 1.885, delta=1e-9)
+
+    def test_order_does_not_matter(self):
+        points = [(1.0, 2.0), (2.0, 3.5), (3.0, 6.0)]
+        self.assertEqual(fit_line(points), fit_line(points[::-1]))
+
+    def test_too_few_points(self):
+        for points in ([], [(1.0, 2.0)], [(1.0, 2.0), (1.0, 3.0)]):
+            with self.assertRaises(ValueError):
+                fit_line(points)
+
+
+class Crossing(unittest.TestCase):
+    time_axis = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 1.0, 0.0, 1.0, 0.0]
+
+    def test_edges(self):
+        self.assertAlmostEqual(crossing(self.time_axis, self.values, 0.25, True), 0.25)
+        self.assertAlmostEqual(crossing(self.time_axis, self.values, 0.25, False), 1.75)
+        self.assertAlmostEqual(crossing(self.time_axis, self.values, 0.25, True, after=1.0), 2.25)
+
+    def test_none(self):
+        with self.assertRaises(ValueError):
+            crossing(self.time_axis, self.values, 2.0, True)
+        with self.assertRaises(ValueError):
+            crossing(self.time_axis, self.values, 0.5, False, after=3.5)
+
+
+class ReadColumns(unittest.TestCase):
+    def test_whole_cycles(self):
+        # port resistor case: 1.5 V on the domain, 0.075 uA into the store
+        waves = read_columns(case("port_resistor.tsv"), ("v_dd", "i_store"))
+        self.assertAlmostEqual(cycle_mean(waves, "v_dd", 10), 1.5, delta=1e-4)
+        self.assertAlmostEqual(cycle_mean(waves, "i_store", 10), 0.075e-6, delta=0.002e-6)
+
+    def test_window_ahead_of_the_end(self):
+        waves = {"time": [index * PERIOD / 4 for index in range(41)]}
+        waves["ramp"] = [index * PERIOD / 4 for index in range(41)]
+        self.assertAlmostEqual(cycle_mean(waves, "ramp", 2), 9 * PERIOD, delta=1e-18)
+        self.assertAlmostEqual(cycle_mean(waves, "ramp", 2, before=2), 7 * PERIOD, delta=1e-18)
+
+    def test_bad_files(self):
+        for name in ("waveform_empty.tsv", "waveform_garbled.tsv", "waveform_missing_column.tsv",
+                     "waveform_short_line.tsv"):
+            with self.assertRaises(ValueError, msg=name):
+                read_columns(case(name), ("v_dd", "i_store"))
+
+    def test_missing_file(self):
+        with self.assertRaises(OSError):
+            read_columns(case("no_such_waveform.tsv"), ("v_dd",))
+
+
+STORE_F = 200e-12
+LEAK_A = 1e-9
+CLAMP_V = 1.885
+GM_S = 0.05
+RISE_V = 1.75
+FALL_V = 1.675
+RISE_DELAY_S = 0.1e-6
+FALL_DELAY_S = 0.15e-6
+
+
+def synthetic_blocks(invert_pg=False, tapl_ratio=0.318):
+    """The block staircase through an ideal store and quiescent current, and a comparator with
+    hysteresis and inertial delays."""
+    corners, windows, events = staircase()
+    step = 10e-9
+    count = int(round(corners[-1][0] / step))
+    waves = {name: [] for name in ("time", "v_dd", "i_supply", "i_store", "v_pg", "v_tapc", "v_tapl")}
+    segment = 0
+    pg = False
+    held = 0.0
+    for index in range(count + 1):
+        now = index * step
+        while segment < len(corners) - 2 and now >= corners[segment + 1][0] - 1e-15:
+            segment += 1
+        (t0, v0), (t1, v1) = corners[segment], corners[segment + 1]
+        volts = v0 + (v1 - v0) * (now - t0) / (t1 - t0)
+        store = STORE_F * (v1 - v0) / (t1 - t0) + LEAK_A
+        wants = volts > RISE_V if not pg else not volts < FALL_V
+        held = held + step if wants != pg else 0.0
+        if held >= (RISE_DELAY_S if not pg else FALL_DELAY_S) - 1e-15:
+            pg, held = not pg, 0.0
+        level = volts if pg != invert_pg else 0.0
+        for name, value in (("time", now), ("v_dd", volts), ("i_supply", 1e-6 * volts + store),
+                            ("i_store", store), ("v_pg", level), ("v_tapc", 0.343 * volts),
+                            ("v_tapl", tapl_ratio * volts)):
+            waves[name].append(value)
+    return waves, windows, events
+
+
+class BlockFigures(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.figures = block_figures(*synthetic_blocks())
+
+    def test_store(self):
+        self.assertAlmostEqual(self.figures["store_f"], STORE_F, delta=0.01 * STORE_F)
+
+    def test_quiescent(self):
+        levels = [volts for volts, _ in self.figures["iq"]]
+        self.assertEqual([round(volts, 3) for volts in levels], [0.6, 1.0, 1.4, 1.6, 1.8])
+        for volts, amperes in self.figures["iq"]:
+            self.assertAlmostEqual(amperes, 1e-6 * volts, delta=1e-12)
+
+    def test_comparator(self):
+        # thresholds plus the ramp's travel within each delay
+        self.assertAlmostEqual(self.figures["rise_v"], RISE_V + 1e4 * RISE_DELAY_S, delta=0.3e-3)
+        self.assertAlmostEqual(self.figures["fall_v"], FALL_V - 1e4 * FALL_DELAY_S, delta=0.3e-3)
+        self.assertAlmostEqual(self.figures["rise_delay_s"], RISE_DELAY_S, delta=15e-9)
+        self.assertAlmostEqual(self.figures["fall_delay_s"], FALL_DELAY_S, delta=15e-9)
+
+    def test_inverted_pg_fails(self):
+        with self.assertRaises(ValueError):
+            block_figures(*synthetic_blocks(invert_pg=True))
+
+    def test_false_branch_fails(self):
+        with self.assertRaises(ValueError):
+            block_figures(*synthetic_blocks(tapl_ratio=0.5))
+
+
+
+def synthetic_limiter(resistance=1 / GM_S, pg_high=True):
+    """Forced currents into an ideal store, quiescent current of 1 uA/V and a shunt behind
+    `resistance` above the clamp."""
+    corners, windows = current_staircase()
+    waves = {name: [] for name in ("time", "v_dd", "i_store", "v_pg", "v_tapl")}
+    for (t0, a0), (t1, a1) in zip(corners, corners[1:]):
+        for share in (0.0, 0.5) if t1 < corners[-1][0] else (0.0, 0.5, 1.0):
+            now = t0 + share * (t1 - t0)
+            forced = a0 + share * (a1 - a0)
+            volts = (CLAMP_V + resistance * forced) / (1 + resistance * 1e-6)
+            for name, value in (("time", now), ("v_dd", volts), ("i_store", 0.0),
+                                ("v_pg", volts if pg_high else 0.0), ("v_tapl", 0.318 * volts)):
+                waves[name].append(value)
+    return waves, windows
+
+
+class LimiterFigures(unittest.TestCase):
+    iq = [(1.6, 1.6e-6), (1.8, 1.8e-6)]
+
+    def test_known_line(self):
+        figures = limiter_figures(*synthetic_limiter(), self.iq)
+        self.assertAlmostEqual(figures["clamp_v"], CLAMP_V, delta=1e-6)
+        self.assertAlmostEqual(figures["shunt_gm_s"], GM_S, delta=1e-4 * GM_S)
+        self.assertEqual(len(figures["shunt_points"]), len(SHUNT_CURRENTS_A))
+
+    def test_pg_low_fails(self):
+        with self.assertRaises(ValueError):
+            limiter_figures(*synthetic_limiter(pg_high=False), self.iq)
+
+    def test_falling_domain_is_a_stiff_clamp(self):
+        figures = limiter_figures(*synthetic_limiter(resistance=-1.0), self.iq)
+        volts = [point[1] for point in figures["shunt_points"]]
+        currents = [point[0] for point in figures["shunt_points"]]
+        self.assertAlmostEqual(figures["clamp_v"], volts[0])
+        self.assertLess(volts[-1], volts[0])
+        span = max(max(volts) - min(volts), 1e-3)
+        self.assertAlmostEqual(figures["shunt_gm_s"], (max(currents) - min(currents)) / span)
+
+
+class Figure(unittest.TestCase):
+    def test_known(self):
+        self.assertEqual(figure("t_settle_us = 80\nvout_model = 1.290323\n", "vout_model"), 1.290323)
+
+    def test_missing_or_garbled(self):
+        for text in ("", "vout_model =\n", "vout_model = nan\n", "vout_model = 1.2 V\n", "vout = 1.2\n"):
+            with self.assertRaises(ValueError, msg=text):
+                figure(text, "vout_model")
+
+
+POWERS = [-20.0, 0.0]
+LEVELS = [0.6, 1.0, 1.4, 1.8]
+SOURCE_OHM = 50e3
+
+
+def thevenin_table(amperes_at_minus_10):
+    """A rectifier of short-circuit current i0 behind 50 kohm, i0 linear in dBm."""
+    rows = []
+    for p_dbm, scale in zip(POWERS, (0.5, 1.5)):
+        rows.append([scale * amperes_at_minus_10 - volts / SOURCE_OHM for volts in LEVELS])
+    return rows
+
+
+def blocks():
+    return {"store_f": 200e-12, "iq": [(0.6, 0.6e-6), (1.0, 1.0e-6), (1.8, 1.8e-6)], "clamp_v": 1.9,
+            "shunt_gm_s": 0.01, "rise_v": 1.75, "fall_v": 1.675, "rise_delay_s": 0.1e-6,
+            "fall_delay_s": 0.1e-6}
+
+
+class ParameterText(unittest.TestCase):
+    def test_known_lines(self):
+        text = parameter_text("tt", POWERS, LEVELS, thevenin_table(40e-6), blocks())
+        self.assertTrue(text.startswith("// generated by tools/model_fit.py"))
+        self.assertIn("localparam int RECT_POWERS = 2;", text)
+        self.assertIn("localparam real CLAMP_V = 1.900000;", text)
+        self.assertIn("real iq_level_v [0:IQ_LEVELS-1] = '{6.000000e-01, 1.000000e+00, 1.800000e+00};", text)
+
+    def test_garbled_blocks(self):
+        figures = blocks()
+        figures["iq"] = [(1.0, 1e-6), (0.6, 0.6e-6)]
+        with self.assertRaises(ValueError):
+            parameter_text("tt", POWERS, LEVELS, thevenin_table(40e-6), figures)
+        del figures["clamp_v"]
+        figures["iq"] = blocks()["iq"]
+        with self.assertRaises(KeyError):
+            parameter_text("tt", POWERS, LEVELS, thevenin_table(40e-6), figures)
+
+
+class Model(unittest.TestCase):
+    """The model's store equation against its closed-form steady state."""
+
+    def run_model(self, table, pin, rload):
+        folder = tempfile.mkdtemp()
+        try:
+            with open(os.path.join(folder, "isar_model_params.svh"), "w") as handle:
+                handle.write(parameter_text("tt", POWERS, LEVELS, table, blocks()))
+            binary = os.path.join(folder, "model.vvp")
+            subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary,
+                            os.path.join(ROOT, "benches", "isar_model_sens.sv"),
+                            os.path.join(ROOT, "model", "isar_model.sv")], check=True)
+            run = subprocess.run(["vvp", "-n", binary, "+pin=%g" % pin, "+rload=%g" % rload],
+                                 capture_output=True, text=True)
+            return run.returncode, run.stdout
+        finally:
+            shutil.rmtree(folder)
+
+    def test_below_the_clamp(self):
+        # 40 uA behind 50 kohm, into 100 kohm and 1 uA/V: 40 uA / 31 uS
+        code, text = self.run_model(thevenin_table(40e-6), -10.0, 100e3)
+        self.assertEqual(code, 0, text)
+        self.assertAlmostEqual(figure(text, "vout_model"), 40e-6 / 31e-6, delta=1e-4)
+        self.assertEqual(figure(text, "pg_model"), 0)
+        self.assertEqual(figure(text, "ishunt_model_ua"), 0)
+
+    def test_clamped(self):
+        # 200 uA: the shunt of 10 mS above 1.9 V takes the excess
+        code, text = self.run_model(thevenin_table(200e-6), -10.0, 100e3)
+        self.assertEqual(code, 0, text)
+        volts = (200e-6 + 0.01 * 1.9) / (31e-6 + 0.01)
+        self.assertAlmostEqual(figure(text, "vout_model"), volts, delta=1e-4)
+        self.assertAlmostEqual(figure(text, "ishunt_model_ua"), 1e4 * (volts - 1.9), delta=0.5)
+        self.assertEqual(figure(text, "pg_model"), 1)
+
+    def test_power_interpolated(self):
+        # -15 dBm is a quarter of the way from -20 dBm: 0.75 of the -10 dBm current
+        code, text = self.run_model(thevenin_table(40e-6), -15.0, 100e3)
+        self.assertEqual(code, 0, text)
+        self.assertAlmostEqual(figure(text, "vout_model"), 30e-6 / 31e-6, delta=1e-4)
+
+
+if __name__ == "__main__":
+    unittest.main()

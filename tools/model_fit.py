@@ -1,0 +1,705 @@
+"""Model bench: block fits, the SystemVerilog model and the transistors at -10 dBm into 100 kohm."""
+
+import math
+import os
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+
+from pce_reduce import RATING_V  # noqa: E402
+from pce_sweep import bridge_ratios  # noqa: E402
+from steady_state import (PERIOD, NotSettled, measure, read_waveforms, settle_point,  # noqa: E402
+                          store_state, window_mean)
+
+JOBS = 3
+PIN_DBM = -10.0
+LOAD_OHM = 100e3
+
+# rectifier table
+RECT_POWERS_DBM = (-20.0, -10.0, 0.0)
+RECT_LEVELS_V = (0.6, 1.0, 1.4, 1.6, 1.8)
+RECT_STOP_S = 1.0e-6
+RECT_CYCLES = 270
+
+# Block staircase through the tester's force line, as (name, volts, seconds held). Each hold is
+# measured over its second half. The supply rises from 0 V because a solved operating point can
+# land on a false branch of res_xhigh_po.
+RISE_S = 2e-6
+EDGE_S = 10e-9
+HOLD_S = 6e-6
+RAMP_RATE = 1e4
+IQ_LEVELS = (("iq_0v6", 0.6), ("iq_1v0", 1.0), ("iq_1v4", 1.4), ("iq_1v6", 1.6))
+RAMP_LOW = 1.6
+RAMP_HIGH = 1.84
+IQ_HIGH = ("iq_1v8", 1.8)
+STEP_LOW = 1.6
+STEP_HIGH = 1.85
+
+# The limiter holds the domain within a fraction of a millivolt over its range, so the tester
+# forces currents across it and the domain is read. The currents only rise, because after a
+# step down the shunt gate recovers over about 10 us, and the first one charges the store.
+SHUNT_CURRENTS_A = (10e-6, 100e-6, 1e-3, 2e-3)
+SHUNT_CHARGE_S = 44e-6
+TAPC_RATIO = 0.343
+TAPL_RATIO = 0.318
+
+# macro at the comparison point
+MACRO_SPAN_V = 0.1
+MACRO_SHORT_CYCLES = 450
+MACRO_SHORT_S = 1e-6
+MACRO_LEAD_S = 0.1e-6
+MACRO_FINAL_CYCLES = 900
+REFINEMENTS = 2
+
+HEADER = """{title}
+.include {header}
+.include {netlist}
+.include {root}/spice/isarectifier.spice
+.include {root}/benches/board.spice
+"""
+
+RECT_DECK = HEADER + """
+* rectifier and store, domain forced by the tester
+xrect RFP RFN rect 0 isar_rect
+vrect rect VDD 0
+xstore VDD 0 isar_store
+xrf RFP RFN 0 isar_rf pin={pin}
+xtester VDD 0 isar_tester vforce={level}
+
+.ic v(VDD)={level}
+.save v(VDD) i(vrect)
+.options method=gear
+.tran 25p {stop} 0 25p
+
+.control
+set num_threads=1
+run
+let v_dd = v(VDD)
+let i_rect = i(vrect)
+set wr_vecnames
+set wr_singlescale
+wrdata {waves} v_dd i_rect
+.endc
+.end
+"""
+
+BLOCK_DECK = HEADER + """
+xstore probe 0 isar_store
+vstore VDD probe 0
+xsense VDD 0 TAPC TAPL T0 T1 T2 T3 HYST isar_sense
+xlim VDD 0 TAPL VREF IBIAS IBC LIMEN isar_limiter
+xpg VDD 0 TAPC VREF IBC TEST PG HYST isar_pgcomp
+xref VDD 0 VREF isar_vref vref={{vref}}
+xbias VDD 0 IBIAS isar_ibias ibias={{ibias}}
+
+* wire loads as in the top level
+cwtapc TAPC 0 5f
+cwtapl TAPL 0 5f
+cwvref VREF 0 10f
+cwibc IBC 0 5f
+cwhyst HYST 0 5f
+cwpg PG 0 10f
+
+* fuse levels at code 8, limiter enabled, mission mode
+rt3 T3 VDD 1k
+rt2 T2 0 1k
+rt1 T1 0 1k
+rt0 T0 0 1k
+rlimen LIMEN VDD 100k
+rtest TEST 0 1k
+
+* tester staircase through its force line
+vforce force 0 PWL({pwl})
+rforce force VDD 10
+
+.save v(VDD) i(vforce) i(vstore) v(PG) v(TAPC) v(TAPL)
+.options method=gear
+.tran 10n {stop} 0 10n uic
+
+.control
+set num_threads=1
+run
+let v_dd = v(VDD)
+let i_supply = -i(vforce)
+let i_store = i(vstore)
+let v_pg = v(PG)
+let v_tapc = v(TAPC)
+let v_tapl = v(TAPL)
+set wr_vecnames
+set wr_singlescale
+wrdata {waves} v_dd i_supply i_store v_pg v_tapc v_tapl
+.endc
+.end
+"""
+
+LIMITER_DECK = HEADER + """
+xstore probe 0 isar_store
+vstore VDD probe 0
+xsense VDD 0 TAPC TAPL T0 T1 T2 T3 HYST isar_sense
+xlim VDD 0 TAPL VREF IBIAS IBC LIMEN isar_limiter
+xpg VDD 0 TAPC VREF IBC TEST PG HYST isar_pgcomp
+xref VDD 0 VREF isar_vref vref={{vref}}
+xbias VDD 0 IBIAS isar_ibias ibias={{ibias}}
+
+* wire loads as in the top level
+cwtapc TAPC 0 5f
+cwtapl TAPL 0 5f
+cwvref VREF 0 10f
+cwibc IBC 0 5f
+cwhyst HYST 0 5f
+cwpg PG 0 10f
+
+* fuse levels at code 8, limiter enabled, mission mode
+rt3 T3 VDD 1k
+rt2 T2 0 1k
+rt1 T1 0 1k
+rt0 T0 0 1k
+rlimen LIMEN VDD 100k
+rtest TEST 0 1k
+
+* tester forcing current into the domain
+iforce 0 VDD PWL({pwl})
+
+.save v(VDD) i(vstore) v(PG) v(TAPL)
+.options method=gear
+.tran 10n {stop} 0 10n uic
+
+.control
+set num_threads=1
+run
+let v_dd = v(VDD)
+let i_store = i(vstore)
+let v_pg = v(PG)
+let v_tapl = v(TAPL)
+set wr_vecnames
+set wr_singlescale
+wrdata {waves} v_dd i_store v_pg v_tapl
+.endc
+.end
+"""
+
+MACRO_DECK = HEADER + """
+xdut RFP RFN VDD 0 VREF IBIAS T0 T1 T2 T3 LIMEN TEST PG isarectifier
+xrf RFP RFN 0 isar_rf pin={pin}
+xref VDD 0 VREF isar_vref vref={{vref}}
+xbias VDD 0 IBIAS isar_ibias ibias={{ibias}}
+vload VDD load 0
+rl load 0 {load}
+
+* fuse levels at code 8, limiter enabled, mission mode
+rt3 T3 VDD 1k
+rt2 T2 0 1k
+rt1 T1 0 1k
+rt0 T0 0 1k
+rlimen LIMEN VDD 100k
+rtest TEST 0 1k
+
+.ic v(VDD)={vstart:.6f}{bridge_ic}
+.save v(RFP) v(RFN) i(v.xrf.vport) i(v.xrf.vportn) v(VDD) i(vload)
++ @c.xdut.xstore.xc0.c1[i] v(xdut.xrect.BP) v(xdut.xrect.BN) v(xdut.xrect.GP1) v(xdut.xrect.GP2)
+.options method=gear
+.tran 25p {stop} {start} 25p
+
+.control
+set num_threads=1
+run
+let v_rfp = v(RFP)
+let v_rfn = v(RFN)
+let i_rfp = i(v.xrf.vport)
+let i_rfn = i(v.xrf.vportn)
+let v_dd = v(VDD)
+let i_load = i(vload)
+let i_store = @c.xdut.xstore.xc0.c1[i]
+let v_bp = v(xdut.xrect.BP)
+let v_bn = v(xdut.xrect.BN)
+let v_gp1 = v(xdut.xrect.GP1)
+let v_gp2 = v(xdut.xrect.GP2)
+set wr_vecnames
+set wr_singlescale
+wrdata {waves} v_rfp v_rfn i_rfp i_rfn v_dd i_load i_store v_bp v_bn v_gp1 v_gp2
+.endc
+.end
+"""
+
+FAILURE_MARKERS = ("fatal error", "Error on line", "simulation(s) aborted", "Timestep too small")
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+# tables and fits
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata table (wr_vecnames, wr_singlescale) as lists of floats."""
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise ValueError("%s holds no waveform" % path)
+    header, body = lines[0], lines[1:]
+    missing = [name for name in ("time",) + tuple(names) if name not in header]
+    if missing:
+        raise ValueError("%s lacks the columns %s" % (path, ", ".join(missing)))
+    table = {name: [] for name in header}
+    for number, fields in enumerate(body, start=2):
+        if len(fields) != len(header):
+            raise ValueError("%s line %d has %d fields, the header %d"
+                             % (path, number, len(fields), len(header)))
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError("%s line %d is not numeric" % (path, number)) from None
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError("%s line %d is not finite" % (path, number))
+        for name, value in zip(header, values):
+            table[name].append(value)
+    if any(later <= earlier for earlier, later in zip(table["time"], table["time"][1:])):
+        raise ValueError("%s: time does not rise from line to line" % path)
+    return table
+
+
+def cycle_mean(waves, name, cycles, period=PERIOD, before=0):
+    """Mean of a column over whole rf cycles, ending `before` cycles ahead of the run's end."""
+    time_axis = waves["time"]
+    stop = time_axis[-1] - before * period
+    return window_mean(time_axis, waves[name], stop - cycles * period, stop)
+
+
+def interpolate(levels, values, x):
+    """Linear between levels, carried on along the end segments outside them."""
+    if len(levels) < 2 or len(levels) != len(values):
+        raise ValueError("a table needs two levels or more, each with a value")
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise ValueError("table levels must rise")
+    index = 0
+    while index < len(levels) - 2 and x > levels[index + 1]:
+        index += 1
+    share = (x - levels[index]) / (levels[index + 1] - levels[index])
+    return values[index] + share * (values[index + 1] - values[index])
+
+
+def rect_current(powers, levels, table, p_dbm, volts):
+    """Bilinear in power and voltage, the power held to the table's span (as the model does)."""
+    if len(table) != len(powers) or any(len(row) != len(levels) for row in table):
+        raise ValueError("the current table is %d rows for %d powers" % (len(table), len(powers)))
+    p_dbm = min(max(p_dbm, powers[0]), powers[-1])
+    return interpolate(powers, [interpolate(levels, row, volts) for row in table], p_dbm)
+
+
+def crossing(time_axis, values, level, rising, after=0.0):
+    """First time after `after` at which values cross level in the given direction."""
+    for index in range(1, len(time_axis)):
+        if time_axis[index] <= after:
+            continue
+        left, right = values[index - 1], values[index]
+        if (rising and left < level <= right) or (not rising and left > level >= right):
+            share = (level - left) / (right - left)
+            instant = time_axis[index - 1] + share * (time_axis[index] - time_axis[index - 1])
+            if instant > after:
+                return instant
+    raise ValueError("no %s crossing of %g after %g s" % ("rising" if rising else "falling", level, after))
+
+
+def value_at(time_axis, values, instant):
+    if not time_axis[0] <= instant <= time_axis[-1]:
+        raise ValueError("%g s lies outside the run" % instant)
+    for index in range(1, len(time_axis)):
+        if time_axis[index] >= instant:
+            share = (instant - time_axis[index - 1]) / (time_axis[index] - time_axis[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def fit_line(points):
+    """Least-squares slope and intercept through (x, y) points."""
+    if len(points) < 2:
+        raise ValueError("a line needs two points, got %d" % len(points))
+    count = len(points)
+    mean_x = sum(point[0] for point in points) / count
+    mean_y = sum(point[1] for point in points) / count
+    spread = sum((point[0] - mean_x) ** 2 for point in points)
+    if spread == 0:
+        raise ValueError("the points share one abscissa")
+    slope = sum((point[0] - mean_x) * (point[1] - mean_y) for point in points) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def staircase():
+    """The block run's force waveform as (time, volts) corners, and its named windows.
+
+    Windows are (start, stop) of a hold's second half, or of a whole ramp; events are the times of
+    the two steps across the comparator's thresholds.
+    """
+    corners = [(0.0, 0.0)]
+    windows = {}
+    now = 0.0
+
+    def go(volts, seconds):
+        nonlocal now
+        now += seconds
+        corners.append((now, volts))
+
+    def hold(name, volts):
+        go(volts, RISE_S if len(corners) == 1 else EDGE_S)
+        windows[name] = (now + HOLD_S / 2, now + HOLD_S)
+        go(volts, HOLD_S)
+
+    for name, volts in IQ_LEVELS:
+        hold(name, volts)
+    ramp = (RAMP_HIGH - RAMP_LOW) / RAMP_RATE
+    windows["ramp_up"] = (now, now + ramp)
+    go(RAMP_HIGH, ramp)
+    hold(*IQ_HIGH)
+    go(RAMP_HIGH, EDGE_S)
+    windows["ramp_down"] = (now, now + ramp)
+    go(RAMP_LOW, ramp)
+    hold("step_low", STEP_LOW)
+    hold("step_high", STEP_HIGH)
+    rise_step = windows["step_high"][0] - HOLD_S / 2 - EDGE_S / 2
+    hold("step_back", STEP_LOW)
+    fall_step = windows["step_back"][0] - HOLD_S / 2 - EDGE_S / 2
+    return corners, windows, {"rise_step": rise_step, "fall_step": fall_step}
+
+
+def current_staircase():
+    """The limiter run's forced current as (time, amperes) corners, and its named windows."""
+    corners = [(0.0, 0.0)]
+    windows = {}
+    for index, amperes in enumerate(SHUNT_CURRENTS_A):
+        start = corners[-1][0] + EDGE_S
+        stop = start + HOLD_S + (SHUNT_CHARGE_S if index == 0 else 0)
+        corners += [(start, amperes), (stop, amperes)]
+        windows["shunt_%d" % index] = (stop - HOLD_S / 2, stop)
+    return corners, windows
+
+
+def limiter_figures(waves, windows, iq):
+    """Clamp level and transconductance from the domain at forced currents.
+
+    The shunt takes the forced current less the store's and the quiescent current, the latter
+    carried on from its two highest levels. The line is fitted as voltage against current, since
+    the currents span decades while the domain moves by millivolts.
+    """
+    time_axis = waves["time"]
+    slope, intercept = fit_line(iq[-2:])
+    points = []
+    for index, forced in enumerate(SHUNT_CURRENTS_A):
+        window = windows["shunt_%d" % index]
+        volts = window_mean(time_axis, waves["v_dd"], *window)
+        if window_mean(time_axis, waves["v_pg"], *window) < volts / 2:
+            raise ValueError("power-good is low at %g A forced, so the limiter's tap is not set" % forced)
+        shunt = forced - window_mean(time_axis, waves["i_store"], *window) - (intercept + slope * volts)
+        points.append((shunt, volts))
+    resistance, clamp = fit_line(points)
+    if not resistance > 0:
+        # The level path can hold the domain flat, or a little lower at high current (ff 85 C), so
+        # the limiter is taken as a stiff clamp at its lowest current, over the span it moves.
+        currents = [point[0] for point in points]
+        volts = [point[1] for point in points]
+        span = max(max(volts) - min(volts), 1e-3)
+        return {"clamp_v": volts[0], "shunt_gm_s": (max(currents) - min(currents)) / span,
+                "shunt_points": points}
+    return {"clamp_v": clamp, "shunt_gm_s": 1 / resistance, "shunt_points": points}
+
+
+def block_figures(waves, windows, events):
+    """Store, quiescent current and comparator figures from the block staircase."""
+    time_axis = waves["time"]
+
+    def mean(name, window):
+        return window_mean(time_axis, waves[name], *windows[window])
+
+    # store from the middle of the two ramps, whose leakage cancels
+    def middle(window):
+        start, stop = windows[window]
+        return start + 0.1 * (stop - start), stop - 0.1 * (stop - start)
+
+    up = window_mean(time_axis, waves["i_store"], *middle("ramp_up"))
+    down = window_mean(time_axis, waves["i_store"], *middle("ramp_down"))
+    store_f = (up - down) / (2 * RAMP_RATE)
+    if not store_f > 0:
+        raise ValueError("the store's ramps give no capacitance (%g F)" % store_f)
+
+    # a string on a false branch of res_xhigh_po shows wrong tap ratios
+    supply = mean("v_dd", IQ_HIGH[0])
+    for name, ratio in (("v_tapc", TAPC_RATIO), ("v_tapl", TAPL_RATIO)):
+        share = mean(name, IQ_HIGH[0]) / supply
+        if abs(share / ratio - 1) > 0.1:
+            raise ValueError("%s is %.3f of the domain, not about %.3f" % (name[2:], share, ratio))
+
+    iq = []
+    for name, _ in IQ_LEVELS + (IQ_HIGH,):
+        volts = mean("v_dd", name)
+        iq.append((volts, mean("i_supply", name) - mean("i_store", name)))
+    if any(amperes <= 0 for _, amperes in iq):
+        raise ValueError("a block draws no current from the domain: %s" % iq)
+
+    # comparator, pg read at half the domain
+    pg_half = [pg - v / 2 for pg, v in zip(waves["v_pg"], waves["v_dd"])]
+    ramp_up = windows["ramp_up"]
+    ramp_down = windows["ramp_down"]
+    rise_at = crossing(time_axis, pg_half, 0.0, True, after=ramp_up[0])
+    fall_at = crossing(time_axis, pg_half, 0.0, False, after=ramp_down[0])
+    if not ramp_up[0] < rise_at < ramp_up[1] or not ramp_down[0] < fall_at < ramp_down[1]:
+        raise ValueError("power-good does not switch within the ramps")
+    rise_delay = crossing(time_axis, pg_half, 0.0, True, after=events["rise_step"]) - events["rise_step"]
+    fall_delay = crossing(time_axis, pg_half, 0.0, False, after=events["fall_step"]) - events["fall_step"]
+    return {
+        "store_f": store_f,
+        "iq": iq,
+        "rise_v": value_at(time_axis, waves["v_dd"], rise_at),
+        "fall_v": value_at(time_axis, waves["v_dd"], fall_at),
+        "rise_delay_s": rise_delay,
+        "fall_delay_s": fall_delay,
+    }
+
+
+def sv_list(values):
+    return "'{" + ", ".join("%.6e" % value for value in values) + "}"
+
+
+def parameter_text(corner, powers, levels, table, blocks):
+    """The model's generated include."""
+    iq_levels = [volts for volts, _ in blocks["iq"]]
+    iq_currents = [amperes for _, amperes in blocks["iq"]]
+    if any(later <= earlier for earlier, later in zip(iq_levels, iq_levels[1:])):
+        raise ValueError("the quiescent levels do not rise")
+    rows = ",\n    ".join(sv_list(row) for row in table)
+    return "\n".join([
+        "// generated by tools/model_fit.py (make model CORNER=%s); edits are lost" % corner,
+        "",
+        "// rectifier output current, domain forced, store and board match attached",
+        "localparam int RECT_POWERS = %d;" % len(powers),
+        "localparam int RECT_LEVELS = %d;" % len(levels),
+        "real rect_power_dbm [0:RECT_POWERS-1] = %s;" % sv_list(powers),
+        "real rect_level_v [0:RECT_LEVELS-1] = %s;" % sv_list(levels),
+        "real rect_current_a [0:RECT_POWERS-1][0:RECT_LEVELS-1] = '{\n    %s};" % rows,
+        "",
+        "// string, limiter, comparator and bench bias, pg high at the top level only",
+        "localparam int IQ_LEVELS = %d;" % len(iq_levels),
+        "real iq_level_v [0:IQ_LEVELS-1] = %s;" % sv_list(iq_levels),
+        "real iq_current_a [0:IQ_LEVELS-1] = %s;" % sv_list(iq_currents),
+        "",
+        "// store from its current on a 10 mV/us ramp",
+        "localparam real STORE_F = %.6e;" % blocks["store_f"],
+        "",
+        "// limiter, line through the domain at forced shunt currents of 10 uA to 2 mA",
+        "localparam real CLAMP_V = %.6f;" % blocks["clamp_v"],
+        "localparam real SHUNT_GM_S = %.6e;" % blocks["shunt_gm_s"],
+        "",
+        "// comparator at code 8, thresholds on a 10 mV/us ramp, delays after a step from 1.60 V to 1.85 V and back",
+        "localparam real RISE_V = %.6f;" % blocks["rise_v"],
+        "localparam real FALL_V = %.6f;" % blocks["fall_v"],
+        "localparam real RISE_DELAY_S = %.6e;" % blocks["rise_delay_s"],
+        "localparam real FALL_DELAY_S = %.6e;" % blocks["fall_delay_s"],
+        "",
+    ])
+
+
+def figure(text, name):
+    """The value of a `name = value` line of a run's output."""
+    for line in text.splitlines():
+        fields = line.split("=")
+        if len(fields) == 2 and fields[0].strip() == name:
+            try:
+                value = float(fields[1])
+            except ValueError:
+                raise ValueError("%s is not a number: %r" % (name, fields[1].strip())) from None
+            if not math.isfinite(value):
+                raise ValueError("%s is not finite" % name)
+            return value
+    raise ValueError("no %s in the run's output" % name)
+
+
+# runs
+
+def tag(value):
+    return ("%+.2f" % value).replace("+", "p").replace("-", "m").replace(".", "_")
+
+
+def simulate(folder, name, deck_text):
+    deck = os.path.join(folder, name + ".sp")
+    waves = os.path.join(folder, name + ".tsv")
+    with open(deck, "w") as handle:
+        handle.write(deck_text)
+    log = os.path.join(folder, name + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    for marker in FAILURE_MARKERS:
+        if marker in text:
+            raise SimulationFailed("%s: %s (see %s.log)" % (name, marker, name))
+    if result.returncode != 0 or not os.path.exists(waves):
+        raise SimulationFailed("ngspice failed on %s (exit %d), see %s.log" % (name, result.returncode, name))
+    return waves
+
+
+def deck_paths(title):
+    return dict(title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                root=ROOT)
+
+
+def rect_point(folder, pin, level):
+    """Mean rectifier output current over the last whole cycles, domain forced at level."""
+    name = "rect_%s_%s" % (tag(pin), tag(level))
+    waves = os.path.join(folder, name + ".tsv")
+    simulate(folder, name, RECT_DECK.format(
+        pin=pin, level=level, stop=RECT_STOP_S, waves=waves,
+        **deck_paths("rectifier at %g dBm, domain forced at %g V" % (pin, level))))
+    table = read_columns(waves, ("v_dd", "i_rect"))
+    os.remove(waves)
+    current = cycle_mean(table, "i_rect", RECT_CYCLES)
+    earlier = cycle_mean(table, "i_rect", RECT_CYCLES, before=RECT_CYCLES)
+    print("rect %+6.1f dBm at %.2f V: %+9.3f uA (the window before: %+9.3f uA)"
+          % (pin, level, 1e6 * current, 1e6 * earlier), flush=True)
+    return current
+
+
+def block_run(folder):
+    corners, windows, events = staircase()
+    name = "blocks"
+    waves = os.path.join(folder, name + ".tsv")
+    pwl = " ".join("%.6g %.6g" % corner for corner in corners)
+    simulate(folder, name, BLOCK_DECK.format(
+        pwl=pwl, stop=corners[-1][0], waves=waves,
+        **deck_paths("string, limiter and comparator on the tester's staircase")))
+    table = read_columns(waves, ("v_dd", "i_supply", "i_store", "v_pg", "v_tapc", "v_tapl"))
+    os.remove(waves)
+    return block_figures(table, windows, events)
+
+
+def limiter_run(folder):
+    corners, windows = current_staircase()
+    name = "limiter"
+    waves = os.path.join(folder, name + ".tsv")
+    pwl = " ".join("%.6g %.6g" % corner for corner in corners)
+    simulate(folder, name, LIMITER_DECK.format(
+        pwl=pwl, stop=corners[-1][0], waves=waves,
+        **deck_paths("limiter with the tester forcing its shunt current")))
+    table = read_columns(waves, ("v_dd", "i_store", "v_pg", "v_tapl"))
+    os.remove(waves)
+    return table, windows
+
+
+def macro_run(folder, name, vstart, cycles, ratios=None):
+    stop = MACRO_LEAD_S + cycles * PERIOD if ratios else MACRO_SHORT_S
+    bridge_ic = "".join(" v(xdut.xrect.%s)=%.6f" % (node.upper(), ratios[node] * vstart)
+                        for node in sorted(ratios)) if ratios else ""
+    waves = os.path.join(folder, name + ".tsv")
+    simulate(folder, name, MACRO_DECK.format(
+        pin=PIN_DBM, load=LOAD_OHM, vstart=vstart, bridge_ic=bridge_ic, stop=stop,
+        start=stop - cycles * PERIOD - 50e-12, waves=waves,
+        **deck_paths("macro at %g dBm into %g ohm from %.4f V" % (PIN_DBM, LOAD_OHM, vstart))))
+    try:
+        return read_waveforms(waves)
+    finally:
+        os.remove(waves)
+
+
+def macro_output(folder, pool, guess):
+    """Settled output of the whole macro, found from two short runs about the guess.
+
+    The final run starts its bridge nodes from the nearer short run's means, so that it settles
+    within its lead, and is repeated along the secant while the store carries over 1% of the load.
+    """
+    levels = (guess - MACRO_SPAN_V, guess + MACRO_SPAN_V)
+    shorts = [pool.submit(macro_run, folder, "macro_short%d" % index, level, MACRO_SHORT_CYCLES)
+              for index, level in enumerate(levels)]
+    shorts = [future.result() for future in shorts]
+    states = [store_state(waves, MACRO_SHORT_CYCLES) for waves in shorts]
+    for (volts, amperes) in states:
+        print("macro short at %.4f V: store %+.3f uA" % (volts, 1e6 * amperes), flush=True)
+    (v_low, i_low), (v_high, i_high) = states
+    vstart = settle_point(v_low, i_low, v_high, i_high)
+    reference = min(zip(states, shorts), key=lambda item: abs(item[0][0] - vstart))
+    ratios = bridge_ratios(reference[1])
+    v_ref, i_ref = reference[0]
+    p_available = 1e-3 * 10 ** (PIN_DBM / 10)
+    for attempt in range(REFINEMENTS + 1):
+        if not 0.1 < vstart < RATING_V + 0.5:
+            raise SimulationFailed("the macro's settled point %.3f V lies out of reach" % vstart)
+        waves = macro_run(folder, "macro_final%d" % attempt, vstart, MACRO_FINAL_CYCLES, ratios)
+        volts, amperes = store_state(waves, MACRO_FINAL_CYCLES)
+        try:
+            figures = measure(waves, p_available, MACRO_FINAL_CYCLES)
+        except NotSettled:
+            print("macro final at %.4f V: store %+.3f uA, not settled" % (volts, 1e6 * amperes), flush=True)
+            vstart, v_ref, i_ref = settle_point(v_ref, i_ref, volts, amperes), volts, amperes
+            ratios = bridge_ratios(waves)
+            continue
+        print("macro final at %.4f V: store %.2f %% of the load" % (figures["vout"], figures["store_pct"]),
+              flush=True)
+        return figures
+    raise SimulationFailed("the macro has no settled window after %d refinements" % REFINEMENTS)
+
+
+def model_output(folder):
+    binary = os.path.join(folder, "isar_model_sens.vvp")
+    compile_run = subprocess.run(
+        ["iverilog", "-g2012", "-Wall", "-I", folder, "-o", binary,
+         os.path.join(ROOT, "benches", "isar_model_sens.sv"), os.path.join(ROOT, "model", "isar_model.sv")],
+        capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise SimulationFailed("iverilog failed:\n%s" % compile_run.stderr)
+    run = subprocess.run(["vvp", "-n", binary, "+pin=%g" % PIN_DBM, "+rload=%g" % LOAD_OHM],
+                         capture_output=True, text=True, cwd=folder)
+    with open(os.path.join(folder, "model.log"), "w") as handle:
+        handle.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise SimulationFailed("the model run failed, see model.log")
+    return figure(run.stdout, "vout_model"), run.stdout
+
+
+def main():
+    started = time.time()
+    folder = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.getcwd())
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+
+    with ThreadPoolExecutor(JOBS) as pool:
+        blocks = pool.submit(block_run, folder)
+        limiter = pool.submit(limiter_run, folder)
+        points = {(pin, level): pool.submit(rect_point, folder, pin, level)
+                  for pin in RECT_POWERS_DBM for level in RECT_LEVELS_V}
+        table = [[points[(pin, level)].result() for level in RECT_LEVELS_V] for pin in RECT_POWERS_DBM]
+        blocks = blocks.result()
+        blocks.update(limiter_figures(*limiter.result(), blocks["iq"]))
+
+        include = os.path.join(folder, "isar_model_params.svh")
+        with open(include, "w") as handle:
+            handle.write(parameter_text(corner, RECT_POWERS_DBM, RECT_LEVELS_V, table, blocks))
+        for volts, amperes in blocks["iq"]:
+            print("iq at %.3f V: %.3f uA" % (volts, 1e6 * amperes))
+        print("limiter: clamp %.4f V, gm %.4g S from %s" % (blocks["clamp_v"], blocks["shunt_gm_s"],
+              ", ".join("%.3f mA at %.5f V" % (1e3 * i, v) for i, v in blocks["shunt_points"])))
+        print("comparator: rise %.4f V, fall %.4f V, delays %.3f us and %.3f us"
+              % (blocks["rise_v"], blocks["fall_v"], 1e6 * blocks["rise_delay_s"], 1e6 * blocks["fall_delay_s"]))
+        print("store: %.1f pF" % (1e12 * blocks["store_f"]), flush=True)
+
+        vout_model, model_text = model_output(folder)
+        print(model_text.strip(), flush=True)
+        spice = macro_output(folder, pool, vout_model)
+
+    vout_spice = spice["vout"]
+    print("vout_model = %.5f" % vout_model)
+    print("vout_spice = %.5f" % vout_spice)
+    print("vout_err_pct = %.4f" % (100 * abs(vout_model - vout_spice) / vout_spice))
+    print("store_pct = %.4f" % spice["store_pct"])
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("cpu_s = %.0f" % (usage.ru_utime + usage.ru_stime))
+    print("run_s = %.0f" % (time.time() - started))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationFailed, ValueError, KeyError, OSError) as failure:
+        print("model bench failed: %s" % failure, file=sys.stderr)
+        sys.exit(1)

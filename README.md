@@ -39,7 +39,7 @@ C --samples 0` of the bench alone on the tree named; "samples" adds the row's mi
 | Window margin with power-good high | >= 0 mV | 6.3 | 8.0 | 0.69 | 0.69 mV ff (+0.69) | tt, ss: sim on the 88ceeb8 netlists; ff: sim, da89b60 | extracted core |
 | Shunt current from 1.0 to 1.6 V | <= 1 uA | 0.0018 | 0.011 | 0.0013 | 0.011 uA ss (+0.989) | sim, 36999bc | schematic core |
 | Power-good level from 1.0 to 1.6 V | <= 0.3 V | 0.029 | 0.047 | 0.091 | 0.091 V ff (+0.209) | sim, 36999bc | schematic core |
-| Model against transistors at -10 dBm | <= 5% | | | | not built | | open |
+| Model against transistors at -10 dBm | <= 5% | 0.009 | 0.068 | 0.022 | 0.068% ss (+4.93) | sim (model): tt, ss on dd83a50 with the model added, ff after the limiter-fit change | model against extracted core |
 | Trim logic's self-checking bench | 0 failures | | | | not built | | open |
 | Reset test, unknown outputs | 0 | 0 | | | 0 | sim (logic), 8fdd430 | RTL |
 | Setup slack, slow and fast, 5% derate | >= 0 ns | 2396.6 | | | 2396.6 ns | sim (flow), dd83a50 | routed logic |
@@ -75,7 +75,7 @@ resistors lie as 50 um segments in a bank below. The picture is made by `make la
 | `make layout-plot` | redraws doc/isar_rect_layout.png from the GDS |
 | `make flow` | the trim logic through the kit's stock OpenROAD flow on sky130hd (flow/run.py), printing slack and violations |
 | `make crossings` | the shortest bench of each block at the crossings of the corners (doc/corners.rst), outside CI |
-| `make model` | not built yet: says so and exits non-zero |
+| `make model CORNER=tt` | fits the real-number model (model/isar_model.sv) from block runs at the corner, runs it and the transistors at -10 dBm into 100 kOhm, and prints both (tools/model_fit.py) |
 | `make test` | the project's own tests, then `make layout` (the core's configuration), `signoff run` on the macro's configuration, and the open-item list |
 
 `make sim` and `make test` do all the set-up on a fresh machine; `.ci/run` installs the system packages and calls
