@@ -381,3 +381,23 @@ voltage against the current. A falling step (2 mA to 1 mA) took the domain to 1.
 1.903, 1.904 and 1.891 V at 0.006, 0.1, 1 and 2 mA, tt), so its transconductance is only roughly fitted; the -10 dBm
 figure does not depend on it. The -20 dBm row of the rectifier table still drifts between windows at 1.4 to 1.6 V
 (-0.83 against -1.30 uA); the -10 and 0 dBm rows agree within 0.01 uA.
+
+The steady-state part was then attacked in the limiter itself, judged first on the same scratch deck at ss and tt
+with twelve seeds each and then through signoff:
+
+1. A level pair of 16 + 16 units (four times the area) with the tap's trim unit grown from 4.3 to 6.25 um so the
+   tap's fast ratio still matches the string (0.32502 against 0.32504 at 1.2 us, scratch run of the string): seeds
+   in the window from 3 to 6 us went from 1 to 7 of 12 at ss and 4 to 11 at tt, but the cold-start peaks stayed
+   above 1.95 V in 8 of 12.
+2. As 1, with eight source and sink units in the output stage and the pull on push limited to two units: 11 of 12
+   in the window at ss and 12 of 12 at tt, peaks up to 1.968 V at ss. On the macro, though, the loop fell to 53.5 deg
+   (tt, 1 mA), and the clamp bench at ss still gave 2.000 to 2.055 V at the cold start over five samples, and the
+   shunt stayed on at 1.03 V for about 1 us in sample 2 while the pb start-up was still overdriving the sources.
+3. As 2, back to four source and sink units: the loop kept 60.8 deg at tt but gave no operating point at ss and
+   2 mA, and the first two ss samples of the clamp bench still peaked at 2.012 and 1.979 V.
+
+A weaker level threshold (an unequal pair, or a mirror-loaded comparator) raised every peak, and a one-unit pull
+limit left the domain cycling between 1.82 and 2.12 V. None was kept. What is left is the cold start: the first
+catch near 0.5 us comes while the pmos bias start-up overdrives every pmos copy, so the level and rate paths fire
+with the tap still about 16 mV below the reference. A start-up that releases pb near its operating point on a
+3 V/us rise is the next change to try.
