@@ -193,6 +193,12 @@ extracted core. The whole sign-off run and its figures are listed in the README 
      - 0.068
      - 0.022
      - model against extracted core
+   * - Trim logic: search bench failures (14 parts, codes 0 to 15)
+     - 0
+     - 0
+     -
+     -
+     - RTL
    * - Trim logic: reset test, unknown outputs
      - 0
      - 0
@@ -261,6 +267,7 @@ Area
 What was not run
 ----------------
 
-The trim logic's self-checking bench around the model, the PCE sweep and the long start-up on the model, the reader
-ramp and the planted fault that moves a model figure are not built. The clamp rows over mismatch at ss, the PCE range
+The PCE sweep and the long start-up on the model, the reader ramp and the planted fault that moves a model figure
+are not built. The trim logic's search bench models the comparator in the bench with the delays that the model
+bench fitted at tt, rather than through the model itself. The clamp rows over mismatch at ss, the PCE range
 and the oxide stress are not met. The softstart figures above are from the schematic core.

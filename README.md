@@ -40,7 +40,7 @@ C --samples 0` of the bench alone on the tree named; "samples" adds the row's mi
 | Shunt current from 1.0 to 1.6 V | <= 1 uA | 0.0018 | 0.011 | 0.0013 | 0.011 uA ss (+0.989) | sim, 36999bc | schematic core |
 | Power-good level from 1.0 to 1.6 V | <= 0.3 V | 0.029 | 0.047 | 0.091 | 0.091 V ff (+0.209) | sim, 36999bc | schematic core |
 | Model against transistors at -10 dBm | <= 5% | 0.009 | 0.068 | 0.022 | 0.068% ss (+4.93) | sim (model): tt, ss on dd83a50 with the model added, ff after the limiter-fit change | model against extracted core |
-| Trim logic's self-checking bench | 0 failures | | | | not built | | open |
+| Trim logic's self-checking bench | 0 failures | 0 | | | 0 (14 parts, two comparator delays) | sim (logic) | RTL with a real-number comparator |
 | Reset test, unknown outputs | 0 | 0 | | | 0 | sim (logic), 8fdd430 | RTL |
 | Setup slack, slow and fast, 5% derate | >= 0 ns | 2396.6 | | | 2396.6 ns | sim (flow), dd83a50 | routed logic |
 | Hold slack, slow and fast, 5% derate | >= 0 ns | 0.172 | | | 0.172 ns | sim (flow), dd83a50 | routed logic |
