@@ -97,8 +97,9 @@ held off below about 1.0 V by supply lockouts that do not depend on VREF.
 Results
 -------
 
-Figures from ``signoff sim`` of each bench alone at each corner, nominal unless samples are named, with the
-extracted core. The whole sign-off run and its figures are listed in the README with the commit they come from.
+Figures from the whole sign-off run of commit a5dfd2c (66.7 minutes of CI on 8 cores), nominal unless samples
+are named, with the extracted core in the macro's benches; the bridge current at ss and ff is from ``signoff sim``
+of the iq bench alone.
 
 .. list-table::
    :header-rows: 1
@@ -127,17 +128,17 @@ extracted core. The whole sign-off run and its figures are listed in the README 
      -
      -
      - extracted core
-   * - Output at +10 dBm, no load, lowest
+   * - Output at +10 dBm, no load, lowest, 8 samples
      - >= 1.82 V
-     - 1.881
-     - 1.677 over 8 samples (not met)
-     - 1.870
+     - 1.722 (not met)
+     - 1.677 (not met)
+     - 1.787 (not met)
      - extracted core
-   * - Output at +10 dBm, no load, highest
+   * - Output at +10 dBm, no load, highest, 8 samples
      - <= 1.95 V
-     - 1.946
-     - 2.014 over 8 samples (not met)
-     - 1.873
+     - 2.012 (not met)
+     - 2.014 (not met)
+     - 1.974 (not met)
      - extracted core
    * - Limiter phase margin, 10 uA to 2 mA
      - >= 50 deg
@@ -171,16 +172,16 @@ extracted core. The whole sign-off run and its figures are listed in the README 
      - extracted core
    * - Shunt current from 1.0 to 1.6 V
      - <= 1 uA
-     - 0.0018
-     - 0.011
-     - 0.0013
-     - schematic core
+     - 0.0013 to 0.011 over the corners
+     -
+     -
+     - extracted core
    * - PG level from 1.0 to 1.6 V
      - <= 0.3 V
-     - 0.029
-     - 0.047
-     - 0.091
-     - schematic core
+     - 0.029 to 0.091 over the corners
+     -
+     -
+     - extracted core
    * - Bridge current with the match, no field, 1.8 V
      - <= 0.3 uA at tt
      - 0.217
@@ -245,6 +246,32 @@ Production trim
 One LSB moves the rising threshold by about 8 mV. Code 8 gives about 1.75 V on a nominal part, and the range is
 -64 to +56 mV about it.
 
+Threshold before and after trim
+-------------------------------
+
+.. image:: trim.png
+
+Each corner holds 24 runs (eight mismatch samples at -40, 27 and 85 C), trimmed at 27 C by the search at 1.754 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed
+     - Trimmed
+   * - tt
+     - 1.729 to 1.782 V
+     - 1.745 to 1.756 V
+   * - ss
+     - 1.733 to 1.785 V
+     - 1.748 to 1.755 V
+   * - ff
+     - 1.725 to 1.779 V
+     - 1.748 to 1.755 V
+
+The picture and the table are made by ``python3 tools/plot_trim.py doc/trim.png RUN/command.log ...`` from the
+figures that the trim bench printed in the whole run of commit a5dfd2c.
+
 Area
 ----
 
@@ -270,4 +297,4 @@ What was not run
 The PCE sweep and the long start-up on the model, the reader ramp and the planted fault that moves a model figure
 are not built. The trim logic's search bench models the comparator in the bench with the delays that the model
 bench fitted at tt, rather than through the model itself. The clamp rows over mismatch at ss, the PCE range
-and the oxide stress are not met. The softstart figures above are from the schematic core.
+and the oxide stress are not met.

@@ -18,42 +18,43 @@ enables the microcontroller. The main figure is 1.0 V held across 100 kOhm from 
 
 ## Results
 
-The macro's benches simulate the drawn rectifier core as extracted (make layout) with the other blocks as
-schematics, so a figure marked "extracted core" is from that mix. Corners: tt 27 C, ss -40 C, ff 85 C, with the
-locked configuration's supplies, passives and bias. "sim" is `signoff sim signoff/isarectifier.toml BENCH --corner
-C --samples 0` of the bench alone on the tree named; "samples" adds the row's mismatch samples; "whole run" is
-`signoff run` of the tree named. Margins are to the nearest bound.
+The macro's benches simulate the drawn rectifier core as extracted (make core) with the other blocks as schematics,
+so "extracted core" marks that mix. Corners: tt 27 C, ss -40 C, ff 85 C, with the locked configuration's supplies,
+passives and bias. Every figure below is from the whole CI run of commit a5dfd2c (`.ci/run` from a clean clone:
+`make test`, 66.7 minutes on 8 cores, 3888 s for the macro's rows), which ended SIGNOFF OPEN with every failing row
+on the open-item list. Rows with samples give the worst over the nominal run and the eight mismatch samples.
+Margins are to the nearest bound.
 
-| Row | Limit | tt | ss | ff | Worst (margin) | Run | View |
-|---|---|---|---|---|---|---|---|
-| Output into 100 kOhm at -10 dBm | >= 1.0 V | 1.537 | 1.558 | 1.490 | 1.490 V ff (+0.490) | sim, da89b60 | extracted core |
-| Peak PCE into 30 kOhm, limiter off | >= 30% | 64.0 | 64.4 | 62.5 | 62.5% ff (+32.5) | sim (pce), da89b60 | extracted core |
-| PCE range at >= 0.9 of peak | >= 3.5x (stretch 4.5x) | 0 | | | 0x tt (no upper edge within 1.95 V) | sim (pce), da89b60 | extracted core, open |
-| Lowest output at +10 dBm, no load | >= 1.82 V | 1.881 | 1.677 (sample 4) | 1.870 | 1.677 V ss (-0.143) | tt, ff: sim; ss: 8 samples, da89b60 | extracted core, open |
-| Highest output at +10 dBm, no load | <= 1.95 V | 1.946 | 2.014 (sample 6) | 1.873 | 2.014 V ss (-0.064) | tt, ff: sim; ss: 8 samples, da89b60 | extracted core, open |
-| Limiter phase margin, 10 uA to 2 mA | >= 50 deg | 60.9 | 65.0 | 65.4 | 60.9 deg tt at 1 mA (+10.9) | sim, 36999bc (loop has no rectifier) | schematic |
-| Rising power-good threshold after trim | 1.72 to 1.78 V | 1.745 to 1.756 over 72 runs | | | 1.756 V (+0.024) | whole run, 88ceeb8 (trim has no rectifier) | schematic |
-| Hysteresis | 60 to 140 mV | 73.0 to 77.1 over 72 runs | | | 73.0 mV (+13.0) | whole run, 88ceeb8 | schematic |
-| Quiescent current at 1.8 V | <= 4 uA | 2.90 | | | 2.90 uA tt (+1.10) | sim, da89b60 | extracted core |
-| Window margin with power-good high, typical | >= 0 mV | 6.3 | | | 6.3 mV tt | sim, 88ceeb8 netlists | extracted core |
-| Window margin with power-good high | >= 0 mV | 6.3 | 8.0 | 0.69 | 0.69 mV ff (+0.69) | tt, ss: sim on the 88ceeb8 netlists; ff: sim, da89b60 | extracted core |
-| Shunt current from 1.0 to 1.6 V | <= 1 uA | 0.0018 | 0.011 | 0.0013 | 0.011 uA ss (+0.989) | sim, 36999bc | schematic core |
-| Power-good level from 1.0 to 1.6 V | <= 0.3 V | 0.029 | 0.047 | 0.091 | 0.091 V ff (+0.209) | sim, 36999bc | schematic core |
-| Model against transistors at -10 dBm | <= 5% | 0.009 | 0.068 | 0.022 | 0.068% ss (+4.93) | sim (model): tt, ss on dd83a50 with the model added, ff after the limiter-fit change | model against extracted core |
-| Trim logic's self-checking bench | 0 failures | 0 | | | 0 (14 parts, two comparator delays) | sim (logic) | RTL with a real-number comparator |
-| Reset test, unknown outputs | 0 | 0 | | | 0 | sim (logic), 8fdd430 | RTL |
-| Setup slack, slow and fast, 5% derate | >= 0 ns | 2396.6 | | | 2396.6 ns | sim (flow), dd83a50 | routed logic |
-| Hold slack, slow and fast, 5% derate | >= 0 ns | 0.172 | | | 0.172 ns | sim (flow), dd83a50 | routed logic |
-| Routing, antenna and DRC violations | 0 | 0 | | | 0 | sim (flow), dd83a50 | routed logic |
-| Bridge current with the match, no field (own row) | <= 0.3 uA at tt | 0.217 | 0.152 | 0.655 at 1.95 V | 0.217 uA tt (+0.083) | sim (iq), da89b60 | extracted core |
-| Oxide stress at +10 dBm (own row) | <= 2.1 V | 3.43 | 3.39 | 3.40 | 3.43 V tt (-1.33) | sim (clamp), da89b60 | extracted core, open |
-| Drawn core alone, -10 dBm into 100 kOhm (isar_rect configuration) | >= 1.0 V | 1.601 | 1.604 | 1.583 | 1.583 V ff (+0.583) | whole run of signoff/isar_rect.toml, b98f0c1 | extracted |
+| Row | Limit | tt | ss | ff | Worst (margin) | View |
+|---|---|---|---|---|---|---|
+| Output into 100 kOhm at -10 dBm | >= 1.0 V | 1.537 | 1.558 | 1.490 | 1.490 V ff (+0.490) | extracted core |
+| Peak PCE into 30 kOhm, limiter off | >= 30% | 64.0 | 64.4 | 62.5 | 62.5% ff (+32.5) | extracted core |
+| PCE range at >= 0.9 of peak | >= 3.5x (stretch 4.5x) | 0 | | | 0x tt, open (no upper edge within 1.95 V) | extracted core |
+| Lowest output at +10 dBm, no load, 8 samples | >= 1.82 V | 1.722 | 1.677 | 1.787 | 1.677 V ss (-0.143), open | extracted core |
+| Highest output at +10 dBm, no load, 8 samples | <= 1.95 V | 2.012 | 2.014 | 1.974 | 2.014 V ss (-0.064), open; two ss samples print no figure | extracted core |
+| Limiter phase margin, 10 uA to 2 mA | >= 50 deg | 60.9 | 65.0 | 65.4 | 60.9 deg tt at 1 mA (+10.9) | schematic |
+| Rising threshold after trim, 8 samples at -40, 27, 85 C | 1.72 to 1.78 V | 1.745 to 1.756 | 1.748 to 1.755 | 1.748 to 1.755 | 1.756 V tt -40 C (+0.024) | schematic |
+| Hysteresis, same runs | 60 to 140 mV | 72.97 to 77.14 over the 72 runs | | | 72.97 mV tt 85 C (+12.97) | schematic |
+| Quiescent current at 1.8 V | <= 4 uA | 2.90 | | | 2.90 uA (+1.10) | extracted core |
+| Window margin with power-good high, typical | >= 0 mV | 6.28 | | | 6.28 mV | extracted core |
+| Window margin with power-good high | >= 0 mV | 6.28 | 7.98 | 0.69 | 0.69 mV ff (+0.69) | extracted core |
+| Shunt current from 1.0 to 1.6 V | <= 1 uA | 0.0013 to 0.011 over the corners | | | 0.011 uA ss (+0.989) | extracted core |
+| Power-good level from 1.0 to 1.6 V | <= 0.3 V | 0.029 to 0.091 over the corners | | | 0.091 V ff (+0.209) | extracted core |
+| Model against transistors at -10 dBm | <= 5% | 0.009 | 0.068 | 0.022 | 0.068% ss (+4.93) | model against extracted core |
+| Trim search bench | 0 failures | 0 | | | 0 (14 parts, two comparator delays) | RTL with a real-number comparator |
+| Reset test, unknown outputs | 0 | 0 | | | 0 | RTL |
+| Setup slack, slow and fast, 5% derate | >= 0 ns | 2396.6 | | | 2396.6 ns | routed logic |
+| Hold slack, slow and fast, 5% derate | >= 0 ns | 0.172 | | | 0.172 ns | routed logic |
+| Routing, antenna and DRC violations | 0 | 0 | | | 0 | routed logic |
+| Bridge current with the match, no field (own row) | <= 0.3 uA at tt | 0.217 | | | 0.217 uA (+0.083) | extracted core |
+| Oxide stress at +10 dBm (own row) | <= 2.1 V | 3.43 | 3.39 | 3.40 | 3.43 V tt (-1.33), open | extracted core |
+| Drawn core alone, -10 dBm into 100 kOhm (isar_rect configuration) | >= 1.0 V | 1.601 | 1.604 | 1.583 | 1.583 V ff (+0.583), SIGNOFF PASS | extracted |
 
-Every open row stands in `signoff/pending` with its figure; the clamp and oxide rows have three recorded attempts
-each in doc/failures.rst. The ss column of the clamp rows is the worst of eight mismatch samples; two of them held
-power-good low over the final window and print no upper figure. The softstart figures are from the schematic core:
-the whole run of 88ceeb8 met both rows with the extracted core, but its figures were not kept. The crossings of the
-corners (doc/corners.rst) met every row of sens, loop and trim on the schematic of 36999bc.
+Every open row stands in `signoff/pending` with its figure and its recorded attempts in doc/failures.rst. The two
+planted faults of the macro (the limiter's nulling resistor a tenth of its length, the trim search's wait count off
+by one) and the layout fault of the core were caught in the same run. The bridge current printed 0.152 uA at ss and
+0.655 uA at ff (1.95 V) in `signoff sim` of the iq bench alone. The crossings of the corners (doc/corners.rst) met
+every row of sens, loop and trim on the schematic of 36999bc.
 
 ## Layout
 
@@ -91,7 +92,7 @@ verdict, and only SIGNOFF PASS is signed off. Rows not met yet, and parts not bu
 
 | Finding | Failing case, in short | Answered by | Status |
 |---|---|---|---|
-| F1 | a 0 dBm cold start outruns a slow limiter | powerup `window_margin_mv` (upper side), clamp `vdd_peak_start` | met at 0 dBm (powerup at every corner); the +10 dBm cold-start peak is 1.946 V tt, 1.917 V ss, 1.873 V ff nominal and up to 2.014 V over the ss samples (clamp, extracted core), open |
+| F1 | a 0 dBm cold start outruns a slow limiter | powerup `window_margin_mv` (upper side), clamp `vdd_peak_start` | met at 0 dBm (powerup at every corner); the +10 dBm cold-start peak is 1.946 V tt, 1.917 V ss, 1.873 V ff nominal and up to 2.014 V over the samples (clamp, extracted core), open |
 | F2 | the trim search decides on a stale power-good | trim `code` against `vth_untrimmed`; three clocks a bit in rtl/isar_trim.sv | three clocks a bit; code against untrimmed threshold in 72 trim runs |
 | F3 | an inverted microcontroller enable loads the empty store | powerup `iload_before_ua`, `iload_on_ua` (NMOS low-side switch) | met: 0.003 uA before power-good, 17.7 uA after (tt) |
 | F4 | the first power-good uses fuses that power-good holds off | fuses tied from t = 0 in powerup, softstart, sens, clamp, iq | tied in every deck |
@@ -100,7 +101,7 @@ verdict, and only SIGNOFF PASS is signed off. Rows not met yet, and parts not bu
 | F7 | the microcontroller runs below 1.62 V in intermittent operation | powerup `window_margin_mv` (lower side) | met at every corner, worst 0.69 mV at ff (powerup, extracted core) |
 | F8 | the loop bench cannot make the 2 kOhm case | loop bench Thevenin feeds and `ishunt_dc` | met: ishunt_dc within 0.1% at every corner |
 | F9 | bridge devices above their rating at +10 dBm | clamp `v_rf_max`, `v_ox_max`; pce `v_rf_max` | open: `v_rf_max` 3.10 V and `v_ox_max` 3.43 V at +10 dBm (clamp, tt, extracted core); 2.09 V at the PCE peak |
-| F10 | no total CI budget | `run_s` of every bench | every bench prints run_s; the whole CI took 47 minutes on 8 cores with the schematic core, over the 30 minutes it aims at |
+| F10 | no total CI budget | `run_s` of every bench | every bench prints run_s; the whole CI took 66.7 minutes on 8 cores (commit a5dfd2c), over the 30 minutes it aims at |
 | F11 | the string's capacitance in the limiter loop | loop `pm_deg` at every corner with the string's MIM divider | met: 60.9 to 78.3 deg at every corner (signoff sim) |
 | F12 | the bridge conducts through the match with no field | iq `i_bridge_ua` (row bridge_current); powerup part at -10 dBm | met: 0.217 uA at 1.8 V (tt), printed 0.152 uA at ss and 0.655 uA at ff (1.95 V); power-good rises in the -10 dBm part at every corner (powerup, extracted core) |
 | F13 | the limiter's lockout never releases | softstart `shunt_gate_max_*_v`, clamp | met: lockout releases at 1.29, 1.51, 1.11 V (tt, ss, ff) |
@@ -109,7 +110,7 @@ verdict, and only SIGNOFF PASS is signed off. Rows not met yet, and parts not bu
 | F16 | the SENSE branch breaks the quiescent-current row | iq `idd_ua` | met: SENSE divider 0.11 uA of its 0.6 uA, iq 2.90 uA (signoff sim, tt) |
 | F17 | softstart reads a shunt that does not exist | softstart at tt | met: softstart reads xsh |
 | R1 | shunt and power-good on during a slow start | softstart slow part from 0 V | met: at most 0.011 uA in the shunt and 0.091 V on power-good at every corner (signoff sim) |
-| R2 | fast attack too slow for +10 dBm | clamp `vout_max` with the cold-start peak | open: met nominal at every corner (1.946 V tt), up to 2.014 V over the ss samples |
+| R2 | fast attack too slow for +10 dBm | clamp `vout_max` with the cold-start peak | open: met nominal at every corner (1.946 V tt), up to 2.012 V (tt), 2.014 V (ss) and 1.974 V (ff) over the samples |
 | R3 | a lost field takes the domain below 1.62 V before power-good falls | powerup part with the field cut at code 4 | power-good falls at 1.626 V (tt), 1.628 V (ss), 1.621 V (ff) |
 | R4 | start-up benches pass without reaching 1.6 V or power-good edges | softstart and powerup print only with the rise and both edges | met: both benches printed no figure without the rise and the edges |
 
