@@ -237,31 +237,8 @@ class SimulationFailed(RuntimeError):
 # tables and fits
 
 def read_columns(path, names):
-    """Columns of an ngspice wrdata table (wr_vecnames, wr_singlescale) as lists of floats."""
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise ValueError("%s holds no waveform" % path)
-    header, body = lines[0], lines[1:]
-    missing = [name for name in ("time",) + tuple(names) if name not in header]
-    if missing:
-        raise ValueError("%s lacks the columns %s" % (path, ", ".join(missing)))
-    table = {name: [] for name in header}
-    for number, fields in enumerate(body, start=2):
-        if len(fields) != len(header):
-            raise ValueError("%s line %d has %d fields, the header %d"
-                             % (path, number, len(fields), len(header)))
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ValueError("%s line %d is not numeric" % (path, number)) from None
-        if not all(math.isfinite(value) for value in values):
-            raise ValueError("%s line %d is not finite" % (path, number))
-        for name, value in zip(header, values):
-            table[name].append(value)
-    if any(later <= earlier for earlier, later in zip(table["time"], table["time"][1:])):
-        raise ValueError("%s: time does not rise from line to line" % path)
-    return table
+    """Columns of an ngspice wrdata table that must hold time and names."""
+    return read_waveforms(path, names)
 
 
 def cycle_mean(waves, name, cycles, period=PERIOD, before=0):

@@ -11,14 +11,17 @@ class NotSettled(ValueError):
     """The store still carries more than its share of the load current over the window."""
 
 
-def read_waveforms(path):
-    """Columns of an ngspice wrdata table (wr_vecnames, wr_singlescale) as lists of floats."""
+def read_waveforms(path, columns=COLUMNS):
+    """Columns of an ngspice wrdata table (wr_vecnames, wr_singlescale) as lists of floats.
+
+    columns are the names the table must hold, time among them.
+    """
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
     if len(lines) < 3:
         raise ValueError("%s holds no waveform" % path)
     header, body = lines[0], lines[1:]
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in ("time",) + tuple(columns) if name not in header]
     if missing:
         raise ValueError("%s lacks the columns %s" % (path, ", ".join(missing)))
     table = {name: [] for name in header}
