@@ -4,12 +4,14 @@ TEMP ?= 27
 PIN ?= -10
 SWEEP ?= -20:10:1
 CODE ?= auto
+MODEL ?= 0
 SIGNOFF ?= signoff
 PYTHON ?= python3
 # the kit's layout scripts need the python that carries the klayout module
 PYTHON_EXE ?= python3
 
-.PHONY: sim pce trim core layout layout-plot flow model test unit signoff pending crossings clean
+.PHONY: sim pce trim core layout layout-plot flow model model-params model-pce model-startup model-reader \
+	model-plots test unit signoff pending crossings clean
 
 # the macro's benches simulate the drawn core as extracted
 CORE_GDS := build/gds/isar_rect.gds
@@ -22,10 +24,14 @@ sim:
 		--samples 0 --out build/sim/sens-$(CORNER)
 
 pce:
-	@$(PYTHON) tools/check_args.py CORNER=$(CORNER) SWEEP=$(SWEEP)
+	@$(PYTHON) tools/check_args.py CORNER=$(CORNER) SWEEP=$(SWEEP) MODEL=$(MODEL)
+ifeq ($(MODEL),1)
+	@$(MAKE) --no-print-directory model-pce
+else
 	@$(MAKE) --no-print-directory core
 	PCE_SWEEP=$(SWEEP) $(SIGNOFF) sim $(CONFIG) pce --corner $(CORNER) \
 		--samples 0 --out build/sim/pce-$(CORNER)
+endif
 
 trim:
 	@$(PYTHON) tools/check_args.py CORNER=$(CORNER) TEMP=$(TEMP) CODE=$(CODE)
@@ -56,6 +62,53 @@ model:
 	@$(PYTHON) tools/check_args.py CORNER=$(CORNER)
 	@$(MAKE) --no-print-directory core
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/sim/model-$(CORNER)
+
+# runs on the model, outside CI, each on the parameters that the model bench fitted at CORNER
+FIT_DIR = build/sim/model-$(CORNER)/spec/model/$(CORNER)
+FIT_PARAMS = $(FIT_DIR)/isar_model_params.svh
+MODEL_RUNS = build/model/$(CORNER)
+MODEL_SOURCES := model/isar_model.sv
+
+$(FIT_PARAMS): tools/model_fit.py $(CORE_NETLIST) $(wildcard spice/*.spice) benches/board.spice
+	$(MAKE) --no-print-directory model CORNER=$(CORNER)
+	test -f $@
+
+# the fitted tt parameters, kept for testbenches outside the model bench (iverilog -I model/fitted/tt)
+model-params:
+	@$(PYTHON) tools/check_args.py CORNER=$(CORNER)
+	@$(MAKE) --no-print-directory $(FIT_PARAMS)
+	mkdir -p model/fitted/$(CORNER)
+	cp $(FIT_PARAMS) model/fitted/$(CORNER)/isar_model_params.svh
+
+# Icarus reads an include from its working directory ahead of any -I folder, so every run
+# compiles from the repository's top, which holds no parameter file.
+model-pce:
+	@$(PYTHON) tools/check_args.py CORNER=$(CORNER) SWEEP=$(SWEEP) MODEL=1
+	@$(MAKE) --no-print-directory $(FIT_PARAMS)
+	@mkdir -p $(MODEL_RUNS)
+	iverilog -g2012 -Wall -I $(FIT_DIR) -o $(MODEL_RUNS)/pce.vvp benches/isar_model_pce.sv $(MODEL_SOURCES)
+	vvp -n $(MODEL_RUNS)/pce.vvp +start=$(word 1,$(subst :, ,$(SWEEP))) \
+		+stop=$(word 2,$(subst :, ,$(SWEEP))) +step=$(word 3,$(subst :, ,$(SWEEP))) \
+		> $(MODEL_RUNS)/pce.log || { cat $(MODEL_RUNS)/pce.log; exit 1; }
+	@cat $(MODEL_RUNS)/pce.log
+
+model-startup:
+	@$(PYTHON) tools/check_args.py CORNER=$(CORNER)
+	@$(MAKE) --no-print-directory $(FIT_PARAMS)
+	@mkdir -p $(MODEL_RUNS)
+	iverilog -g2012 -Wall -I $(FIT_DIR) -o $(MODEL_RUNS)/startup.vvp benches/isar_model_startup.sv $(MODEL_SOURCES)
+	vvp -n $(MODEL_RUNS)/startup.vvp +pin=-10 +rload=100e3 +run_us=2000 \
+		> $(MODEL_RUNS)/startup.log || { cat $(MODEL_RUNS)/startup.log; exit 1; }
+	@grep -v "^model trace" $(MODEL_RUNS)/startup.log
+
+model-reader:
+	@$(PYTHON) tools/check_args.py CORNER=$(CORNER)
+	@$(MAKE) --no-print-directory $(FIT_PARAMS)
+	@mkdir -p $(MODEL_RUNS)
+	iverilog -g2012 -Wall -I $(FIT_DIR) -o $(MODEL_RUNS)/reader.vvp benches/isar_model_reader.sv $(MODEL_SOURCES)
+	vvp -n $(MODEL_RUNS)/reader.vvp +hold_us=500 \
+		> $(MODEL_RUNS)/reader.log || { cat $(MODEL_RUNS)/reader.log; exit 1; }
+	@grep -v "^model trace" $(MODEL_RUNS)/reader.log
 
 test: unit layout signoff pending
 

@@ -7,13 +7,15 @@ module isar_model_sens;
   real r_load;
   real vdd;
   real i_shunt;
+  real p_port;
   real previous;
   logic pg;
   int checks;
 
   isar_model #(.STEP_NS(10.0)) dut (
-    .p_av_dbm(p_av_dbm), .r_load(r_load), .load_gated(1'b0), .limen(1'b1),
-    .vdd(vdd), .i_shunt(i_shunt), .pg(pg)
+    .p_av_dbm(p_av_dbm), .r_load(r_load), .load_gated(1'b0), .limen(1'b1), .test(1'b0),
+    .trim(4'd8), .force_en(1'b0), .v_force(0.0),
+    .vdd(vdd), .i_shunt(i_shunt), .p_port(p_port), .pg(pg)
   );
 
   // settled once the domain moves less than 10 uV in 10 us, at most 5 ms
@@ -29,6 +31,7 @@ module isar_model_sens;
         $display("vout_model = %.6f", vdd);
         $display("ishunt_model_ua = %.4f", 1e6 * i_shunt);
         $display("pg_model = %0d", pg);
+        $display("pport_model_uw = %.4f", 1e6 * p_port);
         $display("t_settle_us = %.0f", $realtime / 1000.0);
         $finish;
       end

@@ -1,44 +1,61 @@
 `timescale 1ns / 1ps
 
 // Store equation, with every current a function of the domain voltage v:
-//   C dv/dt = i_rect(p_av, v) - i_load(v) - i_q(v) - i_shunt(v)
+//   C dv/dt = i_rect(p_av, v) - i_load(v) - i_q(v) - i_shunt(v) + (v_force - v) / R_force
 //   i_shunt = gm (v - v_clamp) above v_clamp while the limiter is enabled, else 0
-// Power-good rises after v stays above v_rise for the rising delay and falls after it stays below
-// v_fall for the falling delay. The microcontroller load draws only while power-good is high,
+// The port takes p_port(p_av, v) from the field. Power-good rises after v stays above the rising
+// threshold for the rising delay and falls after it stays below the falling one for the falling
+// delay. The rising threshold moves by LSB_V a trim code from RISE_V at code 8, and in test mode
+// the falling threshold equals it. The microcontroller load draws only while power-good is high,
 // unless load_gated is low, as in the sensitivity testbench, where the load is wired across the domain.
 module isar_model #(
   parameter real STEP_NS = 10.0,
-  parameter real V_START = 0.0
+  parameter real V_START = 0.0,
+  parameter real RISE_OFFSET_V = 0.0
 ) (
-  input  real  p_av_dbm,
-  input  real  r_load,
-  input  logic load_gated,
-  input  logic limen,
-  output real  vdd,
-  output real  i_shunt,
-  output logic pg
+  input  real        p_av_dbm,
+  input  real        r_load,
+  input  logic       load_gated,
+  input  logic       limen,
+  input  logic       test,
+  input  logic [3:0] trim,
+  input  logic       force_en,
+  input  real        v_force,
+  output real        vdd,
+  output real        i_shunt,
+  output real        p_port,
+  output logic       pg
 );
 
 `include "isar_model_params.svh"
 
   localparam real STEP_S = STEP_NS * 1e-9;
+  localparam real FORCE_OHM = 10.0;
 
   real i_rect;
   real i_load;
   real i_q;
+  real conductance;
+  real driven;
+  real v_next;
+  real v_rise;
+  real v_fall;
   real high_s;
   real low_s;
   logic warned;
 
-  // linear between table levels, carried on along the end segments outside them
-  function automatic real rect_at_row(input int row, input real v);
+  // linear between table levels, carried on along the end segments outside them; port picks
+  // the port power table, else the current table
+  function automatic real level_at(input logic port, input int row, input real v);
     int j;
+    real low;
+    real high;
     j = 0;
     while (j < RECT_LEVELS - 2 && v > rect_level_v[j + 1])
       j = j + 1;
-    return rect_current_a[row][j] + (v - rect_level_v[j])
-           * (rect_current_a[row][j + 1] - rect_current_a[row][j])
-           / (rect_level_v[j + 1] - rect_level_v[j]);
+    low = port ? port_power_w[row][j] : rect_current_a[row][j];
+    high = port ? port_power_w[row][j + 1] : rect_current_a[row][j + 1];
+    return low + (v - rect_level_v[j]) * (high - low) / (rect_level_v[j + 1] - rect_level_v[j]);
   endfunction
 
   // bilinear in power (dBm) and domain voltage; power is held to the table's span
@@ -55,7 +72,30 @@ module isar_model #(
     while (i < RECT_POWERS - 2 && p > rect_power_dbm[i + 1])
       i = i + 1;
     share = (p - rect_power_dbm[i]) / (rect_power_dbm[i + 1] - rect_power_dbm[i]);
-    return (1.0 - share) * rect_at_row(i, v) + share * rect_at_row(i + 1, v);
+    return (1.0 - share) * level_at(1'b0, i, v) + share * level_at(1'b0, i + 1, v);
+  endfunction
+
+  // Port power is interpolated in the logarithm, because it spans three decades over the table.
+  function automatic real port_power(input real p_dbm, input real v);
+    int i;
+    real p;
+    real share;
+    real low;
+    real high;
+    p = p_dbm;
+    if (p < rect_power_dbm[0])
+      p = rect_power_dbm[0];
+    if (p > rect_power_dbm[RECT_POWERS - 1])
+      p = rect_power_dbm[RECT_POWERS - 1];
+    i = 0;
+    while (i < RECT_POWERS - 2 && p > rect_power_dbm[i + 1])
+      i = i + 1;
+    share = (p - rect_power_dbm[i]) / (rect_power_dbm[i + 1] - rect_power_dbm[i]);
+    low = level_at(1'b1, i, v);
+    high = level_at(1'b1, i + 1, v);
+    if (low <= 0.0 || high <= 0.0)
+      return (1.0 - share) * low + share * high;
+    return $exp((1.0 - share) * $ln(low) + share * $ln(high));
   endfunction
 
   // linear between table levels, falling to zero at 0 V below the first one
@@ -75,6 +115,7 @@ module isar_model #(
   initial begin
     vdd = V_START;
     i_shunt = 0.0;
+    p_port = 0.0;
     pg = 1'b0;
     high_s = 0.0;
     low_s = 0.0;
@@ -91,22 +132,30 @@ module isar_model #(
     i_rect = rect_current(p_av_dbm, vdd);
     i_load = (load_gated && !pg) ? 0.0 : vdd / r_load;
     i_q = quiescent_current(vdd);
+    p_port = port_power(p_av_dbm, vdd);
 
-    // The shunt is stepped implicitly (backward Euler), because gm / C is far shorter than the step.
-    if (limen && vdd > CLAMP_V) begin
-      vdd = (vdd + STEP_S / STORE_F * (i_rect - i_load - i_q + SHUNT_GM_S * CLAMP_V))
-            / (1.0 + STEP_S / STORE_F * SHUNT_GM_S);
-      i_shunt = (vdd > CLAMP_V) ? SHUNT_GM_S * (vdd - CLAMP_V) : 0.0;
-    end else begin
-      vdd = vdd + STEP_S / STORE_F * (i_rect - i_load - i_q);
+    // The shunt and the force line are stepped implicitly (backward Euler), because gm / C and
+    // 1 / (R C) are far shorter than the step. The shunt conducts in a step whose end lies above
+    // the clamp, which holds with the shunt exactly when it holds without it.
+    conductance = force_en ? 1.0 / FORCE_OHM : 0.0;
+    driven = i_rect - i_load - i_q + (force_en ? v_force / FORCE_OHM : 0.0);
+    v_next = (vdd + STEP_S / STORE_F * driven) / (1.0 + STEP_S / STORE_F * conductance);
+    if (limen && v_next > CLAMP_V) begin
+      conductance = conductance + SHUNT_GM_S;
+      driven = driven + SHUNT_GM_S * CLAMP_V;
+      v_next = (vdd + STEP_S / STORE_F * driven) / (1.0 + STEP_S / STORE_F * conductance);
+      i_shunt = SHUNT_GM_S * (v_next - CLAMP_V);
+    end else
       i_shunt = 0.0;
-    end
+    vdd = v_next;
     if (vdd < 0.0)
       vdd = 0.0;
 
     // power-good
-    high_s = (vdd > RISE_V) ? high_s + STEP_S : 0.0;
-    low_s = (vdd < FALL_V) ? low_s + STEP_S : 0.0;
+    v_rise = RISE_V + ($itor(trim) - 8.0) * LSB_V + RISE_OFFSET_V;
+    v_fall = test ? v_rise : v_rise - (RISE_V - FALL_V);
+    high_s = (vdd > v_rise) ? high_s + STEP_S : 0.0;
+    low_s = (vdd < v_fall) ? low_s + STEP_S : 0.0;
     if (!pg && high_s >= RISE_DELAY_S)
       pg = 1'b1;
     else if (pg && low_s >= FALL_DELAY_S)

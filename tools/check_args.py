@@ -29,15 +29,17 @@ def pin(text):
     number("PIN", text, -30, 20)
 
 
-def sweep(text):
+def sweep(text, model=False):
     parts = text.split(":")
     if len(parts) != 3:
         raise ValueError("SWEEP=%s is not start:stop:step in dBm" % text)
     start, stop, step = (number("SWEEP", part, -40, 20) for part in parts)
     if step <= 0 or stop < start:
         raise ValueError("SWEEP=%s must rise from start to stop by a positive step" % text)
-    if (stop - start) / step + 1 > 61:
-        raise ValueError("SWEEP=%s has more than 61 points" % text)
+    # the model runs a point in a fraction of a second, the transistors in minutes
+    most = 601 if model else 61
+    if (stop - start) / step + 1 > most:
+        raise ValueError("SWEEP=%s has more than %d points" % (text, most))
 
 
 def code(text):
@@ -47,16 +49,29 @@ def code(text):
         raise ValueError("CODE=%s is neither auto nor a trim code 0 to 15" % text)
 
 
-CHECKS = {"CORNER": corner, "TEMP": temp, "PIN": pin, "SWEEP": sweep, "CODE": code}
+def model(text):
+    if text not in ("0", "1"):
+        raise ValueError("MODEL=%s is neither 0 (transistors) nor 1 (the model)" % text)
+
+
+CHECKS = {"CORNER": corner, "TEMP": temp, "PIN": pin, "SWEEP": sweep, "CODE": code, "MODEL": model}
 
 
 def main(argv):
     try:
+        values = {}
         for argument in argv:
             name, _, value = argument.partition("=")
             if name not in CHECKS:
                 raise ValueError("unknown variable %s" % name)
-            CHECKS[name](value)
+            values[name] = value
+        if "MODEL" in values:
+            model(values["MODEL"])
+        for name, value in values.items():
+            if name == "SWEEP":
+                sweep(value, model=values.get("MODEL") == "1")
+            else:
+                CHECKS[name](value)
     except ValueError as error:
         print("error: %s" % error, file=sys.stderr)
         return 2

@@ -17,7 +17,7 @@ from pce_sweep import bridge_ratios  # noqa: E402
 from steady_state import (PERIOD, NotSettled, measure, read_waveforms, settle_point,  # noqa: E402
                           store_state, window_mean)
 
-JOBS = 3
+JOBS = int(os.environ.get("MODEL_JOBS", "3"))
 PIN_DBM = -10.0
 LOAD_OHM = 100e3
 
@@ -40,6 +40,11 @@ RAMP_HIGH = 1.84
 IQ_HIGH = ("iq_1v8", 1.8)
 STEP_LOW = 1.6
 STEP_HIGH = 1.85
+
+# The threshold's step is read from a second ramp at the next code up, T0 set, against the
+# ramp at code 8, so that the comparator's delay cancels.
+FIT_CODE = 8
+STEP_CODE = 9
 
 # The limiter holds the domain within a fraction of a millivolt over its range, so the tester
 # forces currents across it and the domain is read. The currents only rise, because after a
@@ -73,7 +78,7 @@ xrf RFP RFN 0 isar_rf pin={pin}
 xtester VDD 0 isar_tester vforce={level}
 
 .ic v(VDD)={level}
-.save v(VDD) i(vrect)
+.save v(VDD) i(vrect) v(RFP) v(RFN) i(v.xrf.vport) i(v.xrf.vportn)
 .options method=gear
 .tran 25p {stop} 0 25p
 
@@ -82,9 +87,10 @@ set num_threads=1
 run
 let v_dd = v(VDD)
 let i_rect = i(vrect)
+let p_port = v(RFP) * i(v.xrf.vport) + v(RFN) * i(v.xrf.vportn)
 set wr_vecnames
 set wr_singlescale
-wrdata {waves} v_dd i_rect
+wrdata {waves} v_dd i_rect p_port
 .endc
 .end
 """
@@ -106,11 +112,8 @@ cwibc IBC 0 5f
 cwhyst HYST 0 5f
 cwpg PG 0 10f
 
-* fuse levels at code 8, limiter enabled, mission mode
-rt3 T3 VDD 1k
-rt2 T2 0 1k
-rt1 T1 0 1k
-rt0 T0 0 1k
+* fuse levels at code {code}, limiter enabled, mission mode
+{fuses}
 rlimen LIMEN VDD 100k
 rtest TEST 0 1k
 
@@ -344,6 +347,31 @@ def staircase():
     return corners, windows, {"rise_step": rise_step, "fall_step": fall_step}
 
 
+def threshold_staircase():
+    """A rise to the low step and one ramp up through the rising threshold, as the block run's."""
+    ramp = (RAMP_HIGH - RAMP_LOW) / RAMP_RATE
+    corners = [(0.0, 0.0), (RISE_S, RAMP_LOW), (RISE_S + HOLD_S, RAMP_LOW),
+               (RISE_S + HOLD_S + ramp, RAMP_HIGH)]
+    return corners, {"ramp_up": (RISE_S + HOLD_S, RISE_S + HOLD_S + ramp)}
+
+
+def fuse_lines(code):
+    """Fuse pins tied through 1 kohm to the domain for a set bit, to ground for a clear one."""
+    if not 0 <= code <= 15:
+        raise ValueError("trim code %r is not 0 to 15" % code)
+    return "\n".join("rt%d T%d %s 1k" % (bit, bit, "VDD" if code >> bit & 1 else "0") for bit in (3, 2, 1, 0))
+
+
+def rise_threshold(waves, window):
+    """Domain at which power-good, read at half the domain, rises within a ramp."""
+    time_axis = waves["time"]
+    pg_half = [pg - v / 2 for pg, v in zip(waves["v_pg"], waves["v_dd"])]
+    rise_at = crossing(time_axis, pg_half, 0.0, True, after=window[0])
+    if not window[0] < rise_at < window[1]:
+        raise ValueError("power-good does not rise within the ramp")
+    return value_at(time_axis, waves["v_dd"], rise_at)
+
+
 def current_staircase():
     """The limiter run's forced current as (time, amperes) corners, and its named windows."""
     corners = [(0.0, 0.0)]
@@ -419,18 +447,17 @@ def block_figures(waves, windows, events):
 
     # comparator, pg read at half the domain
     pg_half = [pg - v / 2 for pg, v in zip(waves["v_pg"], waves["v_dd"])]
-    ramp_up = windows["ramp_up"]
     ramp_down = windows["ramp_down"]
-    rise_at = crossing(time_axis, pg_half, 0.0, True, after=ramp_up[0])
+    rise_v = rise_threshold(waves, windows["ramp_up"])
     fall_at = crossing(time_axis, pg_half, 0.0, False, after=ramp_down[0])
-    if not ramp_up[0] < rise_at < ramp_up[1] or not ramp_down[0] < fall_at < ramp_down[1]:
-        raise ValueError("power-good does not switch within the ramps")
+    if not ramp_down[0] < fall_at < ramp_down[1]:
+        raise ValueError("power-good does not fall within the ramp down")
     rise_delay = crossing(time_axis, pg_half, 0.0, True, after=events["rise_step"]) - events["rise_step"]
     fall_delay = crossing(time_axis, pg_half, 0.0, False, after=events["fall_step"]) - events["fall_step"]
     return {
         "store_f": store_f,
         "iq": iq,
-        "rise_v": value_at(time_axis, waves["v_dd"], rise_at),
+        "rise_v": rise_v,
         "fall_v": value_at(time_axis, waves["v_dd"], fall_at),
         "rise_delay_s": rise_delay,
         "fall_delay_s": fall_delay,
@@ -441,15 +468,19 @@ def sv_list(values):
     return "'{" + ", ".join("%.6e" % value for value in values) + "}"
 
 
-def parameter_text(corner, powers, levels, table, blocks):
+def parameter_text(corner, powers, levels, table, port_table, blocks):
     """The model's generated include."""
+    if len(port_table) != len(powers) or any(len(row) != len(levels) for row in port_table):
+        raise ValueError("the port power table is not %d rows of %d levels" % (len(powers), len(levels)))
     iq_levels = [volts for volts, _ in blocks["iq"]]
     iq_currents = [amperes for _, amperes in blocks["iq"]]
     if any(later <= earlier for earlier, later in zip(iq_levels, iq_levels[1:])):
         raise ValueError("the quiescent levels do not rise")
     rows = ",\n    ".join(sv_list(row) for row in table)
+    port_rows = ",\n    ".join(sv_list(row) for row in port_table)
     return "\n".join([
-        "// generated by tools/model_fit.py (make model CORNER=%s); edits are lost" % corner,
+        "// generated by tools/model_fit.py in make model CORNER=%s, kept in model/fitted by make model-params CORNER=%s"
+        % (corner, corner),
         "",
         "// rectifier output current, domain forced, store and board match attached",
         "localparam int RECT_POWERS = %d;" % len(powers),
@@ -457,6 +488,9 @@ def parameter_text(corner, powers, levels, table, blocks):
         "real rect_power_dbm [0:RECT_POWERS-1] = %s;" % sv_list(powers),
         "real rect_level_v [0:RECT_LEVELS-1] = %s;" % sv_list(levels),
         "real rect_current_a [0:RECT_POWERS-1][0:RECT_LEVELS-1] = '{\n    %s};" % rows,
+        "",
+        "// rf power into the port at the same points",
+        "real port_power_w [0:RECT_POWERS-1][0:RECT_LEVELS-1] = '{\n    %s};" % port_rows,
         "",
         "// string, limiter, comparator and bench bias, pg high at the top level only",
         "localparam int IQ_LEVELS = %d;" % len(iq_levels),
@@ -473,8 +507,12 @@ def parameter_text(corner, powers, levels, table, blocks):
         "// comparator at code 8, thresholds on a 10 mV/us ramp, delays after a step from 1.60 V to 1.85 V and back",
         "localparam real RISE_V = %.6f;" % blocks["rise_v"],
         "localparam real FALL_V = %.6f;" % blocks["fall_v"],
+
         "localparam real RISE_DELAY_S = %.6e;" % blocks["rise_delay_s"],
         "localparam real FALL_DELAY_S = %.6e;" % blocks["fall_delay_s"],
+        "",
+        "// rising threshold's step a code, from a second ramp at code %d" % STEP_CODE,
+        "localparam real LSB_V = %.6f;" % blocks["lsb_v"],
         "",
     ])
 
@@ -530,13 +568,16 @@ def rect_point(folder, pin, level):
     simulate(folder, name, RECT_DECK.format(
         pin=pin, level=level, stop=RECT_STOP_S, waves=waves,
         **deck_paths("rectifier at %g dBm, domain forced at %g V" % (pin, level))))
-    table = read_columns(waves, ("v_dd", "i_rect"))
+    table = read_columns(waves, ("v_dd", "i_rect", "p_port"))
     os.remove(waves)
     current = cycle_mean(table, "i_rect", RECT_CYCLES)
     earlier = cycle_mean(table, "i_rect", RECT_CYCLES, before=RECT_CYCLES)
-    print("rect %+6.1f dBm at %.2f V: %+9.3f uA (the window before: %+9.3f uA)"
-          % (pin, level, 1e6 * current, 1e6 * earlier), flush=True)
-    return current
+    port = cycle_mean(table, "p_port", RECT_CYCLES)
+    if not port > 0:
+        raise ValueError("no power enters the port at %g dBm and %g V (%g W)" % (pin, level, port))
+    print("rect %+6.1f dBm at %.2f V: %+9.3f uA (the window before: %+9.3f uA), port %.3f uW"
+          % (pin, level, 1e6 * current, 1e6 * earlier, 1e6 * port), flush=True)
+    return current, port
 
 
 def block_run(folder):
@@ -545,11 +586,24 @@ def block_run(folder):
     waves = os.path.join(folder, name + ".tsv")
     pwl = " ".join("%.6g %.6g" % corner for corner in corners)
     simulate(folder, name, BLOCK_DECK.format(
-        pwl=pwl, stop=corners[-1][0], waves=waves,
+        pwl=pwl, stop=corners[-1][0], waves=waves, code=FIT_CODE, fuses=fuse_lines(FIT_CODE),
         **deck_paths("string, limiter and comparator on the tester's staircase")))
     table = read_columns(waves, ("v_dd", "i_supply", "i_store", "v_pg", "v_tapc", "v_tapl"))
     os.remove(waves)
     return block_figures(table, windows, events)
+
+
+def threshold_run(folder, code):
+    corners, windows = threshold_staircase()
+    name = "threshold_code%d" % code
+    waves = os.path.join(folder, name + ".tsv")
+    pwl = " ".join("%.6g %.6g" % corner for corner in corners)
+    simulate(folder, name, BLOCK_DECK.format(
+        pwl=pwl, stop=corners[-1][0], waves=waves, code=code, fuses=fuse_lines(code),
+        **deck_paths("rising threshold at code %d on the tester's ramp" % code)))
+    table = read_columns(waves, ("v_dd", "i_supply", "i_store", "v_pg", "v_tapc", "v_tapl"))
+    os.remove(waves)
+    return rise_threshold(table, windows["ramp_up"])
 
 
 def limiter_run(folder):
@@ -617,14 +671,32 @@ def macro_output(folder, pool, guess):
     raise SimulationFailed("the macro has no settled window after %d refinements" % REFINEMENTS)
 
 
+def included_params(deps_path, folder):
+    """The parameter file that Icarus read, which must be the one fitted in this run's folder.
+
+    Icarus looks in its working directory ahead of every -I folder, so the model is compiled
+    within the run folder, and a committed file elsewhere is never picked up.
+    """
+    with open(deps_path) as handle:
+        names = [line.strip() for line in handle if line.strip().endswith("isar_model_params.svh")]
+    if len(names) != 1:
+        raise ValueError("the model read %d parameter files: %s" % (len(names), names))
+    path = os.path.realpath(os.path.join(folder, names[0]))
+    if path != os.path.realpath(os.path.join(folder, "isar_model_params.svh")):
+        raise ValueError("the model read %s, not the parameters fitted in %s" % (path, folder))
+    return path
+
+
 def model_output(folder):
     binary = os.path.join(folder, "isar_model_sens.vvp")
+    deps = os.path.join(folder, "isar_model_sens.deps")
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-I", folder, "-o", binary,
+        ["iverilog", "-g2012", "-Wall", "-I", folder, "-Minclude=" + deps, "-o", binary,
          os.path.join(ROOT, "benches", "isar_model_sens.sv"), os.path.join(ROOT, "model", "isar_model.sv")],
-        capture_output=True, text=True)
+        capture_output=True, text=True, cwd=folder)
     if compile_run.returncode != 0:
         raise SimulationFailed("iverilog failed:\n%s" % compile_run.stderr)
+    included_params(deps, folder)
     run = subprocess.run(["vvp", "-n", binary, "+pin=%g" % PIN_DBM, "+rload=%g" % LOAD_OHM],
                          capture_output=True, text=True, cwd=folder)
     with open(os.path.join(folder, "model.log"), "w") as handle:
@@ -642,21 +714,26 @@ def main():
     with ThreadPoolExecutor(JOBS) as pool:
         blocks = pool.submit(block_run, folder)
         limiter = pool.submit(limiter_run, folder)
+        next_code = pool.submit(threshold_run, folder, STEP_CODE)
         points = {(pin, level): pool.submit(rect_point, folder, pin, level)
                   for pin in RECT_POWERS_DBM for level in RECT_LEVELS_V}
-        table = [[points[(pin, level)].result() for level in RECT_LEVELS_V] for pin in RECT_POWERS_DBM]
+        table = [[points[(pin, level)].result()[0] for level in RECT_LEVELS_V] for pin in RECT_POWERS_DBM]
+        port_table = [[points[(pin, level)].result()[1] for level in RECT_LEVELS_V] for pin in RECT_POWERS_DBM]
         blocks = blocks.result()
         blocks.update(limiter_figures(*limiter.result(), blocks["iq"]))
+        blocks["lsb_v"] = (next_code.result() - blocks["rise_v"]) / (STEP_CODE - FIT_CODE)
 
         include = os.path.join(folder, "isar_model_params.svh")
         with open(include, "w") as handle:
-            handle.write(parameter_text(corner, RECT_POWERS_DBM, RECT_LEVELS_V, table, blocks))
+            handle.write(parameter_text(corner, RECT_POWERS_DBM, RECT_LEVELS_V, table, port_table, blocks))
         for volts, amperes in blocks["iq"]:
             print("iq at %.3f V: %.3f uA" % (volts, 1e6 * amperes))
         print("limiter: clamp %.4f V, gm %.4g S from %s" % (blocks["clamp_v"], blocks["shunt_gm_s"],
               ", ".join("%.3f mA at %.5f V" % (1e3 * i, v) for i, v in blocks["shunt_points"])))
         print("comparator: rise %.4f V, fall %.4f V, delays %.3f us and %.3f us"
               % (blocks["rise_v"], blocks["fall_v"], 1e6 * blocks["rise_delay_s"], 1e6 * blocks["fall_delay_s"]))
+        print("trim step: %.3f mV a code (code %d against code %d)"
+              % (1e3 * blocks["lsb_v"], STEP_CODE, FIT_CODE))
         print("store: %.1f pF" % (1e12 * blocks["store_f"]), flush=True)
 
         vout_model, model_text = model_output(folder)
