@@ -29,7 +29,8 @@ Findings
        code 14 where 8 is right.
      - high
      - Three clocks per bit and 13 per search, with the clock period at least three comparator delays.
-     - trim ``code`` against ``vth_untrimmed``; logic bench at codes 0, 4, 8 and 15 (not built yet)
+     - trim ``code`` against ``vth_untrimmed``; logic bench ``failures`` on the model, 14 parts needing codes 0 to 15
+       (0, 4, 8 and 15 among them) at the tester's 4 us clock and at three fitted comparator delays a period
    * - F3
      - A PMOS enable gated by power-good conducts while power-good is low, so the load holds the store at 0 V.
      - high

@@ -93,7 +93,7 @@ verdict, and only SIGNOFF PASS is signed off. Rows not met yet, and parts not bu
 | Finding | Failing case, in short | Answered by | Status |
 |---|---|---|---|
 | F1 | a 0 dBm cold start outruns a slow limiter | powerup `window_margin_mv` (upper side), clamp `vdd_peak_start` | met at 0 dBm (powerup at every corner); the +10 dBm cold-start peak is 1.946 V tt, 1.917 V ss, 1.873 V ff nominal and up to 2.014 V over the samples (clamp, extracted core), open |
-| F2 | the trim search decides on a stale power-good | trim `code` against `vth_untrimmed`; three clocks a bit in rtl/isar_trim.sv | three clocks a bit; code against untrimmed threshold in 72 trim runs |
+| F2 | the trim search decides on a stale power-good | trim `code` against `vth_untrimmed`; logic `failures` (the search around the model, codes 0 to 15, at the tester's clock and at three fitted comparator delays a period) | three clocks a bit; code against untrimmed threshold in 72 trim runs; logic bench failures 0 |
 | F3 | an inverted microcontroller enable loads the empty store | powerup `iload_before_ua`, `iload_on_ua` (NMOS low-side switch) | met: 0.003 uA before power-good, 17.7 uA after (tt) |
 | F4 | the first power-good uses fuses that power-good holds off | fuses tied from t = 0 in powerup, softstart, sens, clamp, iq | tied in every deck |
 | F5 | a loose settling check lets the store feed the load | sens `store_pct`, tests/test_steady_state.py (a settling store is refused) | met: store 0.7% of the load current or less in sens |
