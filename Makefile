@@ -110,6 +110,13 @@ model-reader:
 		> $(MODEL_RUNS)/reader.log || { cat $(MODEL_RUNS)/reader.log; exit 1; }
 	@grep -v "^model trace" $(MODEL_RUNS)/reader.log
 
+# datasheet plots from the model at tt, with the transistor points of doc/pce_tt_points.txt once kept
+model-plots:
+	@$(MAKE) --no-print-directory model-pce CORNER=tt SWEEP=-20:10:0.1
+	@$(MAKE) --no-print-directory model-startup CORNER=tt
+	$(PYTHON) tools/plot_model.py pce doc/model_pce.png build/model/tt/pce.log $(wildcard doc/pce_tt_points.txt)
+	$(PYTHON) tools/plot_model.py startup doc/model_startup.png build/model/tt/startup.log
+
 test: unit layout signoff pending
 
 unit:

@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 // Start-up from an empty store at one power, the microcontroller switched by power-good. The
-// domain is printed every 2 us for the plot, and each power-good edge as it happens.
+// domain is printed every 0.5 us for the plot, the first power-good edges as they happen, and the
+// count of all of them at the end.
 module isar_model_startup;
   real p_av_dbm;
   real r_load;
@@ -17,6 +18,8 @@ module isar_model_startup;
   int rises;
   int falls;
   int ticks;
+
+  localparam int EDGES_SHOWN = 4;
 
   isar_model #(.STEP_NS(10.0), .V_START(0.0)) dut (
     .p_av_dbm(p_av_dbm), .r_load(r_load), .load_gated(1'b1), .limen(1'b1), .test(1'b0),
@@ -42,10 +45,12 @@ module isar_model_startup;
       #10;
       if (pg && !was_pg) begin
         rises = rises + 1;
-        $display("model pg rises at %.2f us, domain %.4f V", $realtime / 1000.0, vdd);
+        if (rises <= EDGES_SHOWN)
+          $display("model pg rises at %.2f us, domain %.4f V", $realtime / 1000.0, vdd);
       end else if (!pg && was_pg) begin
         falls = falls + 1;
-        $display("model pg falls at %.2f us, domain %.4f V", $realtime / 1000.0, vdd);
+        if (falls <= EDGES_SHOWN)
+          $display("model pg falls at %.2f us, domain %.4f V", $realtime / 1000.0, vdd);
       end
       if (pg) begin
         high_us = high_us + 0.01;
@@ -55,7 +60,7 @@ module isar_model_startup;
           v_max = vdd;
       end
       was_pg = pg;
-      if (ticks % 200 == 0)
+      if (ticks % 50 == 0)
         $display("model trace %.2f us  vdd %.4f V  pg %0d  ishunt %.3f uA", $realtime / 1000.0, vdd, pg, 1e6 * i_shunt);
     end
     $display("model pg_rises = %0d", rises);

@@ -22,8 +22,10 @@ PIN_DBM = -10.0
 LOAD_OHM = 100e3
 
 # rectifier table
-RECT_POWERS_DBM = (-20.0, -10.0, 0.0)
-RECT_LEVELS_V = (0.6, 1.0, 1.4, 1.6, 1.8)
+# Powers reach +10 dBm and levels 2.4 V, so that the limiter's clamp and a disabled limiter can
+# both be run on the model.
+RECT_POWERS_DBM = (-20.0, -15.0, -10.0, -5.0, 0.0, 5.0, 10.0)
+RECT_LEVELS_V = (0.6, 1.0, 1.4, 1.6, 1.8, 2.0, 2.4)
 RECT_STOP_S = 1.0e-6
 RECT_CYCLES = 270
 
@@ -573,8 +575,10 @@ def rect_point(folder, pin, level):
     current = cycle_mean(table, "i_rect", RECT_CYCLES)
     earlier = cycle_mean(table, "i_rect", RECT_CYCLES, before=RECT_CYCLES)
     port = cycle_mean(table, "p_port", RECT_CYCLES)
-    if not port > 0:
-        raise ValueError("no power enters the port at %g dBm and %g V (%g W)" % (pin, level, port))
+    # Above the open-circuit level the forced domain drives the bridge backwards, and the port
+    # gives power back, so a negative figure is kept.
+    if not math.isfinite(port):
+        raise ValueError("the port power at %g dBm and %g V is not finite" % (pin, level))
     print("rect %+6.1f dBm at %.2f V: %+9.3f uA (the window before: %+9.3f uA), port %.3f uW"
           % (pin, level, 1e6 * current, 1e6 * earlier, 1e6 * port), flush=True)
     return current, port
