@@ -50,7 +50,9 @@ module isar_model_pce;
       if (checks == 500) begin
         $display("model point %+6.2f dBm  not settled within 5 ms at %.4f V", p_av_dbm, vdd);
         failures = failures + 1;
-      end else if (vdd > top_v)
+      end else if (p_port <= 0.0)
+        $display("model point %+6.2f dBm  no port power at %.4f V", p_av_dbm, vdd);
+      else if (vdd > top_v)
         $display("model point %+6.2f dBm  past the fitted levels at %.4f V", p_av_dbm, vdd);
       else
         $display("model point %+6.2f dBm  vout %.4f V  pce %.2f %%  eff_av %.2f %%  p_port %.3f uW",
