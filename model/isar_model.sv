@@ -58,44 +58,42 @@ module isar_model #(
     return low + (v - rect_level_v[j]) * (high - low) / (rect_level_v[j + 1] - rect_level_v[j]);
   endfunction
 
-  // bilinear in power (dBm) and domain voltage; power is held to the table's span
-  function automatic real rect_current(input real p_dbm, input real v);
+  // table row below the power, held to the table's span
+  function automatic int power_row(input real p_dbm);
     int i;
+    i = 0;
+    while (i < RECT_POWERS - 2 && p_dbm > rect_power_dbm[i + 1])
+      i = i + 1;
+    return i;
+  endfunction
+
+  // Rows are spaced in dBm but interpolated in watts: port power is nearly proportional to the
+  // available power, and a line in dBm overstates the convex current between rows.
+  function automatic real power_share(input real p_dbm, input int i);
     real p;
-    real share;
     p = p_dbm;
     if (p < rect_power_dbm[0])
       p = rect_power_dbm[0];
     if (p > rect_power_dbm[RECT_POWERS - 1])
       p = rect_power_dbm[RECT_POWERS - 1];
-    i = 0;
-    while (i < RECT_POWERS - 2 && p > rect_power_dbm[i + 1])
-      i = i + 1;
-    share = (p - rect_power_dbm[i]) / (rect_power_dbm[i + 1] - rect_power_dbm[i]);
+    return (10.0 ** (p / 10.0) - 10.0 ** (rect_power_dbm[i] / 10.0))
+           / (10.0 ** (rect_power_dbm[i + 1] / 10.0) - 10.0 ** (rect_power_dbm[i] / 10.0));
+  endfunction
+
+  function automatic real rect_current(input real p_dbm, input real v);
+    int i;
+    real share;
+    i = power_row(p_dbm);
+    share = power_share(p_dbm, i);
     return (1.0 - share) * level_at(1'b0, i, v) + share * level_at(1'b0, i + 1, v);
   endfunction
 
-  // Port power is interpolated in the logarithm, because it spans three decades over the table.
   function automatic real port_power(input real p_dbm, input real v);
     int i;
-    real p;
     real share;
-    real low;
-    real high;
-    p = p_dbm;
-    if (p < rect_power_dbm[0])
-      p = rect_power_dbm[0];
-    if (p > rect_power_dbm[RECT_POWERS - 1])
-      p = rect_power_dbm[RECT_POWERS - 1];
-    i = 0;
-    while (i < RECT_POWERS - 2 && p > rect_power_dbm[i + 1])
-      i = i + 1;
-    share = (p - rect_power_dbm[i]) / (rect_power_dbm[i + 1] - rect_power_dbm[i]);
-    low = level_at(1'b1, i, v);
-    high = level_at(1'b1, i + 1, v);
-    if (low <= 0.0 || high <= 0.0)
-      return (1.0 - share) * low + share * high;
-    return $exp((1.0 - share) * $ln(low) + share * $ln(high));
+    i = power_row(p_dbm);
+    share = power_share(p_dbm, i);
+    return (1.0 - share) * level_at(1'b1, i, v) + share * level_at(1'b1, i + 1, v);
   endfunction
 
   // linear between table levels, falling to zero at 0 V below the first one

@@ -41,8 +41,8 @@ class RectCurrent(unittest.TestCase):
     levels = [0.6, 1.0, 1.4, 1.8]
 
     def current(self, p_dbm, volts):
-        # a plane is met exactly by the bilinear table
-        return 30e-6 + 2e-6 * p_dbm - 20e-6 * volts
+        # a plane in milliwatts and volts is met exactly by the bilinear table
+        return 30e-6 + 2e-5 * 10 ** (p_dbm / 10) - 20e-6 * volts
 
     def table(self):
         return [[self.current(p_dbm, volts) for volts in self.levels] for p_dbm in self.powers]
@@ -314,7 +314,7 @@ SOURCE_OHM = 50e3
 
 
 def thevenin_table(amperes_at_minus_10):
-    """A rectifier of short-circuit current i0 behind 50 kohm, i0 linear in dBm."""
+    """A rectifier of short-circuit current i0 behind 50 kohm, i0 linear in available power."""
     rows = []
     for p_dbm, scale in zip(POWERS, (0.5, 1.5)):
         rows.append([scale * amperes_at_minus_10 - volts / SOURCE_OHM for volts in LEVELS])
@@ -365,6 +365,12 @@ class ParameterText(unittest.TestCase):
             parameter_text("tt", POWERS, LEVELS, thevenin_table(40e-6), port_table(), figures)
 
 
+def source_scale(p_dbm):
+    """The short-circuit current's share of the -10 dBm figure in thevenin_table, 0.5 to 1.5 in milliwatts."""
+    share = (10 ** (p_dbm / 10) - 10 ** (POWERS[0] / 10)) / (10 ** (POWERS[1] / 10) - 10 ** (POWERS[0] / 10))
+    return 0.5 + share
+
+
 class Model(unittest.TestCase):
     """The model's store equation against its closed-form steady state."""
 
@@ -384,30 +390,32 @@ class Model(unittest.TestCase):
             shutil.rmtree(folder)
 
     def test_below_the_clamp(self):
-        # 40 uA behind 50 kohm, into 100 kohm and 1 uA/V: 40 uA / 31 uS
+        # 0.59 of 40 uA behind 50 kohm, into 100 kohm and 1 uA/V: i0 / 31 uS
         code, text = self.run_model(thevenin_table(40e-6), -10.0, 100e3)
         self.assertEqual(code, 0, text)
-        self.assertAlmostEqual(figure(text, "vout_model"), 40e-6 / 31e-6, delta=1e-4)
+        self.assertAlmostEqual(figure(text, "vout_model"), source_scale(-10.0) * 40e-6 / 31e-6, delta=1e-4)
         self.assertEqual(figure(text, "pg_model"), 0)
         self.assertEqual(figure(text, "ishunt_model_ua"), 0)
 
     def test_clamped(self):
-        # 200 uA: the shunt of 10 mS above 1.9 V takes the excess
-        code, text = self.run_model(thevenin_table(200e-6), -10.0, 100e3)
+        # 0.59 of 600 uA: the shunt of 10 mS above 1.9 V takes the excess
+        code, text = self.run_model(thevenin_table(600e-6), -10.0, 100e3)
         self.assertEqual(code, 0, text)
-        volts = (200e-6 + 0.01 * 1.9) / (31e-6 + 0.01)
+        volts = (source_scale(-10.0) * 600e-6 + 0.01 * 1.9) / (31e-6 + 0.01)
         self.assertAlmostEqual(figure(text, "vout_model"), volts, delta=1e-4)
         self.assertAlmostEqual(figure(text, "ishunt_model_ua"), 1e4 * (volts - 1.9), delta=0.5)
         self.assertEqual(figure(text, "pg_model"), 1)
 
     def test_power_interpolated(self):
-        # -15 dBm is a quarter of the way from -20 dBm: 0.75 of the -10 dBm current
+        # -15 dBm is 2.2 % of the way from 10 uW to 1 mW, so i0 is 0.522 of the -10 dBm figure,
+        # against 0.75 for a line in dBm
         code, text = self.run_model(thevenin_table(40e-6), -15.0, 100e3)
         self.assertEqual(code, 0, text)
-        self.assertAlmostEqual(figure(text, "vout_model"), 30e-6 / 31e-6, delta=1e-4)
+        self.assertAlmostEqual(source_scale(-15.0), 0.52184, delta=1e-5)
+        self.assertAlmostEqual(figure(text, "vout_model"), source_scale(-15.0) * 40e-6 / 31e-6, delta=1e-4)
 
     def test_port_power(self):
-        # 0.8 of the available power at the table's powers, geometric between them
+        # 0.8 of the available power at the table's powers and, linear in watts, between them
         for pin, microwatts in ((-20.0, 8.0), (-15.0, 0.8 * 31.6228), (0.0, 800.0)):
             code, text = self.run_model(thevenin_table(40e-6), pin, 100e3)
             self.assertEqual(code, 0, text)

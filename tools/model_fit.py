@@ -267,11 +267,12 @@ def interpolate(levels, values, x):
 
 
 def rect_current(powers, levels, table, p_dbm, volts):
-    """Bilinear in power and voltage, the power held to the table's span (as the model does)."""
+    """Bilinear in available power (watts) and voltage, the power held to the table's span (as the model does)."""
     if len(table) != len(powers) or any(len(row) != len(levels) for row in table):
         raise ValueError("the current table is %d rows for %d powers" % (len(table), len(powers)))
     p_dbm = min(max(p_dbm, powers[0]), powers[-1])
-    return interpolate(powers, [interpolate(levels, row, volts) for row in table], p_dbm)
+    watts = [10 ** (power / 10) for power in powers]
+    return interpolate(watts, [interpolate(levels, row, volts) for row in table], 10 ** (p_dbm / 10))
 
 
 def crossing(time_axis, values, level, rising, after=0.0):
