@@ -223,6 +223,79 @@ tt, ss and ff on the extracted core). The sweep stops at the last point below th
 made by ``python3 tools/plot_pce.py doc/pce.png tt=LOG ss=LOG ff=LOG`` from the point lines that the bench prints
 into its command.log.
 
+Model
+-----
+
+model/isar_model.sv is a real-number SystemVerilog model of the macro. It integrates the store in steps of 10 ns,
+
+    C dV/dt = I_rect(P_av, V) - I_load(V) - I_q(V) - I_shunt(V)
+
+where I_rect is the rectifier's mean output current, interpolated bilinearly in the available power (in watts)
+and the domain voltage from a table, I_q is the quiescent current of the string, limiter, comparator and bias,
+and I_shunt = gm (V - V_clamp) above the clamp level while LIMEN is high. The microcontroller's load is drawn only
+while power-good is high. Power-good rises once the domain has stayed above V_rise for the rising delay and falls
+once it has stayed below V_fall for the falling delay. V_rise moves by one LSB a trim code from its code-8 value,
+and TEST removes the hysteresis. A tester input forces the domain through 10 Ohm, and the RF power into the port is
+interpolated from a second table, so the model gives PCE as well as the efficiency from available power.
+
+Every parameter is fitted by the model bench (tools/model_fit.py) from block runs at the same corner, in the same
+run that compares the model with the transistors. The rectifier tables come from the extracted core with the store
+and the board's match, at -20 to +10 dBm in 5 dB steps and at forced domains of 0.6 to 2.4 V. The string, limiter
+and comparator are run on the tester's staircase, once at code 8 and once at code 9. The tt fit, kept in
+model/fitted/tt by ``make model-params CORNER=tt`` for the trim logic's testbench, gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt fit
+   * - Rectifier current at -10 dBm, domain at 1.0 / 1.4 / 1.8 V
+     - 31.6 / 21.4 / 10.8 uA
+   * - Quiescent current at 1.0 / 1.8 V
+     - 1.29 / 2.67 uA
+   * - Store
+     - 201.8 pF
+   * - Clamp level and transconductance
+     - 1.8953 V, 4.14 S
+   * - V_rise and V_fall at code 8, LSB
+     - 1.7555 V, 1.6775 V, 7.88 mV
+   * - Rising and falling delay after a large step
+     - 0.064 us, 0.141 us
+
+The model agreed with the transistors within 0.07% on the -10 dBm output into 100 kOhm at every corner in the
+whole run of a5dfd2c, with a fit of three powers (results table above), and within 0.0093% at tt with the present
+fit (``signoff sim`` of the model bench, 585 s). It carries the records that are too long for the transistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Record (model, tt fit)
+   * - ``make pce SWEEP=-20:10:0.1 MODEL=1``
+     - PCE and output into 30 kOhm with the limiter off; 58.0% and 0.951 V at -10 dBm, 62.2% and 1.58 V at
+       -6 dBm; points past the highest fitted level (2.4 V, from about -2.5 dBm) are named and not given
+   * - ``make model-startup``
+     - -10 dBm from an empty store, the microcontroller on power-good: power-good first rises at 13.35 us, then the
+       macro runs intermittently (468 cycles in 2 ms, power-good high 61% of the time), because the field gives
+       1.54 V into 100 kOhm, below V_fall. The domain stays within 1.674 to 1.759 V while power-good is high
+   * - ``make model-reader``
+     - the field steps -20, -10, +10 and back to -10 dBm, 500 us each: 0.401 V with power-good low; intermittent
+       operation between 1.674 and 1.759 V; 1.8955 V with power-good high and 680 uA in the shunt; intermittent
+       operation again
+
+Each run first fits the model at CORNER (``make model``), and every line it prints starts with ``model``.
+
+.. image:: model_pce.png
+
+PCE and output on 30 kOhm against available power with the limiter off: the model's sweep in 0.1 dB steps at tt,
+with the four points that the pce bench gave on the extracted core at tt (doc/pce_tt_points.txt, 54.2 / 59.0 / 61.6
+/ 64.0% at -12 / -10 / -8 / -6 dBm). The model lies 1 to 2 points below them. The dashed line is the model's
+output power over the available power. Both pictures are drawn by ``make model-plots`` (tools/plot_model.py).
+
+.. image:: model_startup.png
+
+The first 100 us of ``make model-startup`` at tt.
+
 RF stress
 ---------
 
