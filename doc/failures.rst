@@ -401,3 +401,45 @@ limit left the domain cycling between 1.82 and 2.12 V. None was kept. What is le
 catch near 0.5 us comes while the pmos bias start-up overdrives every pmos copy, so the level and rate paths fire
 with the tap still about 16 mV below the reference. A start-up that releases pb near its operating point on a
 3 V/us rise is the next change to try.
+
+Planted fault that moves the model
+----------------------------------
+
+The fault must move the model's fitted output far enough for a row to catch it, and the bench must still print
+its figures under it. Three slips of the drawn core were screened with the model bench's rectifier deck at -10 dBm
+and the domain forced at 1.0 V, where the rectifier must deliver about 11.3 uA for 1.0 V into 100 kOhm (tt):
+
+1. The pumping capacitors cp3 and cp4 at a tenth of their area, drawn and in the schematic alike: 20.4 / 18.9 /
+   19.5 uA at tt / ss / ff against 31.6 / 31.2 / 31.9 uA clean. The model bench at tt gave 1.247 V (transistors
+   1.2435 V) against 1.539 V, so the output row was still met.
+2. Each PMOS gate pumped from its own drain instead of the opposite node (netlist only): 15.2 / 13.9 / 12.0 uA,
+   still above the load's need. The SENSE divider tied to either rail gave over 30 uA at tt.
+3. The port's series capacitors cc1 and cc2 at a tenth of their area: -0.5 / -0.1 / -1.1 uA. The model settled at
+   0.06 V, and the transistor side of the bench found no settled window near 0.12 V after two refinements, so the
+   bench exited with an error, which is no catch.
+
+The slip kept is the port capacitors drawn 12 um square for 22 um, a wrong digit (4.7 / 5.7 / 2.9 uA at 1.0 V, 23.2
+uA at 0.6 V at tt). The model bench at tt ran to its end under it in 604 s and gave 0.888 V from the model and 0.887 V
+from the transistors, against 1.539 V clean, and the row of the project's own that holds the model's output to the
+main figure's 1.0 V catches it.
+
+Transistor PCE sweep from -20 dBm
+---------------------------------
+
+``make pce CORNER=tt SWEEP=-20:10:1`` stops at its first point: at -20 dBm the macro makes about 20 mV on 30 kOhm,
+and the store current never falls below 1% of a load current that small, so the sweep reports no settled window
+after four refinements. Sweeps started at -12 dBm run (doc/pce_tt_points.txt). The sweep still needs to report a
+point below sensitivity as such instead of stopping; this is not done.
+
+Model tables over the wider power range
+---------------------------------------
+
+The fit over -20 to +10 dBm and domains up to 2.4 V first refused its own table, because the port power came out at
+-1.92 uW at -15 dBm and 2.0 V. Forcing the domain above the rectifier's open-circuit level drives the bridge
+backwards, so the port really returns power there. The fit keeps the sign, and the model's sweep names points with
+no port power instead of dividing by them.
+
+The first model sweep then scalloped between the 5 dB rows (38% at -15 dBm, 75% at -12 dBm, 58% at -10 dBm),
+because the current was interpolated linearly in dBm and the port power geometrically. A line in dBm overstates
+the convex current between rows. Both tables are now interpolated linearly in watts, and the sweep runs smoothly
+from 52.3% at -12 dBm to 62.2% at -6 dBm at tt, 1 to 2 points under the transistor points.
