@@ -443,3 +443,11 @@ The first model sweep then scalloped between the 5 dB rows (38% at -15 dBm, 75% 
 because the current was interpolated linearly in dBm and the port power geometrically. A line in dBm overstates
 the convex current between rows. Both tables are now interpolated linearly in watts, and the sweep runs smoothly
 from 52.3% at -12 dBm to 62.2% at -6 dBm at tt, 1 to 2 points under the transistor points.
+
+Trim bench in a folder with capitals
+------------------------------------
+
+The trim bench wrote the absolute path of the compiled logic into the d_cosim model line. ngspice lowercases that
+line, so in a checkout under a path with a capital letter Icarus could not open the file and every trim run failed
+("mismatched XSPICE/co-simulator"). The decks now name the file relative to the run folder, where ngspice runs
+them. ``make trim CODE=auto`` from a copy under /tmp/CapTest then gave code 8, 1.7547 V and 75.97 mV at tt.

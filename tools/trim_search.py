@@ -264,8 +264,11 @@ def main():
 
     with open(os.path.join(directory, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    vvp = os.path.join(directory, "isar_trim.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", vvp, os.path.join(ROOT, "rtl", "isar_trim.sv")], check=True)
+    # ngspice lowercases the path in a d_cosim line, so the decks name the logic relative to the
+    # run folder, where they are run
+    vvp = "isar_trim.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", os.path.join(directory, vvp), os.path.join(ROOT, "rtl", "isar_trim.sv")],
+                   check=True)
 
     # search at 27 c with the domain forced half an lsb above the target
     if forced in ("", "auto"):
