@@ -194,12 +194,18 @@ of the iq bench alone.
      - 0.068
      - 0.022
      - model against extracted core
-   * - Trim logic: search bench failures (14 parts, codes 0 to 15)
-     - 0
-     - 0
+   * - Model output at -10 dBm into 100 kOhm (the project's own row)
+     - >= 1.0 V
+     - 1.539 (``signoff sim``)
      -
      -
-     - RTL
+     - model
+   * - Trim logic: search bench failures (14 parts, codes 0 to 15, around the model)
+     - 0
+     - 0 (``signoff sim``)
+     -
+     -
+     - RTL and model
    * - Trim logic: reset test, unknown outputs
      - 0
      - 0
@@ -367,7 +373,7 @@ Area
 What was not run
 ----------------
 
-The PCE sweep and the long start-up on the model, the reader ramp and the planted fault that moves a model figure
-are not built. The trim logic's search bench models the comparator in the bench with the delays that the model
-bench fitted at tt, rather than through the model itself. The clamp rows over mismatch at ss, the PCE range
-and the oxide stress are not met.
+The model's runs (sweep, start-up, reader ramp) were made at tt only. The trim search bench runs around the tt fit
+and takes the comparator's delays after a large step, so a slower edge at half an LSB of overdrive is covered only
+by its second pass at three delays a clock. The transistor PCE sweep does not start below sensitivity (see the
+design-failure notes). The clamp rows over mismatch, the PCE range and the oxide stress are not met.

@@ -41,7 +41,8 @@ Margins are to the nearest bound.
 | Shunt current from 1.0 to 1.6 V | <= 1 uA | 0.0013 to 0.011 over the corners | | | 0.011 uA ss (+0.989) | extracted core |
 | Power-good level from 1.0 to 1.6 V | <= 0.3 V | 0.029 to 0.091 over the corners | | | 0.091 V ff (+0.209) | extracted core |
 | Model against transistors at -10 dBm | <= 5% | 0.009 | 0.068 | 0.022 | 0.068% ss (+4.93) | model against extracted core |
-| Trim search bench | 0 failures | 0 | | | 0 (14 parts, two comparator delays) | RTL with a real-number comparator |
+| Trim search bench | 0 failures | 0 | | | 0 (14 parts needing codes 0 to 15, two clocks; `signoff sim` of the logic bench at 9c598a7) | RTL around the model (tt fit) |
+| Model output at -10 dBm into 100 kOhm (own row) | >= 1.0 V | 1.539 | | | 1.539 V tt (+0.539), `signoff sim` of the model bench | model (tt fit) |
 | Reset test, unknown outputs | 0 | 0 | | | 0 | RTL |
 | Setup slack, slow and fast, 5% derate | >= 0 ns | 2396.6 | | | 2396.6 ns | routed logic |
 | Hold slack, slow and fast, 5% derate | >= 0 ns | 0.172 | | | 0.172 ns | routed logic |
@@ -51,8 +52,11 @@ Margins are to the nearest bound.
 | Drawn core alone, -10 dBm into 100 kOhm (isar_rect configuration) | >= 1.0 V | 1.601 | 1.604 | 1.583 | 1.583 V ff (+0.583), SIGNOFF PASS | extracted |
 
 Every open row stands in `signoff/pending` with its figure and its recorded attempts in doc/failures.rst. The two
-planted faults of the macro (the limiter's nulling resistor a tenth of its length, the trim search's wait count off
-by one) and the layout fault of the core were caught in the same run. The bridge current printed 0.152 uA at ss and
+planted faults of the macro that existed then (the limiter's nulling resistor a tenth of its length, the trim
+search's wait count off by one) and the layout fault of the core were caught in the same run. The third, the port's
+series capacitors drawn 12 um square for 22 um, moves the model's output to 0.888 V at tt (model bench on the
+patched copy, `signoff sim`), where the model output row catches it. The two rows on the model and the trim
+search bench above come from the later model, fitted over -20 to +10 dBm, and were run by `signoff sim` alone. The bridge current printed 0.152 uA at ss and
 0.655 uA at ff (1.95 V) in `signoff sim` of the iq bench alone. The crossings of the corners (doc/corners.rst) met
 every row of sens, loop and trim on the schematic of 36999bc.
 
@@ -77,6 +81,10 @@ resistors lie as 50 um segments in a bank below. The picture is made by `make la
 | `make flow` | the trim logic through the kit's stock OpenROAD flow on sky130hd (flow/run.py), printing slack and violations |
 | `make crossings` | the shortest bench of each block at the crossings of the corners (doc/corners.rst), outside CI |
 | `make model CORNER=tt` | fits the real-number model (model/isar_model.sv) from block runs at the corner, runs it and the transistors at -10 dBm into 100 kOhm, and prints both (tools/model_fit.py) |
+| `make pce SWEEP=-20:10:0.1 MODEL=1` | the PCE sweep on the model fitted at CORNER, every line marked as the model's |
+| `make model-startup`, `make model-reader` | on the model: 2 ms of start-up at -10 dBm with the microcontroller on power-good; the field stepping -20, -10, +10 and -10 dBm |
+| `make model-params CORNER=tt` | keeps the tt fit in model/fitted/tt, where the trim search bench reads it |
+| `make model-plots` | redraws doc/model_pce.png and doc/model_startup.png from the model's runs at tt |
 | `make test` | the project's own tests, then `make layout` (the core's configuration), `signoff run` on the macro's configuration, and the open-item list |
 
 `make sim` and `make test` do all the set-up on a fresh machine; `.ci/run` installs the system packages and calls
