@@ -58,42 +58,24 @@ module isar_model #(
     return low + (v - rect_level_v[j]) * (high - low) / (rect_level_v[j + 1] - rect_level_v[j]);
   endfunction
 
-  // table row below the power, held to the table's span
-  function automatic int power_row(input real p_dbm);
-    int i;
-    i = 0;
-    while (i < RECT_POWERS - 2 && p_dbm > rect_power_dbm[i + 1])
-      i = i + 1;
-    return i;
-  endfunction
-
   // Rows are spaced in dBm but interpolated in watts: port power is nearly proportional to the
-  // available power, and a line in dBm overstates the convex current between rows.
-  function automatic real power_share(input real p_dbm, input int i);
+  // available power, and a line in dBm overstates the convex current between rows. The power is
+  // held to the table's span; port picks the port power table, else the current table.
+  function automatic real rect_table(input logic port, input real p_dbm, input real v);
+    int i;
     real p;
+    real share;
     p = p_dbm;
     if (p < rect_power_dbm[0])
       p = rect_power_dbm[0];
     if (p > rect_power_dbm[RECT_POWERS - 1])
       p = rect_power_dbm[RECT_POWERS - 1];
-    return (10.0 ** (p / 10.0) - 10.0 ** (rect_power_dbm[i] / 10.0))
-           / (10.0 ** (rect_power_dbm[i + 1] / 10.0) - 10.0 ** (rect_power_dbm[i] / 10.0));
-  endfunction
-
-  function automatic real rect_current(input real p_dbm, input real v);
-    int i;
-    real share;
-    i = power_row(p_dbm);
-    share = power_share(p_dbm, i);
-    return (1.0 - share) * level_at(1'b0, i, v) + share * level_at(1'b0, i + 1, v);
-  endfunction
-
-  function automatic real port_power(input real p_dbm, input real v);
-    int i;
-    real share;
-    i = power_row(p_dbm);
-    share = power_share(p_dbm, i);
-    return (1.0 - share) * level_at(1'b1, i, v) + share * level_at(1'b1, i + 1, v);
+    i = 0;
+    while (i < RECT_POWERS - 2 && p > rect_power_dbm[i + 1])
+      i = i + 1;
+    share = (10.0 ** (p / 10.0) - 10.0 ** (rect_power_dbm[i] / 10.0))
+            / (10.0 ** (rect_power_dbm[i + 1] / 10.0) - 10.0 ** (rect_power_dbm[i] / 10.0));
+    return (1.0 - share) * level_at(port, i, v) + share * level_at(port, i + 1, v);
   endfunction
 
   // linear between table levels, falling to zero at 0 V below the first one
@@ -127,10 +109,10 @@ module isar_model #(
     end
 
     // store
-    i_rect = rect_current(p_av_dbm, vdd);
+    i_rect = rect_table(1'b0, p_av_dbm, vdd);
     i_load = (load_gated && !pg) ? 0.0 : vdd / r_load;
     i_q = quiescent_current(vdd);
-    p_port = port_power(p_av_dbm, vdd);
+    p_port = rect_table(1'b1, p_av_dbm, vdd);
 
     // The shunt and the force line are stepped implicitly (backward Euler), because gm / C and
     // 1 / (R C) are far shorter than the step. The shunt conducts in a step whose end lies above
