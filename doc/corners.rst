@@ -233,3 +233,50 @@ Every case met every row, so no block stopped working at a crossing. The phase m
 devices and low passives. The sens bench took 283 to 442 s a case, the trim bench 28 to 37 s, and each loop point
 2 to 45 s, except the 10 uA point at ss and -40 C. Its operating point landed only after several of the bench's
 node-set guesses, which took 672 s.
+
+Run time
+--------
+
+The whole CI run of commit 9747ec8 (``.ci/run`` from a clean clone on 8 cores) took 85.0 minutes: 3754 s for the
+macro's rows and 1286 s for its three planted faults, with the core's own configuration and the unit tests
+before them. Each bench prints its own ``run_s``. The seconds of each run in that whole run were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds a run
+   * - powerup
+     - 3
+     - 1660, 1685, 1703
+   * - softstart
+     - 3
+     - 835, 825, 869
+   * - model
+     - 3
+     - 756, 637, 895
+   * - sens
+     - 3
+     - 516, 687, 521
+   * - pce
+     - 3
+     - 496, 478, 666
+   * - clamp
+     - 27 (3 nominal and 24 samples)
+     - about 390 to 615
+   * - loop
+     - 12
+     - 2 to 35, and 759 for one
+   * - trim
+     - 72
+     - about 28 to 33, and 57 for one
+   * - flow
+     - 1
+     - 100
+   * - iq
+     - 1
+     - 8
+
+The powerup runs sit near the 30 minutes that signoff allows a single run, because they ran beside the rest of
+the whole run on 8 cores.

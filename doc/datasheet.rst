@@ -97,7 +97,7 @@ held off below about 1.0 V by supply lockouts that do not depend on VREF.
 Results
 -------
 
-Figures from the whole sign-off run of commit a5dfd2c (66.7 minutes of CI on 8 cores), nominal unless samples
+Figures from the whole sign-off run of commit 9747ec8 (85.0 minutes of CI on 8 cores), nominal unless samples
 are named, with the extracted core in the macro's benches; the bridge current at ss and ff is from ``signoff sim``
 of the iq bench alone.
 
@@ -196,13 +196,13 @@ of the iq bench alone.
      - model against extracted core
    * - Model output at -10 dBm into 100 kOhm (the project's own row)
      - >= 1.0 V
-     - 1.539 (``signoff sim``)
-     -
-     -
+     - 1.539
+     - 1.560
+     - 1.489
      - model
    * - Trim logic: search bench failures (14 parts, codes 0 to 15, around the model)
      - 0
-     - 0 (``signoff sim``)
+     - 0
      -
      -
      - RTL and model
@@ -268,9 +268,8 @@ model/fitted/tt by ``make model-params CORNER=tt`` for the trim logic's testbenc
    * - Rising and falling delay after a large step
      - 0.064 us, 0.141 us
 
-The model agreed with the transistors within 0.07% on the -10 dBm output into 100 kOhm at every corner in the
-whole run of a5dfd2c, with a fit of three powers (results table above), and within 0.0093% at tt with the present
-fit (``signoff sim`` of the model bench, 585 s). It carries the records that are too long for the transistors:
+The model agrees with the transistors within 0.07% on the -10 dBm output into 100 kOhm at every corner (0.0093 /
+0.068 / 0.022% at tt / ss / ff, results table above). The model bench took 756, 637 and 895 s in that run. It carries the records that are too long for the transistors:
 
 .. list-table::
    :header-rows: 1
@@ -349,7 +348,8 @@ Each corner holds 24 runs (eight mismatch samples at -40, 27 and 85 C), trimmed 
      - 1.748 to 1.755 V
 
 The picture and the table are made by ``python3 tools/plot_trim.py doc/trim.png RUN/command.log ...`` from the
-figures that the trim bench printed in the whole run of commit a5dfd2c.
+figures that the trim bench printed in the whole run of commit a5dfd2c (the run of 9747ec8 gave the same trimmed
+spread).
 
 Area
 ----

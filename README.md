@@ -20,8 +20,8 @@ enables the microcontroller. The main figure is 1.0 V held across 100 kOhm from 
 
 The macro's benches simulate the drawn rectifier core as extracted (make core) with the other blocks as schematics,
 so "extracted core" marks that mix. Corners: tt 27 C, ss -40 C, ff 85 C, with the locked configuration's supplies,
-passives and bias. Every figure below is from the whole CI run of commit a5dfd2c (`.ci/run` from a clean clone:
-`make test`, 66.7 minutes on 8 cores, 3888 s for the macro's rows), which ended SIGNOFF OPEN with every failing row
+passives and bias. Every figure below is from the whole CI run of commit 9747ec8 (`.ci/run` from a clean clone:
+`make test`, 85.0 minutes on 8 cores, 3754 s for the macro's rows and 1286 s for its planted faults), which ended SIGNOFF OPEN with every failing row
 on the open-item list. Rows with samples give the worst over the nominal run and the eight mismatch samples.
 Margins are to the nearest bound.
 
@@ -41,8 +41,8 @@ Margins are to the nearest bound.
 | Shunt current from 1.0 to 1.6 V | <= 1 uA | 0.0013 to 0.011 over the corners | | | 0.011 uA ss (+0.989) | extracted core |
 | Power-good level from 1.0 to 1.6 V | <= 0.3 V | 0.029 to 0.091 over the corners | | | 0.091 V ff (+0.209) | extracted core |
 | Model against transistors at -10 dBm | <= 5% | 0.009 | 0.068 | 0.022 | 0.068% ss (+4.93) | model against extracted core |
-| Trim search bench | 0 failures | 0 | | | 0 (14 parts needing codes 0 to 15, two clocks; `signoff sim` of the logic bench at 9c598a7) | RTL around the model (tt fit) |
-| Model output at -10 dBm into 100 kOhm (own row) | >= 1.0 V | 1.539 | | | 1.539 V tt (+0.539), `signoff sim` of the model bench | model (tt fit) |
+| Trim search bench | 0 failures | 0 | | | 0 (14 parts needing codes 0 to 15, two clocks) | RTL around the model (tt fit) |
+| Model output at -10 dBm into 100 kOhm (own row) | >= 1.0 V | 1.539 | 1.560 | 1.489 | 1.489 V ff (+0.489) | model |
 | Reset test, unknown outputs | 0 | 0 | | | 0 | RTL |
 | Setup slack, slow and fast, 5% derate | >= 0 ns | 2396.6 | | | 2396.6 ns | routed logic |
 | Hold slack, slow and fast, 5% derate | >= 0 ns | 0.172 | | | 0.172 ns | routed logic |
@@ -51,12 +51,13 @@ Margins are to the nearest bound.
 | Oxide stress at +10 dBm (own row) | <= 2.1 V | 3.43 | 3.39 | 3.40 | 3.43 V tt (-1.33), open | extracted core |
 | Drawn core alone, -10 dBm into 100 kOhm (isar_rect configuration) | >= 1.0 V | 1.601 | 1.604 | 1.583 | 1.583 V ff (+0.583), SIGNOFF PASS | extracted |
 
-Every open row stands in `signoff/pending` with its figure and its recorded attempts in doc/failures.rst. The two
-planted faults of the macro that existed then (the limiter's nulling resistor a tenth of its length, the trim
-search's wait count off by one) and the layout fault of the core were caught in the same run. The third, the port's
-series capacitors drawn 12 um square for 22 um, moves the model's output to 0.888 V at tt (model bench on the
-patched copy, `signoff sim`), where the model output row catches it. The two rows on the model and the trim
-search bench above come from the later model, fitted over -20 to +10 dBm, and were run by `signoff sim` alone. The bridge current printed 0.152 uA at ss and
+Every open row stands in `signoff/pending` with its figure and its recorded attempts in doc/failures.rst. The three
+planted faults of the macro were caught in the same run: the limiter's nulling resistor a tenth of its length
+(limiter_pm -2.7 deg at ss), the trim search's wait count off by one (182 failures), and the port's series
+capacitors drawn 12 um square for 22 um, which moved the model's output to 0.865 to 0.896 V over the corners
+(model output row). The layout fault of the core was caught by LVS in the core's own run. The model is fitted over
+-20 to +10 dBm. The one commit after that run (d95ff7e) merges two look-up functions of the model; the model's tt
+sweep prints the same lines, and the whole CI was not run on it. The bridge current printed 0.152 uA at ss and
 0.655 uA at ff (1.95 V) in `signoff sim` of the iq bench alone. The crossings of the corners (doc/corners.rst) met
 every row of sens, loop and trim on the schematic of 36999bc.
 
@@ -109,7 +110,7 @@ verdict, and only SIGNOFF PASS is signed off. Rows not met yet, and parts not bu
 | F7 | the microcontroller runs below 1.62 V in intermittent operation | powerup `window_margin_mv` (lower side) | met at every corner, worst 0.69 mV at ff (powerup, extracted core) |
 | F8 | the loop bench cannot make the 2 kOhm case | loop bench Thevenin feeds and `ishunt_dc` | met: ishunt_dc within 0.1% at every corner |
 | F9 | bridge devices above their rating at +10 dBm | clamp `v_rf_max`, `v_ox_max`; pce `v_rf_max` | open: `v_rf_max` 3.10 V and `v_ox_max` 3.43 V at +10 dBm (clamp, tt, extracted core); 2.09 V at the PCE peak |
-| F10 | no total CI budget | `run_s` of every bench | every bench prints run_s; the whole CI took 66.7 minutes on 8 cores (commit a5dfd2c), over the 30 minutes it aims at |
+| F10 | no total CI budget | `run_s` of every bench | every bench prints run_s; the whole CI took 85.0 minutes on 8 cores (commit 9747ec8), over the 30 minutes it aims at |
 | F11 | the string's capacitance in the limiter loop | loop `pm_deg` at every corner with the string's MIM divider | met: 60.9 to 78.3 deg at every corner (signoff sim) |
 | F12 | the bridge conducts through the match with no field | iq `i_bridge_ua` (row bridge_current); powerup part at -10 dBm | met: 0.217 uA at 1.8 V (tt), printed 0.152 uA at ss and 0.655 uA at ff (1.95 V); power-good rises in the -10 dBm part at every corner (powerup, extracted core) |
 | F13 | the limiter's lockout never releases | softstart `shunt_gate_max_*_v`, clamp | met: lockout releases at 1.29, 1.51, 1.11 V (tt, ss, ff) |
