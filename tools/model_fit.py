@@ -585,29 +585,28 @@ def rect_point(folder, pin, level):
     return current, port
 
 
-def block_run(folder):
-    corners, windows, events = staircase()
-    name = "blocks"
+def staircase_run(folder, name, corners, code, title):
+    """The string, limiter and comparator on the tester's force waveform, fuses at code."""
     waves = os.path.join(folder, name + ".tsv")
     pwl = " ".join("%.6g %.6g" % corner for corner in corners)
     simulate(folder, name, BLOCK_DECK.format(
-        pwl=pwl, stop=corners[-1][0], waves=waves, code=FIT_CODE, fuses=fuse_lines(FIT_CODE),
-        **deck_paths("string, limiter and comparator on the tester's staircase")))
+        pwl=pwl, stop=corners[-1][0], waves=waves, code=code, fuses=fuse_lines(code), **deck_paths(title)))
     table = read_columns(waves, ("v_dd", "i_supply", "i_store", "v_pg", "v_tapc", "v_tapl"))
     os.remove(waves)
+    return table
+
+
+def block_run(folder):
+    corners, windows, events = staircase()
+    table = staircase_run(folder, "blocks", corners, FIT_CODE,
+                          "string, limiter and comparator on the tester's staircase")
     return block_figures(table, windows, events)
 
 
 def threshold_run(folder, code):
     corners, windows = threshold_staircase()
-    name = "threshold_code%d" % code
-    waves = os.path.join(folder, name + ".tsv")
-    pwl = " ".join("%.6g %.6g" % corner for corner in corners)
-    simulate(folder, name, BLOCK_DECK.format(
-        pwl=pwl, stop=corners[-1][0], waves=waves, code=code, fuses=fuse_lines(code),
-        **deck_paths("rising threshold at code %d on the tester's ramp" % code)))
-    table = read_columns(waves, ("v_dd", "i_supply", "i_store", "v_pg", "v_tapc", "v_tapl"))
-    os.remove(waves)
+    table = staircase_run(folder, "threshold_code%d" % code, corners, code,
+                          "rising threshold at code %d on the tester's ramp" % code)
     return rise_threshold(table, windows["ramp_up"])
 
 
