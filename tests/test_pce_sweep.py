@@ -6,8 +6,8 @@ import unittest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "tools"))
 
-from pce_sweep import (PERIOD, bridge_ratios, first_guess, local_slope, next_start, past_rating, powers, refine,  # noqa: E402
-                       run_slope, settled_level)
+from pce_sweep import (DECK, PERIOD, band_fill, bridge_ratios, fill_deck, first_guess, local_slope,  # noqa: E402
+                       next_start, past_ceiling, powers, refine, run_slope, settled_level)
 
 
 class Powers(unittest.TestCase):
@@ -108,15 +108,61 @@ class LocalSlope(unittest.TestCase):
         self.assertIsNone(local_slope([(1.0, 5e-6), (1.1, 6e-6)], 1.0))
 
 
-class PastRating(unittest.TestCase):
+class PastCeiling(unittest.TestCase):
     def test_above_and_charging(self):
-        self.assertTrue(past_rating(1.97, 0.5e-6))
+        self.assertTrue(past_ceiling(2.42, 0.5e-6))
 
     def test_above_and_draining_may_settle_below(self):
-        self.assertFalse(past_rating(1.97, -0.5e-6))
+        self.assertFalse(past_ceiling(2.42, -0.5e-6))
 
-    def test_below_and_charging_may_settle_below(self):
-        self.assertFalse(past_rating(1.90, 5e-6))
+    def test_past_the_rating_is_measured(self):
+        self.assertFalse(past_ceiling(2.05, 5e-6))
+
+
+class BandFill(unittest.TestCase):
+    def rows(self, *powers):
+        return [{"pin_dbm": pin} for pin in powers]
+
+    def test_steps_touching_the_band_are_split(self):
+        rows = self.rows(-12, -10, -8, -6, -4, -2)
+        figures = {"range_x": 4.1, "p_low_dbm": -10.6, "p_high_dbm": -4.5}
+        self.assertEqual(band_fill(rows, figures), [-11, -9, -7, -5])
+
+    def test_wide_step_gets_several(self):
+        rows = self.rows(-12, -9, -8)
+        figures = {"range_x": 2.0, "p_low_dbm": -11.0, "p_high_dbm": -8.5}
+        self.assertEqual(band_fill(rows, figures), [-11, -10])
+
+    def test_fine_steps_and_empty_band_need_none(self):
+        rows = self.rows(-12, -11, -10)
+        self.assertEqual(band_fill(rows, {"range_x": 1.5, "p_low_dbm": -11.5, "p_high_dbm": -10.2}), [])
+        self.assertEqual(band_fill(self.rows(-12, -10), {"range_x": 0.0}), [])
+
+
+class Deck(unittest.TestCase):
+    params = {"pin": "-8", "vstart": "1.2", "rload": "30000", "tstart": "9.995e-08", "tstop": "1.1e-06"}
+    places = {"header": "h.spice", "netlist": "n.spice", "root": "/root", "bridge_ic": "", "waves": "w.tsv"}
+
+    def deck(self):
+        with open(DECK) as handle:
+            return handle.read()
+
+    def test_filled(self):
+        text = fill_deck(self.deck(), self.params, self.places)
+        self.assertIn(".param pin=-8 vstart=1.2 rload=30000 tstart=9.995e-08 tstop=1.1e-06\n", text)
+        self.assertIn(".include /root/benches/board.spice\n", text)
+        self.assertIn("wrdata w.tsv ", text)
+        self.assertNotIn("$", text)
+
+    def test_unknown_parameter(self):
+        with self.assertRaises(ValueError):
+            fill_deck(self.deck(), dict(self.params, cycles="900"), self.places)
+
+    def test_place_left_open(self):
+        places = dict(self.places)
+        del places["waves"]
+        with self.assertRaises(ValueError):
+            fill_deck(self.deck(), self.params, places)
 
 
 class SettledLevel(unittest.TestCase):

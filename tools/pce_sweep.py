@@ -2,17 +2,19 @@
 
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from string import Template
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
-from pce_reduce import RATING_V, reduce_sweep  # noqa: E402
+from pce_reduce import CEILING_V, RATING_V, reduce_sweep, sweep_done  # noqa: E402
 from steady_state import (PERIOD, NotSettled, measure, read_waveforms, settle_point,  # noqa: E402
                           store_state, window_mean)
 
@@ -28,59 +30,16 @@ BRIDGE_NODES = ("bp", "bn", "gp1", "gp2")
 STATE_CYCLES = 45
 SHORT_CYCLES = 90
 FIRST_SHORT_CYCLES = 540
-RATING_PROBE_V = RATING_V + 0.005
+CEILING_PROBE_V = CEILING_V + 0.005
 FINAL_CYCLES = 900
 SHORTS = 4
 REFINEMENTS = 4
 CLOSE_SHARE = 0.015
+BAND_STEP_DB = 1.0
+FILL_ROUNDS = 2
+MAX_POINTS = 24
 
-DECK = """pce point {pin} dBm from {vstart:.4f} V
-.include {header}
-.include {netlist}
-.include {root}/spice/isarectifier.spice
-.include {root}/benches/board.spice
-
-xdut RFP RFN VDD 0 VREF IBIAS T0 T1 T2 T3 LIMEN TEST PG isarectifier
-xrf RFP RFN 0 isar_rf pin={pin}
-xref VDD 0 VREF isar_vref vref={{vref}}
-xbias VDD 0 IBIAS isar_ibias ibias={{ibias}}
-vload VDD load 0
-rl load 0 {load}
-
-* fuse levels at code 8, limiter disabled, mission mode
-rt3 T3 VDD 1k
-rt2 T2 0 1k
-rt1 T1 0 1k
-rt0 T0 0 1k
-rlimen LIMEN 0 1k
-rtest TEST 0 1k
-
-.ic v(VDD)={vstart:.6f}{bridge_ic}
-.save v(RFP) v(RFN) i(v.xrf.vport) i(v.xrf.vportn) v(VDD) i(vload)
-+ @c.xdut.xstore.xc0.c1[i] v(xdut.xrect.BP) v(xdut.xrect.BN) v(xdut.xrect.GP1) v(xdut.xrect.GP2)
-.options method=gear
-.tran 25p {stop} {start} 25p
-
-.control
-set num_threads=1
-run
-let v_rfp = v(RFP)
-let v_rfn = v(RFN)
-let i_rfp = i(v.xrf.vport)
-let i_rfn = i(v.xrf.vportn)
-let v_dd = v(VDD)
-let i_load = i(vload)
-let i_store = @c.xdut.xstore.xc0.c1[i]
-let v_bp = v(xdut.xrect.BP)
-let v_bn = v(xdut.xrect.BN)
-let v_gp1 = v(xdut.xrect.GP1)
-let v_gp2 = v(xdut.xrect.GP2)
-set wr_vecnames
-set wr_singlescale
-wrdata {waves} v_rfp v_rfn i_rfp i_rfn v_dd i_load i_store v_bp v_bn v_gp1 v_gp2
-.endc
-.end
-"""
+DECK = os.path.join(ROOT, "benches", "pce.spice")
 
 
 class SimulationFailed(RuntimeError):
@@ -102,6 +61,22 @@ def tag(pin):
     return ("%+.2f" % pin).replace("+", "p").replace("-", "m").replace(".", "_")
 
 
+def fill_deck(text, params, places):
+    """The deck with its .param values replaced and its ${...} places filled.
+
+    Every name in params must stand exactly once on a .param line of the deck.
+    """
+    for name, value in params.items():
+        pattern = r"(?m)^(\.param\b.*?\s%s=)\S+" % re.escape(name)
+        text, count = re.subn(pattern, lambda match: match.group(1) + value, text)
+        if count != 1:
+            raise ValueError("the deck has %d .param values named %s, not one" % (count, name))
+    try:
+        return Template(text).substitute(places)
+    except (KeyError, ValueError) as failure:
+        raise ValueError("the deck has a place the sweep does not fill: %s" % failure) from None
+
+
 def simulate(folder, name, pin, vstart, cycles, ratios=None):
     """One transient from the store at vstart; returns its waveforms over the last cycles.
 
@@ -111,14 +86,18 @@ def simulate(folder, name, pin, vstart, cycles, ratios=None):
     """
     deck = os.path.join(folder, name + ".sp")
     waves = os.path.join(folder, name + ".tsv")
-    stop = START_S + cycles * PERIOD
-    bridge_ic = "".join(" v(xdut.xrect.%s)=%.6f" % (node.upper(), ratios[node] * vstart)
-                        for node in BRIDGE_NODES) if ratios else ""
+    bridge_ic = ""
+    if ratios:
+        bridge_ic = ".ic " + " ".join("v(xdut.xrect.%s)=%.6f" % (node.upper(), ratios[node] * vstart)
+                                      for node in BRIDGE_NODES)
+    params = {"pin": "%g" % pin, "vstart": "%.6f" % vstart, "rload": "%g" % LOAD_OHM,
+              "tstart": "%.9g" % (START_S - 50e-12), "tstop": "%.9g" % (START_S + cycles * PERIOD)}
+    places = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+              "root": ROOT, "bridge_ic": bridge_ic, "waves": waves}
+    with open(DECK) as handle:
+        text = fill_deck(handle.read(), params, places)
     with open(deck, "w") as handle:
-        handle.write(DECK.format(
-            pin=pin, vstart=vstart, bridge_ic=bridge_ic, stop=stop, start=START_S - 50e-12,
-            header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-            root=ROOT, load=LOAD_OHM, waves=waves))
+        handle.write(text)
     with open(os.path.join(folder, name + ".log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
@@ -264,18 +243,18 @@ def local_slope(tried, volts):
     return slope if slope < 0 else None
 
 
-def past_rating(volts, amperes):
-    """True when a run shows the settled output above the rating: above it and still charging."""
-    return volts > RATING_V and amperes > 0
+def past_ceiling(volts, amperes):
+    """True when a run shows the settled output above the ceiling: above it and still charging."""
+    return volts > CEILING_V and amperes > 0
 
 
 def approach(folder, pin, guess, slope, ratios):
     """Short runs at one power until the next start moves by less than CLOSE_SHARE.
 
     The first short run of a sweep is longer, so the bridge nodes it hands on are near their
-    settled means. A start beyond the rating is first tried just above it, where a store still
+    settled means. A start beyond the ceiling is first tried just above it, where a store still
     charging ends the sweep without a final run. Returns the start for the final runs, the slope
-    and bridge ratios found, and whether the point lies past the rating.
+    and bridge ratios found, and whether the point lies past the ceiling.
     """
     tried = []
     vstart = guess
@@ -287,12 +266,12 @@ def approach(folder, pin, guess, slope, ratios):
         ratios = bridge_ratios(waves, extrapolate=cycles > SHORT_CYCLES)
         tried.append((volts, amperes))
         print("  %g dBm short at %.4f V: store %+.3f uA" % (pin, volts, 1e6 * amperes), flush=True)
-        if past_rating(volts, amperes):
+        if past_ceiling(volts, amperes):
             return volts, slope, ratios, True
         slope = local_slope(tried, volts) or slope
         following = next_start(tried, slope)
-        if following > RATING_V and not probed:
-            following, probed = RATING_PROBE_V, True
+        if following > CEILING_V and not probed:
+            following, probed = CEILING_PROBE_V, True
         elif abs(following - volts) <= CLOSE_SHARE * volts:
             break
         vstart = following
@@ -305,7 +284,7 @@ def settle(folder, pin, vstart, slope, ratios):
     Each refinement steps from the final runs alone, since a short window still carries a little
     of the start.
     Returns the figures of the settled window, or the store's state when a run lies past the
-    rating, since no point beyond the rating is refined.
+    ceiling, since no point beyond the ceiling is refined.
     """
     p_available = 1e-3 * 10 ** (pin / 10)
     tried = []
@@ -317,8 +296,8 @@ def settle(folder, pin, vstart, slope, ratios):
         except NotSettled:
             print("  %g dBm final at %.4f V: store %+.3f uA, not settled"
                   % (pin, volts, 1e6 * amperes), flush=True)
-            if past_rating(volts, amperes):
-                return {"pin_dbm": pin, "vout": volts, "past_rating": True}
+            if past_ceiling(volts, amperes):
+                return {"pin_dbm": pin, "vout": volts, "past_ceiling": True}
             tried.append((volts, amperes))
             ratios = bridge_ratios(waves, extrapolate=True)
             own = run_slope(waves)
@@ -338,45 +317,114 @@ def interpolate(rows, pin, key):
     raise ValueError("%g dBm lies outside the sweep" % pin)
 
 
-def sweep_points(folder, sweep, jobs):
-    """Rows of the sweep up to the first point past the rating.
+def report(row):
+    print("point %+6.2f dBm  vout %.4f V  pce %.2f %%  eff_av %.2f %%  store %.2f %%  v_rf_max %.3f V"
+          % (row["pin_dbm"], row["vout"], row["pce_pct"], row["eff_av_pct"],
+             row["store_pct"], row["v_rf_max"]), flush=True)
 
-    The short runs go from point to point in order, each power starting from the settled
-    estimate of the powers below it; the final runs go side by side behind them.
+
+def collect(pending, rows, wait):
+    """Settled rows from the finals in order, as far as they are done (all with wait).
+
+    Returns why the sweep stops, or None.
+    """
+    while pending and (wait or pending[0].done()):
+        row = pending.pop(0).result()
+        if row.get("past_ceiling"):
+            print("point %+6.2f dBm  past the ceiling, store charging at %.4f V"
+                  % (row["pin_dbm"], row["vout"]), flush=True)
+            return "ceiling"
+        rows.append(row)
+        report(row)
+        reason = sweep_done(rows)
+        if reason:
+            return reason
+    return None
+
+
+def band_fill(rows, figures, step=BAND_STEP_DB):
+    """Powers to add so that no step wider than step touches the band between its edges."""
+    if figures["range_x"] == 0:
+        return []
+    low, high = figures["p_low_dbm"], figures["p_high_dbm"]
+    added = []
+    for left, right in zip(rows, rows[1:]):
+        width = right["pin_dbm"] - left["pin_dbm"]
+        if width <= step + 1e-9 or right["pin_dbm"] <= low or left["pin_dbm"] >= high:
+            continue
+        parts = int(math.ceil(width / step - 1e-9))
+        added += [round(left["pin_dbm"] + index * width / parts, 6) for index in range(1, parts)]
+    return added
+
+
+def fill_point(folder, pin, rows, states):
+    """Settled row at a power between two settled points, started from between their outputs."""
+    left = max((row for row in rows if row["pin_dbm"] < pin), key=lambda row: row["pin_dbm"])
+    right = min((row for row in rows if row["pin_dbm"] > pin), key=lambda row: row["pin_dbm"])
+    share = (pin - left["pin_dbm"]) / (right["pin_dbm"] - left["pin_dbm"])
+    guess = left["vout"] * (right["vout"] / left["vout"]) ** share
+    slope, ratios = states[left["pin_dbm"]]
+    vstart, slope, ratios, beyond = approach(folder, pin, guess, slope, ratios)
+    if beyond:
+        return {"pin_dbm": pin, "vout": vstart, "past_ceiling": True}
+    return settle(folder, pin, vstart, slope, ratios)
+
+
+def sweep_points(folder, sweep, jobs):
+    """Settled rows of the sweep, in rising power, and why it stopped.
+
+    The short runs go from power to power in order, each starting from the settled estimate of
+    the powers below it, and the final runs go side by side behind them. Past the rating the
+    short runs wait for each final, since the stop needs its PCE. Steps wider than 1 dB inside
+    the band are then split, the new points all side by side.
     """
     estimates = []
+    states = {}
     slope = -2 / LOAD_OHM
     ratios = None
-    finals = []
+    pending = []
+    rows = []
+    reason = None
     with ThreadPoolExecutor(max(1, jobs - 1)) as pool:
         for pin in sweep:
             guess = first_guess(pin, estimates)
-            vstart, slope, ratios, past = approach(folder, pin, guess, slope, ratios)
-            if past:
-                print("point %+6.2f dBm  past the rating, store charging at %.4f V"
+            vstart, slope, ratios, beyond = approach(folder, pin, guess, slope, ratios)
+            if beyond:
+                print("point %+6.2f dBm  past the ceiling, store charging at %.4f V"
                       % (pin, vstart), flush=True)
+                reason = collect(pending, rows, True) or "ceiling"
                 break
             estimates.append((pin, vstart))
-            finals.append(pool.submit(settle, folder, pin, vstart, slope, ratios))
-            if vstart > RATING_V or jobs == 1:
-                row = finals[-1].result()
-                if row.get("past_rating") or row["vout"] > RATING_V:
-                    break
+            states[pin] = (slope, ratios)
+            pending.append(pool.submit(settle, folder, pin, vstart, slope, ratios))
+            reason = collect(pending, rows, vstart > RATING_V or jobs == 1)
+            if reason:
+                break
+        if not reason:
+            reason = collect(pending, rows, True)
+        for future in pending:
+            future.cancel()
+    print("sweep stops at %+.2f dBm: %s" % (rows[-1]["pin_dbm"] if rows else sweep[0],
+                                           reason or "last power of the sweep"), flush=True)
 
-        rows = []
-        for future in finals:
-            row = future.result()
-            if row.get("past_rating"):
-                print("point %+6.2f dBm  past the rating, store charging at %.4f V"
-                      % (row["pin_dbm"], row["vout"]), flush=True)
-                break
-            rows.append(row)
-            print("point %+6.2f dBm  vout %.4f V  pce %.2f %%  eff_av %.2f %%  store %.2f %%  v_rf_max %.3f V"
-                  % (row["pin_dbm"], row["vout"], row["pce_pct"], row["eff_av_pct"],
-                     row["store_pct"], row["v_rf_max"]), flush=True)
-            if row["vout"] > RATING_V:
-                break
-    return rows
+    for _ in range(FILL_ROUNDS):
+        if len(rows) < 2:
+            break
+        added = band_fill(rows, reduce_sweep(rows))[:max(0, MAX_POINTS - len(rows))]
+        if not added:
+            break
+        print("band points added at %s dBm" % ", ".join("%g" % pin for pin in added), flush=True)
+        with ThreadPoolExecutor(jobs) as pool:
+            futures = [pool.submit(fill_point, folder, pin, rows, states) for pin in added]
+            filled = [future.result() for future in futures]
+        for row in filled:
+            if row.get("past_ceiling"):
+                raise SimulationFailed("a band point at %g dBm lies past the ceiling" % row["pin_dbm"])
+            report(row)
+        rows = sorted(rows + filled, key=lambda row: row["pin_dbm"])
+        for row in filled:
+            states[row["pin_dbm"]] = states[max(pin for pin in states if pin < row["pin_dbm"])]
+    return rows, reason
 
 
 def main():
@@ -385,7 +433,7 @@ def main():
     sweep = powers(os.environ.get("PCE_SWEEP") or DEFAULT_SWEEP)
     jobs = max(1, int(os.environ.get("PCE_JOBS", "4")))
 
-    rows = sweep_points(folder, sweep, jobs)
+    rows, _ = sweep_points(folder, sweep, jobs)
     with open(os.path.join(folder, "sweep.tsv"), "w") as handle:
         handle.write("pin_dbm pce_pct vout v_rf_max eff_av_pct store_pct v_start\n")
         for row in rows:
@@ -394,20 +442,21 @@ def main():
                                      "store_pct", "v_start")))
 
     figures = reduce_sweep(rows)
-    rated = [row for row in rows if row["vout"] <= RATING_V]
-    peak = next(row for row in rated if row["pin_dbm"] == figures["p_peak_dbm"])
+    peak = next(row for row in rows if row["pin_dbm"] == figures["p_peak_dbm"])
     print("pce_peak_pct = %.4f" % figures["pce_peak_pct"])
     print("p_peak_dbm = %.3f" % figures["p_peak_dbm"])
     print("range_x = %.4f" % figures["range_x"])
+    print("range_top = %s" % figures["range_top"])
     print("vout_peak = %.4f" % figures["vout_peak"])
     print("v_rf_max_peak = %.4f" % peak["v_rf_max"])
     print("eff_av_peak_pct = %.4f" % peak["eff_av_pct"])
+    print("pce_level_pct = %.4f" % figures["level_pct"])
     for edge in ("low", "high"):
         key = "p_%s_dbm" % edge
         if key in figures:
             print("p_%s_dbm = %.3f" % (edge, figures[key]))
             print("vout_%s = %.4f" % (edge, figures["vout_" + edge]))
-            print("v_rf_max_%s = %.4f" % (edge, interpolate(rated, figures[key], "v_rf_max")))
+            print("v_rf_max_%s = %.4f" % (edge, interpolate(rows, figures[key], "v_rf_max")))
     print("v_rf_max = %.4f" % figures["v_rf_max"])
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("cpu_s = %.0f" % (usage.ru_utime + usage.ru_stime))

@@ -32,6 +32,13 @@ def main():
     write("sweep_overstressed.tsv",
           [(p, 20.0 + 2.0 * (p + 20), 0.9 + 0.09 * (p + 20), 1.0 + 0.05 * (p + 20)) for p in powers])
 
+    # the best rated point is 60.5 % at -8 dBm, but 66 % past the rating at -6 dBm sets the level
+    write("sweep_past_peak.tsv",
+          [(-14, 40.0, 1.00, 1.40), (-13, 48.0, 1.10, 1.50), (-12, 54.0, 1.22, 1.60),
+           (-11, 57.0, 1.35, 1.70), (-10, 59.0, 1.50, 1.80), (-9, 60.0, 1.70, 1.90),
+           (-8, 60.5, 1.90, 2.00), (-7, 63.0, 2.05, 2.10), (-6, 66.0, 2.20, 2.20),
+           (-5, 64.0, 2.35, 2.30)])
+
 
 if __name__ == "__main__":
     main()
