@@ -451,3 +451,19 @@ The trim bench wrote the absolute path of the compiled logic into the d_cosim mo
 line, so in a checkout under a path with a capital letter Icarus could not open the file and every trim run failed
 ("mismatched XSPICE/co-simulator"). The decks now name the file relative to the run folder, where ngspice runs
 them. ``make trim CODE=auto`` from a copy under /tmp/CapTest then gave code 8, 1.7547 V and 75.97 mV at tt.
+
+PCE range closed by the rating
+------------------------------
+
+The reduction gave 0x at tt because PCE was still rising when the output passed 1.95 V (54.2, 59.0, 61.6 and 64.0%
+at -12 to -6 dBm on the extracted core), so no upper crossing was ever found. A band closed by the rating is still
+a band. The level is now 0.9 of the highest PCE of every point, those past the rating included, and the band's top
+is its crossing or the power at which the output reaches 1.95 V, whichever is lower. The sweep goes on past the
+rating until PCE falls a point below the best so far, or the output passes 2.4 V, and splits every step wider than
+1 dB that touches the band. On the recorded tt points the rule gives 4.08x (-10.59 to -4.48 dBm).
+
+The first tt run of this sweep (``signoff sim signoff/isarectifier.toml pce --corner tt``, extracted core, two
+jobs) settled -12 to -4 dBm with the same figures as before for -12 to -6 dBm and 65.09% at -4 dBm (2.056 V, past
+the rating), and stopped at -2 dBm with the store still charging at 2.41 V. It then failed in the band points: the
+third final run at -5 dBm (1.847 V) gave a port power of -1.2 mW, and the sweep stops on that as it should. The
+cause is not found yet.

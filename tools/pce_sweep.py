@@ -404,7 +404,7 @@ def sweep_points(folder, sweep, jobs):
             reason = collect(pending, rows, True)
         for future in pending:
             future.cancel()
-    print("sweep stops at %+.2f dBm: %s" % (rows[-1]["pin_dbm"] if rows else sweep[0],
+    print("sweep stops after %+.2f dBm: %s" % (rows[-1]["pin_dbm"] if rows else sweep[0],
                                            reason or "last power of the sweep"), flush=True)
 
     for _ in range(FILL_ROUNDS):
