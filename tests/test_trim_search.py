@@ -55,6 +55,51 @@ class EdgeSupply(unittest.TestCase):
             trim_search.edge_supply(times, supply, [0.0] * len(times), 0, 800e-6, True)
 
 
+class FastFall(unittest.TestCase):
+
+    def test_known_case(self):
+        times, values = trim_search.read_table(os.path.join(CASES, "trim_drop_known.txt"), 2)
+        fall = trim_search.edge_supply(times, values[0], values[1], 0, 1e-6, False)
+        # the output crosses half the supply 0.909 of the way from 0.5 to 0.6 us
+        self.assertAlmostEqual(fall, 1.81728, delta=0.0002)
+
+    def test_plan_rate_and_order(self):
+        plan = trim_search.ramp_plan()
+        start, stop = plan["drop"]
+        points = dict(trim_search.ramp_points(plan))
+        rate = (points[start] - points[stop]) / (stop - start)
+        self.assertAlmostEqual(rate, 1.4e5, delta=1e3)
+        self.assertGreater(points[start], 1.78)
+        self.assertLess(plan["rise"][1], start)
+        self.assertLess(plan["return"][1], plan["fall"][0])
+        self.assertLess(plan["fall"][1], plan["switch"])
+
+    def test_delay_known_and_signed(self):
+        self.assertAlmostEqual(trim_search.falling_delay(1.674, 1.660, 1.4e5), 1e-7, delta=1e-10)
+        self.assertAlmostEqual(trim_search.falling_delay(1.660, 1.674, 1.4e5), -1e-7, delta=1e-10)
+
+    def test_delay_rate_not_positive_fails(self):
+        with self.assertRaises(trim_search.MeasureError):
+            trim_search.falling_delay(1.674, 1.660, 0.0)
+
+    def test_output_held_low_fails(self):
+        times, values = trim_search.read_table(os.path.join(CASES, "trim_drop_known.txt"), 2)
+        with self.assertRaises(trim_search.MeasureError):
+            trim_search.edge_supply(times, values[0], [0.0] * len(times), 0, 1e-6, False)
+
+    def test_garbled_fails(self):
+        with self.assertRaises(trim_search.MeasureError):
+            trim_search.read_table(os.path.join(CASES, "trim_drop_garbled.txt"), 2)
+
+    def test_missing_column_fails(self):
+        with self.assertRaises(trim_search.MeasureError):
+            trim_search.read_table(os.path.join(CASES, "trim_drop_missing_column.txt"), 2)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(trim_search.MeasureError):
+            trim_search.read_table(os.path.join(CASES, "trim_drop_none.txt"), 2)
+
+
 class FinalCode(unittest.TestCase):
 
     def test_msb_first(self):

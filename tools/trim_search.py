@@ -26,6 +26,10 @@ RAMP_HIGH = 1.90
 RAMP_RATE = 1e3
 RAMP_HOLD = 20e-6
 
+# A lost field takes the domain down at up to 140 mV/us (ff), set by the load on the store. The
+# fast fall starts from the slow rise, so the taps have settled to the string's ratio.
+FAST_RATE = 1.4e5
+
 # Both decks start from an unpowered part with every node at 0 V (uic), because a solved
 # operating point can land on a false branch of res_xhigh_po even at zero supply.
 SUPPLY_RISE = 2e-6
@@ -95,20 +99,43 @@ def final_code(times, bits, done):
 
 
 def ramp_plan():
-    """Break points of the measuring ramps: rise at the code, fall, then rise again at code 8."""
+    """Break points of the measuring ramps at the code: slow rise, fast fall and fast return, slow
+    fall, then a slow rise again at code 8."""
     span = (RAMP_HIGH - RAMP_LOW) / RAMP_RATE
+    fast_span = (RAMP_HIGH - RAMP_LOW) / FAST_RATE
     rise_start = RAMP_HOLD
     rise_stop = rise_start + span
-    fall_stop = rise_stop + span
+    drop_start = rise_stop + RAMP_HOLD
+    drop_stop = drop_start + fast_span
+    return_stop = drop_stop + fast_span
+    fall_start = return_stop + RAMP_HOLD
+    fall_stop = fall_start + span
     second_start = fall_stop + RAMP_HOLD
     second_stop = second_start + span
     return {
         "rise": (rise_start, rise_stop),
-        "fall": (rise_stop, fall_stop),
+        "drop": (drop_start, drop_stop),
+        "return": (drop_stop, return_stop),
+        "fall": (fall_start, fall_stop),
         "untrimmed": (second_start, second_stop),
         "switch": fall_stop + RAMP_HOLD / 2,
         "end": second_stop + RAMP_HOLD / 2,
     }
+
+
+def ramp_points(plan):
+    """PWL points of the forced domain along the plan, from an unpowered part."""
+    return [(0.0, 0.0), (SUPPLY_RISE, RAMP_LOW), (plan["rise"][0], RAMP_LOW), (plan["rise"][1], RAMP_HIGH),
+            (plan["drop"][0], RAMP_HIGH), (plan["drop"][1], RAMP_LOW), (plan["return"][1], RAMP_HIGH),
+            (plan["fall"][0], RAMP_HIGH), (plan["fall"][1], RAMP_LOW), (plan["untrimmed"][0], RAMP_LOW),
+            (plan["untrimmed"][1], RAMP_HIGH)]
+
+
+def falling_delay(v_slow, v_fast, rate):
+    """Comparator delay on a falling domain from the slow and the fast ramp's edges, in seconds."""
+    if rate <= 0:
+        raise MeasureError("ramp rate %g is not positive" % rate)
+    return (v_slow - v_fast) / rate
 
 
 def check_string(times, supply, taps, low, high, longest=1e-6):
@@ -286,9 +313,7 @@ def main():
 
     # thresholds at the row's temperature, fuses at the code, then at code 8
     plan = ramp_plan()
-    tester = [(0.0, 0.0), (SUPPLY_RISE, RAMP_LOW), (plan["rise"][0], RAMP_LOW), (plan["rise"][1], RAMP_HIGH),
-              (plan["fall"][1], RAMP_LOW), (plan["untrimmed"][0], RAMP_LOW),
-              (plan["untrimmed"][1], RAMP_HIGH)]
+    tester = ramp_points(plan)
     data = os.path.join(directory, "ramps.txt")
     times, values = run_checked(directory, "ramps", lambda options: deck(
         "ramps", header, netlist, vvp, temp, fuse_steps(code, [(plan["switch"], NOMINAL_CODE)]),
@@ -296,6 +321,7 @@ def main():
     supply, output = values[0], values[1]
     vth_rise = edge_supply(times, supply, output, plan["rise"][0], plan["rise"][1], True)
     v_fall = edge_supply(times, supply, output, plan["fall"][0], plan["fall"][1], False)
+    vdd_pg_fall = edge_supply(times, supply, output, plan["drop"][0], plan["drop"][1], False)
     vth_untrimmed = edge_supply(times, supply, output, plan["untrimmed"][0], plan["untrimmed"][1], True)
 
     print("code = %d" % code)
@@ -303,6 +329,8 @@ def main():
     print("v_fall = %.5f" % v_fall)
     print("hyst_mv = %.2f" % (1000 * (vth_rise - v_fall)))
     print("vth_untrimmed = %.5f" % vth_untrimmed)
+    print("vdd_pg_fall = %.5f" % vdd_pg_fall)
+    print("fall_delay_us = %.4f" % (1e6 * falling_delay(v_fall, vdd_pg_fall, FAST_RATE)))
     print("run_s = %.1f" % (time.time() - began))
     return 0
 
