@@ -74,6 +74,10 @@ class FastFall(unittest.TestCase):
         self.assertLess(plan["return"][1], plan["fall"][0])
         self.assertLess(plan["fall"][1], plan["switch"])
 
+    def test_plan_times_rise(self):
+        times = [point[0] for point in trim_search.ramp_points(trim_search.ramp_plan())]
+        self.assertEqual(times, sorted(set(times)))
+
     def test_delay_known_and_signed(self):
         self.assertAlmostEqual(trim_search.falling_delay(1.674, 1.660, 1.4e5), 1e-7, delta=1e-10)
         self.assertAlmostEqual(trim_search.falling_delay(1.660, 1.674, 1.4e5), -1e-7, delta=1e-10)

@@ -30,6 +30,10 @@ RAMP_HOLD = 20e-6
 # fast fall starts from the slow rise, so the taps have settled to the string's ratio.
 FAST_RATE = 1.4e5
 
+# The fast fall is given as 50 collinear pieces, since each corner of the tester's PWL is a time step
+# break point. With the 0.1 us step alone the edge came 3 mV high (ff, 85 C).
+FAST_PIECES = 50
+
 # Both decks start from an unpowered part with every node at 0 V (uic), because a solved
 # operating point can land on a false branch of res_xhigh_po even at zero supply.
 SUPPLY_RISE = 2e-6
@@ -125,10 +129,12 @@ def ramp_plan():
 
 def ramp_points(plan):
     """PWL points of the forced domain along the plan, from an unpowered part."""
-    return [(0.0, 0.0), (SUPPLY_RISE, RAMP_LOW), (plan["rise"][0], RAMP_LOW), (plan["rise"][1], RAMP_HIGH),
-            (plan["drop"][0], RAMP_HIGH), (plan["drop"][1], RAMP_LOW), (plan["return"][1], RAMP_HIGH),
-            (plan["fall"][0], RAMP_HIGH), (plan["fall"][1], RAMP_LOW), (plan["untrimmed"][0], RAMP_LOW),
-            (plan["untrimmed"][1], RAMP_HIGH)]
+    start, stop = plan["drop"]
+    drop = [(start + (stop - start) * piece / FAST_PIECES, RAMP_HIGH - (RAMP_HIGH - RAMP_LOW) * piece / FAST_PIECES)
+            for piece in range(FAST_PIECES + 1)]
+    return ([(0.0, 0.0), (SUPPLY_RISE, RAMP_LOW), (plan["rise"][0], RAMP_LOW), (plan["rise"][1], RAMP_HIGH)] + drop
+            + [(plan["return"][1], RAMP_HIGH), (plan["fall"][0], RAMP_HIGH), (plan["fall"][1], RAMP_LOW),
+               (plan["untrimmed"][0], RAMP_LOW), (plan["untrimmed"][1], RAMP_HIGH)])
 
 
 def falling_delay(v_slow, v_fast, rate):
