@@ -451,3 +451,43 @@ The trim bench wrote the absolute path of the compiled logic into the d_cosim mo
 line, so in a checkout under a path with a capital letter Icarus could not open the file and every trim run failed
 ("mismatched XSPICE/co-simulator"). The decks now name the file relative to the run folder, where ngspice runs
 them. ``make trim CODE=auto`` from a copy under /tmp/CapTest then gave code 8, 1.7547 V and 75.97 mV at tt.
+
+Power-good falling edge in the trim bench (F21)
+-----------------------------------------------
+
+The trim bench now drops the forced domain of each trimmed part from 1.90 V to 1.55 V at 140 mV/us, right after
+the slow rise, and prints the domain at the falling edge of power-good (``vdd_pg_fall``) and the falling delay,
+which is the slow ramp's falling threshold less ``vdd_pg_fall``, divided by the rate. It is an effective delay,
+since the string's lead capacitor takes the comparator's tap down ahead of the domain.
+
+The first form put the fast fall after the slow fall and a fast return, 20 us before the edge. The taps had not
+settled to the string's ratio by then, and the edge came 2.3 mV lower than from a settled part (ff, 85 C). With the
+0.1 us time step alone the edge came 3 mV high (1.6647 V against 1.6617 to 1.6619 V at steps of 3 to 50 ns, scratch
+deck at ff, 85 C). The tester's PWL therefore gives the fall as 50 collinear pieces, whose corners are time step break
+points, and the bench then gives 1.6618 V.
+
+Schematic runs (``signoff sim signoff/isarectifier.toml trim --samples 0``) with the final bench:
+
+============  ========  =======  ===========  ===========  ======
+Corner        vth_rise  hyst_mv  vdd_pg_fall  delay (us)   run_s
+============  ========  =======  ===========  ===========  ======
+ff, 85 C      1.7492    75.24    1.6618       0.087        35.1
+ff, -40 C     1.7525    76.05    1.6649       0.083        70.5
+tt, 27 C      1.7547    76.08    1.6629       0.112        31.3
+ss, -40 C     1.7511    75.74    1.6526       0.163        31.4
+============  ========  =======  ===========  ===========  ======
+
+The delay at ff meets its 0.1 us on nominal parts. An 8-sample run at ff, 85 C with the bench before the time step
+fix gave ``vdd_pg_fall`` from 1.6618 to 1.6679 V and delays from 0.059 to 0.083 us, so the worst sample is
+expected near 0.10 us once the 3 mV is taken off. The hysteresis sits 0.2 to 1 mV above the plan's 75 mV on nominal
+parts, and it is set by the sense string's leg, not by the comparator.
+
+Two comparator changes were tried and dropped. A second-stage source of twice the width (100 nA) left the edge
+unchanged at ff, 85 C (1.6645 against 1.6647 V, scratch deck at code 8) and lowered it by 1.7 mV at ss, -40 C. A gain
+device of 0.5 um length raised the untrimmed edge by 6 mV in the scratch deck, but only because the static threshold
+moved. In the trim bench the delay grew from 0.087 to 0.091 us at ff, 85 C (code 7) and was 0.168 us at ss, -40 C.
+
+In the ss, -40 C run the untrimmed rise at code 8 printed 1.7747 V against 1.7591 V in the run before the time step
+fix. Power-good began to rise at 1.759 V, the comparator's tap then read -1.57 V for about 50 ns and power-good fell
+back, so the edge was taken 16 mV later. The check for the string's false branch passes excursions under 1 us, and
+this one was shorter. The fast fall of every run in the table had one clean edge.
