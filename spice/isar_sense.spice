@@ -5,11 +5,13 @@
 * One instance stands for the six units of the layout, because every xhigh_po instance is costly
 * in a transient; the heads it drops are under 0.1% of the section. Every resistor is 0.69 um wide
 * so that head resistance and edge bias track through the string.
-xrtop VDD top6 VSS sky130_fd_pr__res_xhigh_po_0p69 l=598.44
+xrtop VDD top6 VSS sky130_fd_pr__res_xhigh_po_0p69 l=599.64
 
 * upper legs, shorted while their bit is low
-* hysteresis leg: 47 kohm is 75 mV of threshold at code 8
-xruh top6 upper3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=15
+* hysteresis leg: 43 kohm is 70 mV of threshold at code 8
+* The 1.2 um taken from each hysteresis leg is added to the top section, so the string's length
+* and both taps' ratios stay as they were with power-good low and with it high.
+xruh top6 upper3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=13.8
 xru3 upper3 upper2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=12.395
 xru2 upper2 upper1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.2
 xru1 upper1 upper0 VSS sky130_fd_pr__res_xhigh_po_0p69 l=3.105
@@ -20,7 +22,7 @@ xrl0 TAPC lower0 VSS sky130_fd_pr__res_xhigh_po_0p69 l=1.555
 xrl1 lower0 lower1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=3.105
 xrl2 lower1 lower2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.2
 xrl3 lower2 lower3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=12.395
-xrlh lower3 mid VSS sky130_fd_pr__res_xhigh_po_0p69 l=15
+xrlh lower3 mid VSS sky130_fd_pr__res_xhigh_po_0p69 l=13.8
 
 * fixed part down to the limiter tap
 * The limiter tap sits at 0.3216, so the domain is held near 1.865 V at rest and its overshoots
