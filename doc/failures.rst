@@ -451,3 +451,60 @@ The trim bench wrote the absolute path of the compiled logic into the d_cosim mo
 line, so in a checkout under a path with a capital letter Icarus could not open the file and every trim run failed
 ("mismatched XSPICE/co-simulator"). The decks now name the file relative to the run folder, where ngspice runs
 them. ``make trim CODE=auto`` from a copy under /tmp/CapTest then gave code 8, 1.7547 V and 75.97 mV at tt.
+
+Sens bench without a figure away from 100 kOhm (F25)
+----------------------------------------------------
+
+The sens deck took two short runs at 1.2 and 1.8 V, one secant guess and up to two 2 us runs, and printed no
+output when the store still carried over 1% of the load current. Into 500 kOhm at tt the domain reached the clamp
+and the store still carried 119% of the load current, so no figure was printed although the limiter held the
+domain. The bench is now a command (tools/sens_search.py). Short runs bracket the zero of the store current and
+narrow the bracket by its line, with the far end's current halved or the bracket halved when one side repeats.
+Final runs of 900 rf cycles are refined the same way from final runs alone. Both are limited by count (six short
+runs, five final runs). A final window counts as settled when the store carries at most 1% of the load current,
+or as held by the limiter when the domain lies inside the limiter's window (1.82 to 1.95 V) and the shunt carries
+at least 1% of the load current and at least the store's current. Where neither is found the bench prints why and
+no output, so the row fails.
+
+A search started above the set point from its operating point emptied the store within 0.7 us (tt, 500 kOhm,
+domain 0.22 V from 1.885 V), because the operating point with the domain held there turns the shunt fully on and
+the loop takes microseconds to let go. Every run now starts the shunt gate at 0 V, and the first guess is capped at
+the set point.
+
+Runs at tt, extracted core, -10 dBm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - load
+     - vout (V)
+     - store_pct
+     - runs
+     - run_s
+   * - old deck
+     - 100 kOhm
+     - 1.5365
+     - 0.83
+     - 3
+     - 355
+   * - search
+     - 100 kOhm
+     - 1.5402
+     - -0.05
+     - 4
+     - 221
+   * - search
+     - 500 kOhm
+     - 1.8897 (limiter)
+     - -15.6
+     - 2
+     - 168
+
+The 3.7 mV between the old deck and the search comes from the old final window, whose store still charged at
+0.83% of the load current. Near 1.54 V the store current falls by about 35 uA/V, so 1% of the load current spans
+about 4 mV of the domain. Run lengths, windows and time steps are those of the old deck.
+
+Into 50 kOhm the first search stopped after three final runs at 1.1% (1.2039 V), since final runs 9 mV apart
+gave store currents of -1.9% and +2.0%: each final starts its bridge from the previous one's means, which moves the
+store current as much as the start does. The limit is now five final runs.

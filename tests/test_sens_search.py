@@ -103,6 +103,20 @@ class NextStart(unittest.TestCase):
         self.assertAlmostEqual(next_start(charging, -2e-5), 1.2, places=6)
         self.assertAlmostEqual(next_start(draining, -2e-5), 0.8, places=6)
 
+    def test_bracket_bisected_when_slow(self):
+        # the latest run took off less than half the current, so the bracket is halved
+        points = [{"start": 1.8, "vout": 1.8, "store_a": -60e-6},
+                  {"start": 1.2, "vout": 1.2, "store_a": 6e-6},
+                  {"start": 1.25, "vout": 1.25, "store_a": 5e-6}]
+        self.assertAlmostEqual(next_start(points, -2e-5), 1.525, places=6)
+
+    def test_bracket_illinois(self):
+        # the far end counts half once the latest run took off most of the current
+        points = [{"start": 1.8, "vout": 1.8, "store_a": -6e-6},
+                  {"start": 1.2, "vout": 1.2, "store_a": 6e-6},
+                  {"start": 1.5, "vout": 1.5, "store_a": 1e-6}]
+        self.assertAlmostEqual(next_start(points, -2e-5), 1.575, places=6)
+
     def test_range_ends(self):
         with self.assertRaises(NoSettledState):
             next_start([{"start": 2.4, "vout": 2.4, "store_a": 1e-6}], -2e-5)
