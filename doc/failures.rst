@@ -471,40 +471,67 @@ domain 0.22 V from 1.885 V), because the operating point with the domain held th
 the loop takes microseconds to let go. Every run now starts the shunt gate at 0 V, and the first guess is capped at
 the set point.
 
-Runs at tt, extracted core, -10 dBm:
+Runs of ``signoff sim`` on the extracted core at -10 dBm (the first row from the old deck, the others from the
+search as committed, at the corner's own temperature unless a temperature is given):
 
 .. list-table::
    :header-rows: 1
 
-   * - run
+   * - corner
      - load
      - vout (V)
      - store_pct
      - runs
      - run_s
-   * - old deck
+   * - tt, old deck
      - 100 kOhm
      - 1.5365
      - 0.83
      - 3
      - 355
-   * - search
+   * - tt
      - 100 kOhm
-     - 1.5402
-     - -0.05
+     - 1.5401
+     - -0.04
      - 4
-     - 221
-   * - search
+     - 220
+   * - tt
      - 500 kOhm
      - 1.8897 (limiter)
      - -15.6
      - 2
      - 168
+   * - tt
+     - 50 kOhm
+     - 1.2059
+     - 0.73
+     - 6
+     - 516
+   * - ss, 27 C
+     - 100 kOhm
+     - 1.5581
+     - -0.12
+     - 4
+     - 199
+   * - ff, 27 C
+     - 100 kOhm
+     - 1.5138
+     - 0.02
+     - 4
+     - 231
+   * - ff, 85 C
+     - 100 kOhm
+     - 1.4909
+     - -0.05
+     - 4
+     - 219
 
-The 3.7 mV between the old deck and the search comes from the old final window, whose store still charged at
-0.83% of the load current. Near 1.54 V the store current falls by about 35 uA/V, so 1% of the load current spans
-about 4 mV of the domain. Run lengths, windows and time steps are those of the old deck.
+The 3.6 mV between the old deck and the search at tt comes from the old final window, whose store still charged
+at 0.83% of the load current. Near 1.54 V the store current falls by about 35 uA/V, so 1% of the load current
+spans about 4 mV of the domain. Run lengths, windows and time steps are those of the old deck. The search saves
+its time by starting every run after the first with the bridge nodes at the first run's means, so each short
+run lasts 0.2 us. The 500 kOhm and 50 kOhm runs shared the machine with two other simulations.
 
 Into 50 kOhm the first search stopped after three final runs at 1.1% (1.2039 V), since final runs 9 mV apart
-gave store currents of -1.9% and +2.0%: each final starts its bridge from the previous one's means, which moves the
-store current as much as the start does. The limit is now five final runs.
+gave store currents of -1.9% and +2.0%. Each final starts its bridge from the previous one's means, which moves
+the store current as much as the start does. With five final runs the fourth settled (0.73%, 1.2059 V).

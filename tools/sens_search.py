@@ -119,8 +119,8 @@ def state(point):
 
     point holds the window's means: vout, store_a, load_a and shunt_a. The store is settled when
     it carries at most 1% of the load current. The clamp is a domain inside the limiter's window
-    with the shunt carrying at least as much as the store, so the limiter takes what the store is
-    left with.
+    with the shunt carrying at least 1% of the load current and at least the store's current, so
+    the limiter takes what the store is left with.
     """
     if point["load_a"] <= 0:
         raise ValueError("the load draws no current (%g A)" % point["load_a"])
