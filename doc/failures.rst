@@ -507,6 +507,12 @@ search as committed, at the corner's own temperature unless a temperature is giv
      - 0.73
      - 6
      - 516
+   * - ss, -40 C
+     - 100 kOhm
+     - 1.5605
+     - 0.12
+     - 3
+     - 206
    * - ss, 27 C
      - 100 kOhm
      - 1.5581
