@@ -491,3 +491,93 @@ In the ss, -40 C run the untrimmed rise at code 8 printed 1.7747 V against 1.759
 fix. Power-good began to rise at 1.759 V, the comparator's tap then read -1.57 V for about 50 ns and power-good fell
 back, so the edge was taken 16 mV later. The check for the string's false branch passes excursions under 1 us, and
 this one was shorter. The fast fall of every run in the table had one clean edge.
+
+Sens bench without a figure away from 100 kOhm (F25)
+----------------------------------------------------
+
+The sens deck took two short runs at 1.2 and 1.8 V, one secant guess and up to two 2 us runs, and printed no
+output when the store still carried over 1% of the load current. Into 500 kOhm at tt the domain reached the clamp
+and the store still carried 119% of the load current, so no figure was printed although the limiter held the
+domain. The bench is now a command (tools/sens_search.py). Short runs bracket the zero of the store current and
+narrow the bracket by its line, with the far end's current halved or the bracket halved when one side repeats.
+Final runs of 900 rf cycles are refined the same way from final runs alone. Both are limited by count (six short
+runs, five final runs). A final window counts as settled when the store carries at most 1% of the load current,
+or as held by the limiter when the domain lies inside the limiter's window (1.82 to 1.95 V) and the shunt carries
+at least 1% of the load current and at least the store's current. Where neither is found the bench prints why and
+no output, so the row fails.
+
+A search started above the set point from its operating point emptied the store within 0.7 us (tt, 500 kOhm,
+domain 0.22 V from 1.885 V), because the operating point with the domain held there turns the shunt fully on and
+the loop takes microseconds to let go. Every run now starts the shunt gate at 0 V, and the first guess is capped at
+the set point.
+
+Runs of ``signoff sim`` on the extracted core at -10 dBm (the first row from the old deck, the others from the
+search as committed, at the corner's own temperature unless a temperature is given):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - load
+     - vout (V)
+     - store_pct
+     - runs
+     - run_s
+   * - tt, old deck
+     - 100 kOhm
+     - 1.5365
+     - 0.83
+     - 3
+     - 355
+   * - tt
+     - 100 kOhm
+     - 1.5401
+     - -0.04
+     - 4
+     - 220
+   * - tt
+     - 500 kOhm
+     - 1.8897 (limiter)
+     - -15.6
+     - 2
+     - 168
+   * - tt
+     - 50 kOhm
+     - 1.2059
+     - 0.73
+     - 6
+     - 516
+   * - ss, -40 C
+     - 100 kOhm
+     - 1.5605
+     - 0.12
+     - 3
+     - 206
+   * - ss, 27 C
+     - 100 kOhm
+     - 1.5581
+     - -0.12
+     - 4
+     - 199
+   * - ff, 27 C
+     - 100 kOhm
+     - 1.5138
+     - 0.02
+     - 4
+     - 231
+   * - ff, 85 C
+     - 100 kOhm
+     - 1.4909
+     - -0.05
+     - 4
+     - 219
+
+The 3.6 mV between the old deck and the search at tt comes from the old final window, whose store still charged
+at 0.83% of the load current. Near 1.54 V the store current falls by about 35 uA/V, so 1% of the load current
+spans about 4 mV of the domain. Run lengths, windows and time steps are those of the old deck. The search saves
+its time by starting every run after the first with the bridge nodes at the first run's means, so each short
+run lasts 0.2 us. The 500 kOhm and 50 kOhm runs shared the machine with two other simulations.
+
+Into 50 kOhm the first search stopped after three final runs at 1.1% (1.2039 V), since final runs 9 mV apart
+gave store currents of -1.9% and +2.0%. Each final starts its bridge from the previous one's means, which moves
+the store current as much as the start does. With five final runs the fourth settled (0.73%, 1.2059 V).
