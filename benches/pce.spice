@@ -25,9 +25,12 @@ rtest TEST 0 1k
 .ic v(VDD)={vstart}
 ${bridge_ic}
 
+* nodes set by the sweep only where a start fell on a false operating point
+${op_hint}
+
 .save v(RFP) v(RFN) i(v.xrf.vport) i(v.xrf.vportn) v(VDD) i(vload)
 .save @c.xdut.xstore.xc0.c1[i] v(xdut.xrect.BP) v(xdut.xrect.BN) v(xdut.xrect.GP1) v(xdut.xrect.GP2)
-.options method=gear
+.options method=gear klu
 .tran 25p {tstop} {tstart} 25p
 
 .control

@@ -596,4 +596,66 @@ The first tt run of this sweep (``signoff sim signoff/isarectifier.toml pce --co
 jobs) settled -12 to -4 dBm with the same figures as before for -12 to -6 dBm and 65.09% at -4 dBm (2.056 V, past
 the rating), and stopped at -2 dBm with the store still charging at 2.41 V. It then failed in the band points: the
 third final run at -5 dBm (1.847 V) gave a port power of -1.2 mW, and the sweep stops on that as it should. The
-cause is not found yet.
+cause was a false operating point in the sense string, described next.
+
+False operating points in the PCE sweep
+---------------------------------------
+
+A port power of -1.2 mW at -5 dBm cannot come from the store, which holds about 0.34 nJ at 1.85 V. The run folder
+of that sweep was gone, so the sweep was run again at tt on the extracted core with ``.options klu``
+(``--out build/sim/pce-tt-repro``, 838 s). It ran to its end and printed 3.79x, but two of its starts had fallen on
+false operating points of the kit's high-resistance poly resistors in the sense string. The -2 dBm short run
+started with nodes of the string at 29 V and -24 V, and the -5 dBm final with 1074 V inside xrmid. Both states held
+through the whole transient. The window edges were whole carrier cycles and the store had settled, so neither
+showed in the checks of the window. The false string fed the domain like a source. At -5 dBm the store current
+moved by 0.5 uA and PCE read 64.57% against 64.68% from a sound start. At -2 dBm it moved by 4.7 uA (charging
+where a sound start drains). The negative port power of the first run is taken to be a larger state of the same
+kind, since nothing else in the deck can deliver that energy, but its logs were not kept. The same -2 dBm deck
+solved correctly without KLU, while the first run, which met the fault without KLU, shows that either solver can
+land on a false point. KLU is therefore not bit-identical where the operating point has more than one solution.
+
+Every run of the sweep now reads its initial transient solution from the ngspice log. A node below -0.5 V, or
+more than 0.5 V above the highest start voltage, refuses the run. The run is then made again with every node of
+the blocks holding a refused node set by ``.ic`` at its share of the domain in the sweep's first sound start, at
+most twice. A start that is still false, or a log without the table, stops the bench with an error. A ``.nodeset``
+was tried first, and the -2 dBm start went back to the same false point three times. With ``.ic`` it solved
+first time, and the store current came within 5 nA of the start solved without KLU.
+
+The sweep's run time was cut at the same time. Final runs last 300 carrier cycles instead of 900. From the saved
+waveforms of three accepted finals, PCE over the first 300 cycles of the window differs from the whole window as
+follows (tt, extracted core):
+
+=====  =====================  ======================
+Power  PCE, 900 cycles (%)    PCE, 300 cycles (%)
+=====  =====================  ======================
+-10    59.012                 59.023
+-5     64.690                 64.684
+-4     65.093                 65.085
+=====  =====================  ======================
+
+While the sweep waits for finals past the rating, its own thread now runs the finals that no worker has started,
+so both ngspice jobs stay busy. The bench keeps two jobs by default (``PCE_JOBS``).
+
+Runs of ``signoff sim signoff/isarectifier.toml pce --corner tt --out build/sim/pce-tt`` (extracted core, two jobs)
+with the check and the shorter finals gave these points. The false starts at -2 dBm and at -5 dBm were each caught
+once and made again.
+
+=====  ========  =======
+Power  vout (V)  PCE (%)
+=====  ========  =======
+-12    0.6943    54.19
+-11    0.8253    57.46
+-10    0.9605    59.02
+-9     1.1079    60.39
+-8     1.2676    61.59
+-7     1.4447    63.02
+-6     1.6332    63.99
+-5     1.8363    64.68
+-4     2.0560    65.09
+=====  ========  =======
+
+At -2 dBm the store still charged at 2.41 V, which ends the sweep. The level is 58.58% (0.9 of 65.09%) and the
+band runs from -10.29 dBm to the rating at -4.48 dBm, which gives ``range_x`` 3.80 with ``range_top`` rating and a
+peak within the rating of 64.68% at -5 dBm. The bench took 532 s (810 s of CPU) against 838 s for the run
+before.
+

@@ -6,8 +6,11 @@ import unittest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "tools"))
 
-from pce_sweep import (DECK, PERIOD, band_fill, bridge_ratios, fill_deck, first_guess, local_slope,  # noqa: E402
-                       next_start, past_ceiling, powers, refine, run_slope, settled_level)
+from pce_sweep import (DECK, PERIOD, SimulationFailed, band_fill, block, bridge_ratios,  # noqa: E402
+                       false_nodes, fill_deck, first_guess, local_slope, next_start, op_hint,
+                       operating_point, past_ceiling, powers, refine, run_slope, settled_level)
+
+CASES = os.path.join(HERE, "cases")
 
 
 class Powers(unittest.TestCase):
@@ -141,7 +144,7 @@ class BandFill(unittest.TestCase):
 
 class Deck(unittest.TestCase):
     params = {"pin": "-8", "vstart": "1.2", "rload": "30000", "tstart": "9.995e-08", "tstop": "1.1e-06"}
-    places = {"header": "h.spice", "netlist": "n.spice", "root": "/root", "bridge_ic": "", "waves": "w.tsv"}
+    places = {"header": "h.spice", "netlist": "n.spice", "root": "/root", "bridge_ic": "", "op_hint": "", "waves": "w.tsv"}
 
     def deck(self):
         with open(DECK) as handle:
@@ -220,6 +223,53 @@ class FirstGuess(unittest.TestCase):
     def test_without_points(self):
         # 15% of 100 uW into 30 kohm
         self.assertAlmostEqual(first_guess(-10.0, []), (0.15e-4 * 30e3) ** 0.5, places=6)
+
+
+class OperatingPoint(unittest.TestCase):
+    def test_nodes_without_branches(self):
+        nodes = operating_point(os.path.join(CASES, "op_false.txt"))
+        self.assertEqual(len(nodes), 9)
+        self.assertAlmostEqual(nodes["xdut.xsense.xrmid.x0.t2"], 1073.79)
+        self.assertNotIn("vload#branch", nodes)
+
+    def test_unreadable_logs_fail(self):
+        for name in ("op_garbled.txt", "op_no_domain.txt"):
+            with self.assertRaises(SimulationFailed):
+                operating_point(os.path.join(CASES, name))
+
+    def test_log_without_a_solution(self):
+        with self.assertRaises(SimulationFailed):
+            operating_point(os.path.join(CASES, "merge_short.spice"))
+
+
+class FalseNodes(unittest.TestCase):
+    def test_false_start(self):
+        nodes = operating_point(os.path.join(CASES, "op_false.txt"))
+        # the bias mirror's node sits a little below ground, within the margin
+        self.assertEqual(false_nodes(nodes, 1.837474),
+                         ["xdut.tapc", "xdut.xsense.mid", "xdut.xsense.xrmid.x0.t2"])
+
+    def test_sound_start(self):
+        self.assertEqual(false_nodes(operating_point(os.path.join(CASES, "op_sound.txt")), 0.5), [])
+
+    def test_blocks(self):
+        self.assertEqual(block("xdut.xsense.xrmid.x0.t2"), "xdut.xsense")
+        self.assertEqual(block("xdut.tapc"), "xdut.tapc")
+
+
+class OpHint(unittest.TestCase):
+    def setUp(self):
+        nodes = operating_point(os.path.join(CASES, "op_sound.txt"))
+        self.reference = {name: volts / nodes["vdd"] for name, volts in nodes.items()}
+
+    def test_every_node_of_the_blocks_at_its_share(self):
+        hint = op_hint(self.reference, {"xdut.xsense", "xdut.tapc"}, 2.0)
+        self.assertEqual(hint, ".ic v(xdut.tapc)=0.800000 v(xdut.xsense.mid)=0.400000 "
+                               "v(xdut.xsense.xrmid.x0.t2)=0.200000")
+
+    def test_block_unknown_to_the_reference(self):
+        with self.assertRaises(SimulationFailed):
+            op_hint(self.reference, {"xdut.xtrim"}, 2.0)
 
 
 if __name__ == "__main__":

@@ -6,8 +6,9 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from string import Template
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -31,7 +32,7 @@ STATE_CYCLES = 45
 SHORT_CYCLES = 90
 FIRST_SHORT_CYCLES = 540
 CEILING_PROBE_V = CEILING_V + 0.005
-FINAL_CYCLES = 900
+FINAL_CYCLES = 300
 SHORTS = 4
 REFINEMENTS = 4
 CLOSE_SHARE = 0.015
@@ -39,7 +40,18 @@ BAND_STEP_DB = 1.0
 FILL_ROUNDS = 2
 MAX_POINTS = 24
 
+# The kit's high-resistance poly model has false operating points, tens to over a thousand volts
+# inside the sense string, which hold through the transient and feed the domain. A run that starts
+# from one is made again with every node of its block held by .ic at its share of the domain in
+# the sweep's first sound start. A .nodeset there is not enough, since the solver falls back onto
+# the false point once it lets the nodes go.
+OP_MARGIN_V = 0.5
+OP_RETRIES = 2
+
 DECK = os.path.join(ROOT, "benches", "pce.spice")
+
+_reference = {}
+_reference_lock = threading.Lock()
 
 
 class SimulationFailed(RuntimeError):
@@ -77,33 +89,106 @@ def fill_deck(text, params, places):
         raise ValueError("the deck has a place the sweep does not fill: %s" % failure) from None
 
 
+def operating_point(path):
+    """Node voltages of the initial transient solution in an ngspice log, branch currents left out."""
+    with open(path) as handle:
+        lines = [line.split() for line in handle]
+    starts = [index for index, fields in enumerate(lines)
+              if fields == ["Initial", "Transient", "Solution"]]
+    if not starts:
+        raise SimulationFailed("%s holds no initial transient solution" % path)
+    nodes = {}
+    for fields in lines[starts[0] + 1:]:
+        if not fields or fields == ["Node", "Voltage"] or set(fields[0]) == {"-"}:
+            continue
+        if len(fields) != 2:
+            break
+        name, value = fields
+        try:
+            volts = float(value)
+        except ValueError:
+            raise SimulationFailed("%s: unparsed operating point line %r" % (path, " ".join(fields))) from None
+        if not name.endswith("#branch"):
+            nodes[name] = volts
+    if "vdd" not in nodes:
+        raise SimulationFailed("%s: the initial transient solution lacks vdd" % path)
+    return nodes
+
+
+def false_nodes(nodes, highest):
+    """Nodes outside what the domain and the bridge's start can give a circuit without rf."""
+    return sorted(name for name, volts in nodes.items()
+                  if not -OP_MARGIN_V <= volts <= highest + OP_MARGIN_V)
+
+
+def block(node):
+    parts = node.split(".")
+    return ".".join(parts[:2]) if len(parts) > 2 else node
+
+
+def op_hint(reference, blocks, vstart):
+    """.ic line for every node of the blocks, at its share of the domain in the reference."""
+    chosen = sorted(name for name in reference
+                    if any(name == item or name.startswith(item + ".") for item in blocks))
+    missing = [item for item in blocks if not any(name == item or name.startswith(item + ".")
+                                                  for name in chosen)]
+    if missing:
+        raise SimulationFailed("the sound start holds no node of %s" % ", ".join(missing))
+    return ".ic " + " ".join("v(%s)=%.6f" % (name, reference[name] * vstart) for name in chosen)
+
+
 def simulate(folder, name, pin, vstart, cycles, ratios=None):
     """One transient from the store at vstart; returns its waveforms over the last cycles.
 
     ratios gives the bridge nodes' start as a share of the store voltage. Without it they start
     from the operating point without rf, from where the pumped gates take about 1 us to settle
     at low power, since only their 8.7 Mohm resistors move them while the clamps are off.
+    A start with a node out of range is refused and made again (see OP_RETRIES).
     """
     deck = os.path.join(folder, name + ".sp")
     waves = os.path.join(folder, name + ".tsv")
+    log_path = os.path.join(folder, name + ".log")
     bridge_ic = ""
+    highest = vstart
     if ratios:
         bridge_ic = ".ic " + " ".join("v(xdut.xrect.%s)=%.6f" % (node.upper(), ratios[node] * vstart)
                                       for node in BRIDGE_NODES)
+        highest = max([vstart] + [ratios[node] * vstart for node in BRIDGE_NODES])
     params = {"pin": "%g" % pin, "vstart": "%.6f" % vstart, "rload": "%g" % LOAD_OHM,
               "tstart": "%.9g" % (START_S - 50e-12), "tstop": "%.9g" % (START_S + cycles * PERIOD)}
-    places = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-              "root": ROOT, "bridge_ic": bridge_ic, "waves": waves}
     with open(DECK) as handle:
-        text = fill_deck(handle.read(), params, places)
-    with open(deck, "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, name + ".log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0 or not os.path.exists(waves):
-        raise SimulationFailed("ngspice failed on %s (exit %d), see %s.log"
-                               % (deck, result.returncode, name))
+        template = handle.read()
+    blocks = set()
+    for _ in range(OP_RETRIES + 1):
+        hint = op_hint(_reference, blocks, vstart) if blocks else ""
+        places = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                  "root": ROOT, "bridge_ic": bridge_ic, "op_hint": hint, "waves": waves}
+        with open(deck, "w") as handle:
+            handle.write(fill_deck(template, params, places))
+        with open(log_path, "w") as log:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT)
+        if result.returncode != 0 or not os.path.exists(waves):
+            raise SimulationFailed("ngspice failed on %s (exit %d), see %s.log"
+                                   % (deck, result.returncode, name))
+        nodes = operating_point(log_path)
+        wrong = false_nodes(nodes, highest)
+        if not wrong:
+            with _reference_lock:
+                if not _reference:
+                    _reference.update({node: volts / nodes["vdd"] for node, volts in nodes.items()})
+            break
+        os.remove(waves)
+        worst = max(wrong, key=lambda node: abs(nodes[node]))
+        print("  %g dBm %s: false operating point, %d nodes out of range (%s at %.4g V)"
+              % (pin, name, len(wrong), worst, nodes[worst]), flush=True)
+        if not _reference:
+            raise SimulationFailed("%s starts from a false operating point (%s at %.4g V) and no "
+                                   "sound start is known yet" % (name, worst, nodes[worst]))
+        blocks |= {block(node) for node in wrong}
+    else:
+        raise SimulationFailed("%s still starts from a false operating point after %d runs "
+                               "(%s at %.4g V)" % (name, OP_RETRIES + 1, worst, nodes[worst]))
     try:
         return read_waveforms(waves)
     finally:
@@ -323,13 +408,33 @@ def report(row):
              row["store_pct"], row["v_rf_max"]), flush=True)
 
 
+def take_over(pending):
+    """Run here the first pending final that no worker has started; False when there is none."""
+    for index, (future, args) in enumerate(pending):
+        if future.cancel():
+            done = Future()
+            try:
+                done.set_result(settle(*args))
+            except Exception as failure:  # noqa: BLE001 -- raised again where the row is read
+                done.set_exception(failure)
+            pending[index] = (done, args)
+            return True
+    return False
+
+
 def collect(pending, rows, wait):
     """Settled rows from the finals in order, as far as they are done (all with wait).
 
+    While it waits, this thread runs the finals that no worker has started yet.
     Returns why the sweep stops, or None.
     """
-    while pending and (wait or pending[0].done()):
-        row = pending.pop(0).result()
+    while pending:
+        if not pending[0][0].done():
+            if not wait:
+                return None
+            if take_over(pending):
+                continue
+        row = pending.pop(0)[0].result()
         if row.get("past_ceiling"):
             print("point %+6.2f dBm  past the ceiling, store charging at %.4f V"
                   % (row["pin_dbm"], row["vout"]), flush=True)
@@ -396,13 +501,14 @@ def sweep_points(folder, sweep, jobs):
                 break
             estimates.append((pin, vstart))
             states[pin] = (slope, ratios)
-            pending.append(pool.submit(settle, folder, pin, vstart, slope, ratios))
+            args = (folder, pin, vstart, slope, ratios)
+            pending.append((pool.submit(settle, *args), args))
             reason = collect(pending, rows, vstart > RATING_V or jobs == 1)
             if reason:
                 break
         if not reason:
             reason = collect(pending, rows, True)
-        for future in pending:
+        for future, _ in pending:
             future.cancel()
     print("sweep stops after %+.2f dBm: %s" % (rows[-1]["pin_dbm"] if rows else sweep[0],
                                            reason or "last power of the sweep"), flush=True)
@@ -431,7 +537,7 @@ def main():
     started = time.time()
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     sweep = powers(os.environ.get("PCE_SWEEP") or DEFAULT_SWEEP)
-    jobs = max(1, int(os.environ.get("PCE_JOBS", "4")))
+    jobs = max(1, int(os.environ.get("PCE_JOBS", "2")))
 
     rows, _ = sweep_points(folder, sweep, jobs)
     with open(os.path.join(folder, "sweep.tsv"), "w") as handle:
