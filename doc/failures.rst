@@ -659,3 +659,10 @@ band runs from -10.29 dBm to the rating at -4.48 dBm, which gives ``range_x`` 3.
 peak within the rating of 64.68% at -5 dBm. The bench took 532 s (810 s of CPU) against 838 s for the run
 before.
 
+
+The same bench at ss (``signoff sim signoff/isarectifier.toml pce --corner ss --out build/sim/pce-ss``, extracted
+core, two jobs) took 493 s (763 s of CPU), against 29.7 minutes for the ss sweep in the last CI. One false start
+was caught there, the -12 dBm final with 56 V inside the sense string. PCE was 46.22, 57.30, 61.43, 64.35 and
+66.50% at -12 to -4 dBm (2.065 V at -4 dBm), with band points of 60.09, 63.19 and 65.50% at -9, -7 and -5 dBm. The
+peak within the rating is 65.50% at -5 dBm. The band from -9.09 dBm to the rating at -4.52 dBm gives 2.87x at ss,
+where no range row applies.
