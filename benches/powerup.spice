@@ -38,12 +38,30 @@ rtest2 B5 0 100k
 * starts latched, as the field that charged its store to 1.70 V would leave it
 .ic v(VDD1)=0 v(VDD2)=1.70 v(PG1)=0 v(PG2)=0 v(xdut2.xrect.BP)=1.70 v(xdut2.xrect.BN)=0
 
-.save v(VDD1) v(PG1) v(xmcu1.sw) v(VDD2) v(PG2) v(xmcu2.sw)
-.tran 0.1n 6.2u 0 25p
+* time in microseconds as a node, so that a breakpoint can ask for it
+vclock clock 0 PWL(0 0 20u 20)
+
+* A 50 ps step (22 points an rf cycle) moved every printed figure by under 0.5 mV against 25 ps
+* at each corner, and KLU solves the same matrix as SPARSE does.
+.options klu
+.save v(VDD1) v(PG1) v(xmcu1.sw) v(VDD2) v(PG2) v(xmcu2.sw) v(clock)
+.tran 0.1n 8u 0 50p
 
 .control
 set start = `date +%s`
+
+* The run ends once part 1's power-good has fallen after the cut, or part 2's after that if
+* it is still high; 8 us bounds it where an edge never comes.
+let cut_us = tcut_s*1e6 + 0.1
+stop when v(clock) > $&cut_us when v(pg1) < 0.3
 run
+let last = length(time) - 1
+let up2 = (v(pg2) gt 0.9)
+if up2[last] gt 0.5
+  delete all
+  stop when v(pg2) < 0.3
+  resume
+end
 set stop = `date +%s`
 
 * power-good high is a level above max(0.5 V, VDD/2)

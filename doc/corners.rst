@@ -280,3 +280,63 @@ before them. Each bench prints its own ``run_s``. The seconds of each run in tha
 
 The powerup runs sit near the 30 minutes that signoff allows a single run, because they ran beside the rest of
 the whole run on 8 cores.
+
+Time steps and run lengths
+--------------------------
+
+A change of time step, solver or run length is kept only where every judged figure of its bench moves by under
+2 mV (or 0.2 points of PCE) against the bench as it was, at each corner. The records below are nominal runs of
+``signoff sim signoff/isarectifier.toml BENCH --corner CORNER --samples 0`` on the extracted core. The seconds are
+those of runs made while other benches ran beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Corner
+     - Figure before
+     - Figure after
+     - Seconds before, after
+   * - powerup
+     - 50 ps largest step for 25 ps, KLU, run ended at the last power-good edge
+     - tt
+     - ``window_margin_mv`` 6.283
+     - 6.299
+     - 1398, 845
+   * - powerup
+     - the same
+     - ss
+     - 7.98 (whole run of 9747ec8)
+     - 7.871
+     -
+   * - powerup
+     - the same
+     - ff
+     - 0.69 (whole run of 9747ec8)
+     - 0.739
+     -
+   * - clamp
+     - 35 ps largest step for 25 ps (dropped)
+     - tt
+     - ``vout_max`` 1.94576 V
+     - 1.9413 V
+     -
+   * - clamp
+     - 50 ps largest step for 25 ps (dropped)
+     - tt
+     - ``vout_max`` 1.94576 V
+     - 1.9196 V
+     -
+   * - softstart
+     - 50 ps largest step for 25 ps in the field part (dropped)
+     - tt
+     - ``ishunt_ua`` 0.0017666, ``pg_max_v`` 0.029324, ``t_rise_us`` 6.043
+     - 0.0017666, 0.029324, 5.69
+     - 608, 335
+
+The powerup records at tt were made on the sense string before its hysteresis legs were shortened to 13.8 um, and
+the ss and ff records compare with the whole run of 9747ec8, whose powerup ran at 25 ps. With the present string
+the tt run gives 11.509 mV in 547 s. The softstart rows do not move at 50 ps because both are set in the slow part,
+but the field part's rise from 1.0 to 1.6 V came 6 % sooner, so the step was not taken. A 50 ps step in the PCE
+sweep had already put the port power 8 % low (design-failure notes, PCE sweep at ss).
