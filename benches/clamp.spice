@@ -22,6 +22,9 @@ rtest TEST 0 100k
 .save v(VDD) v(PG) v(RFP) v(RFN)
 .save v(xdut.xrect.BP) v(xdut.xrect.BN) v(xdut.xrect.GP1) v(xdut.xrect.GP2) v(xdut.xrect.SENSE)
 .save @m.xdut.xlim.xsh.msky130_fd_pr__nfet_01v8[id]
+* KLU gave the same figures as the default solver, about a tenth sooner. The 25 ps step stays,
+* because 35 ps already moved vout_max by 4.5 mV at tt.
+.options klu
 .tran 0.1n {tstop} 0 25p
 
 .control

@@ -328,6 +328,30 @@ those of runs made while other benches ran beside them.
      - ``vout_max`` 1.94576 V
      - 1.9196 V
      -
+   * - clamp
+     - KLU for the default solver, 25 ps kept
+     - tt
+     - ``vout_max`` 1.94576, ``vout_min`` 1.88077, ``v_ox_max`` 3.4265 V
+     - 1.9456, 1.8805, 3.4255 V
+     - 439, 399
+   * - clamp
+     - the same
+     - ss
+     - 1.917, 1.882, 3.39 V (whole run of 9747ec8)
+     - 1.9160, 1.8811, 3.3897 V
+     - 490 after
+   * - clamp
+     - the same
+     - ff
+     - 1.873, 1.870, 3.40 V (whole run of 9747ec8)
+     - 1.8727, 1.8696, 3.4039 V
+     - 481 after
+   * - softstart
+     - KLU for the default solver (dropped)
+     - tt
+     - ``ishunt_ua`` 0.0017666, ``pg_max_v`` 0.029324
+     - the same to every printed digit
+     - 608, 636
    * - softstart
      - 50 ps largest step for 25 ps in the field part (dropped)
      - tt
@@ -338,5 +362,6 @@ those of runs made while other benches ran beside them.
 The powerup records at tt were made on the sense string before its hysteresis legs were shortened to 13.8 um, and
 the ss and ff records compare with the whole run of 9747ec8, whose powerup ran at 25 ps. With the present string
 the tt run gives 11.509 mV in 547 s. The softstart rows do not move at 50 ps because both are set in the slow part,
-but the field part's rise from 1.0 to 1.6 V came 6 % sooner, so the step was not taken. A 50 ps step in the PCE
+but the field part's rise from 1.0 to 1.6 V came 6 % sooner, so the step was not taken. KLU gave the softstart
+bench no gain and was left out of it. A 50 ps step in the PCE
 sweep had already put the port power 8 % low (design-failure notes, PCE sweep at ss).
