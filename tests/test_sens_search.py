@@ -1,12 +1,13 @@
 import os
 import sys
 import unittest
+from unittest import mock
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "tools"))
 
-from sens_search import (COLUMNS, CLAMP_HIGH_V, CLAMP_LOW_V, NoSettledState, find_state,  # noqa: E402
-                         first_guess, next_start, spice_number, state, window)
+from sens_search import (COLUMNS, CLAMP_HIGH_V, CLAMP_LOW_V, ROOT, Bench, NoSettledState,  # noqa: E402
+                         fill_deck, find_state, first_guess, next_start, spice_number, state, window)
 from steady_state import read_waveforms  # noqa: E402
 
 PLANT_COLUMNS = ("volts", "store_a", "load_a", "shunt_a")
@@ -168,6 +169,52 @@ class Inputs(unittest.TestCase):
     def test_guess(self):
         self.assertAlmostEqual(first_guess(-10, 100e3), 1.581, delta=0.001)
         self.assertEqual(first_guess(-10, 500e3), 1.885)
+
+
+def read_case(name):
+    with open(os.path.join(HERE, "cases", name)) as handle:
+        return handle.read()
+
+
+class Deck(unittest.TestCase):
+    def test_known_fill(self):
+        deck = fill_deck(read_case("sens_deck_known.spice"), {"pin": "-5.0", "rload": "500000.0"},
+                         ("/kit/header.spice", "/run/cells.spice"), [".ic v(rfp)=0"]).splitlines()
+        self.assertEqual(deck[:4], ["sens: a small deck to fill", ".include /kit/header.spice",
+                                    ".include /run/cells.spice",
+                                    ".include %s" % os.path.join(ROOT, "spice", "isarectifier.spice")])
+        self.assertIn(".param pin=-5.0", deck)
+        self.assertIn(".param rload=500000.0", deck)
+        self.assertIn(".param keep=3", deck)
+        self.assertNotIn(".param pin=-10", deck)
+        self.assertEqual(deck.index(".ic v(rfp)=0") + 1, deck.index(".control"))
+
+    def test_missing_param_fails(self):
+        with self.assertRaises(ValueError) as raised:
+            fill_deck(read_case("sens_deck_known.spice"), {"pin": "-5", "vstart": "1.5"}, ())
+        self.assertIn("vstart", str(raised.exception))
+
+    def test_untitled_deck_fails(self):
+        with self.assertRaises(ValueError):
+            fill_deck(read_case("sens_deck_untitled.spice"), {"pin": "-5"}, ())
+
+    def test_bench_deck_takes_every_value(self):
+        environment = {"SIGNOFF_HEADER": "/kit/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice"}
+        with mock.patch.dict(os.environ, environment):
+            bench = Bench("/run", -5.0, 50e3, "91.27f", "940e6")
+            first = bench.deck(1.25, 540).splitlines()
+            bench.ratios = {"bp": 1.0, "bn": -0.1, "gp1": 0.6, "gp2": 0.5}
+            later = bench.deck(1.25, 90).splitlines()
+        for line in (".param pin=-5.0", ".param rload=50000.0", ".param cmatch=91.27f", ".param freq=940e6",
+                     ".param vstart=1.250000"):
+            self.assertIn(line, first)
+        stop = [line for line in first if line.startswith(".param stop=")]
+        self.assertEqual(len(stop), 1)
+        # 540 cycles of the carrier after the 0.1 us start
+        self.assertAlmostEqual(float(stop[0].split("=")[1]), 0.1e-6 + 540 / 940e6, delta=1e-15)
+        self.assertFalse(any(line.startswith(".ic v(xdut.xrect") for line in first))
+        self.assertIn(".ic v(xdut.xrect.BP)=1.250000 v(xdut.xrect.BN)=-0.125000 v(xdut.xrect.GP1)=0.750000"
+                      " v(xdut.xrect.GP2)=0.625000", later)
 
 
 if __name__ == "__main__":

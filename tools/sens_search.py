@@ -14,8 +14,14 @@ sys.path.insert(0, HERE)
 from pce_sweep import BRIDGE_NODES, START_S, bridge_ratios  # noqa: E402
 from steady_state import PERIOD, SETTLED_SHARE, read_waveforms, settle_point, window_mean  # noqa: E402
 
+DECK = os.path.join(ROOT, "benches", "sens.spice")
+WAVES = "waves.tsv"
+
 DEFAULT_PIN_DBM = -10.0
 DEFAULT_LOAD_OHM = 100e3
+# the board's match, passed on as written so that a default run is the board's own
+DEFAULT_CMATCH = "80f"
+DEFAULT_FREQ = "900e6"
 GUESS_EFFICIENCY = 0.25
 
 # search range, and the limiter's window
@@ -38,57 +44,6 @@ MAX_STEP_V = 0.4
 COLUMNS = ("time", "v_rfp", "v_rfn", "i_rfp", "i_rfn", "v_dd", "i_load", "i_store", "i_shunt",
            "v_bp", "v_bn", "v_gp1", "v_gp2")
 
-DECK = """sens point {pin} dBm into {load:g} ohm from {vstart:.4f} V
-.include {header}
-.include {netlist}
-.include {root}/spice/isarectifier.spice
-.include {root}/benches/board.spice
-
-xdut RFP RFN VDD 0 VREF IBIAS T0 T1 T2 T3 LIMEN TEST PG isarectifier
-xrf RFP RFN 0 isar_rf pin={pin}
-xref VDD 0 VREF isar_vref vref={{vref}}
-xbias VDD 0 IBIAS isar_ibias ibias={{ibias}}
-vload VDD load 0
-rl load 0 {load}
-
-* fuse levels at code 8, limiter on, mission mode
-rt3 T3 VDD 1k
-rt2 T2 0 1k
-rt1 T1 0 1k
-rt0 T0 0 1k
-rlimen LIMEN VDD 100k
-rtest TEST 0 1k
-
-* The shunt starts off. From an operating point above the set point it would start fully on
-* and empty the store within a microsecond, long before the slow loop lets go of it.
-.ic v(VDD)={vstart:.6f} v(xdut.xlim.gate)=0{bridge_ic}
-.save v(RFP) v(RFN) i(v.xrf.vport) i(v.xrf.vportn) v(VDD) i(vload) @c.xdut.xstore.xc0.c1[i]
-+ @m.xdut.xlim.xsh.msky130_fd_pr__nfet_01v8[id]
-+ v(xdut.xrect.BP) v(xdut.xrect.BN) v(xdut.xrect.GP1) v(xdut.xrect.GP2)
-.options method=gear
-.tran 25p {stop} {start} 25p
-
-.control
-set num_threads=1
-run
-let v_rfp = v(RFP)
-let v_rfn = v(RFN)
-let i_rfp = i(v.xrf.vport)
-let i_rfn = i(v.xrf.vportn)
-let v_dd = v(VDD)
-let i_load = i(vload)
-let i_store = @c.xdut.xstore.xc0.c1[i]
-let i_shunt = @m.xdut.xlim.xsh.msky130_fd_pr__nfet_01v8[id]
-let v_bp = v(xdut.xrect.BP)
-let v_bn = v(xdut.xrect.BN)
-let v_gp1 = v(xdut.xrect.GP1)
-let v_gp2 = v(xdut.xrect.GP2)
-set wr_vecnames
-set wr_singlescale
-wrdata {waves} v_rfp v_rfn i_rfp i_rfn v_dd i_load i_store i_shunt v_bp v_bn v_gp1 v_gp2
-.endc
-.end
-"""
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15}
@@ -96,6 +51,39 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 
 
 class SimulationFailed(RuntimeError):
     pass
+
+
+def fill_deck(template, params, includes, extra=()):
+    """The bench deck with its .param lines set from params, includes after the title and extra
+    lines ahead of .control.
+
+    The deck's own includes are written from the project's root and made absolute, because
+    ngspice reads them from the run folder. A parameter the deck has no .param line for fails.
+    """
+    lines = template.splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip()[:1] in (".", "*", "+"):
+        raise ValueError("the deck has no title line")
+    values = dict(params)
+    filled = [lines[0]] + [".include %s" % path for path in includes]
+    placed = not extra
+    for line in lines[1:]:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".include" and len(words) == 2 and not os.path.isabs(words[1]):
+            line = ".include %s" % os.path.join(ROOT, words[1])
+        elif keyword == ".param" and len(words) == 2 and "=" in words[1]:
+            name = words[1].split("=")[0]
+            if name in values:
+                line = ".param %s=%s" % (name, values.pop(name))
+        elif keyword == ".control" and not placed:
+            filled.extend(extra)
+            placed = True
+        filled.append(line)
+    if values:
+        raise ValueError("the deck has no .param line for %s" % ", ".join(sorted(values)))
+    if not placed:
+        raise ValueError("the deck has no .control section")
+    return "\n".join(filled) + "\n"
 
 
 class NoSettledState(RuntimeError):
@@ -244,11 +232,11 @@ def find_state(short, final, guess, slope, shorts=SHORTS, finals=FINALS,
                          % (100 * ended[-1]["store_a"] / ended[-1]["load_a"], finals))
 
 
-def window(waves, cycles):
+def window(waves, cycles, period=PERIOD):
     """Means over the last whole rf cycles of a run."""
     time_axis = waves["time"]
     stop = time_axis[-1]
-    begin = stop - cycles * PERIOD
+    begin = stop - cycles * period
 
     def mean(values):
         return window_mean(time_axis, values, begin, stop)
@@ -269,26 +257,38 @@ def window(waves, cycles):
 class Bench:
     """Runs of the macro at one power and load, each handing its bridge state to the next."""
 
-    def __init__(self, folder, pin, load):
+    def __init__(self, folder, pin, load, cmatch=DEFAULT_CMATCH, freq=DEFAULT_FREQ):
         self.folder = folder
         self.pin = pin
         self.load = load
+        self.cmatch = cmatch
+        self.freq = freq
+        self.period = 1 / spice_number(freq)
         self.ratios = None
         self.count = 0
+        with open(DECK) as handle:
+            self.template = handle.read()
+
+    def deck(self, vstart, cycles):
+        params = {"pin": repr(self.pin), "rload": repr(self.load), "cmatch": self.cmatch, "freq": self.freq,
+                  "vstart": "%.6f" % vstart, "stop": repr(START_S + cycles * self.period),
+                  "start": repr(START_S - 50e-12)}
+        extra = []
+        if self.ratios:
+            extra.append(".ic" + "".join(" v(xdut.xrect.%s)=%.6f" % (node.upper(), self.ratios[node] * vstart)
+                                         for node in BRIDGE_NODES))
+        includes = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        return fill_deck(self.template, params, includes, extra)
 
     def simulate(self, vstart, cycles):
         name = "run%d" % self.count
         self.count += 1
         deck = os.path.join(self.folder, name + ".sp")
-        waves = os.path.join(self.folder, name + ".tsv")
-        bridge_ic = "".join(" v(xdut.xrect.%s)=%.6f" % (node.upper(), self.ratios[node] * vstart)
-                            for node in BRIDGE_NODES) if self.ratios else ""
+        waves = os.path.join(self.folder, WAVES)
         with open(deck, "w") as handle:
-            handle.write(DECK.format(
-                pin=self.pin, load=self.load, vstart=vstart, bridge_ic=bridge_ic,
-                stop=START_S + cycles * PERIOD, start=START_S - 50e-12,
-                header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                root=ROOT, waves=waves))
+            handle.write(self.deck(vstart, cycles))
+        if os.path.exists(waves):
+            os.remove(waves)
         with open(os.path.join(self.folder, name + ".log"), "w") as log:
             result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=log,
                                     stderr=subprocess.STDOUT)
@@ -304,7 +304,7 @@ class Bench:
         first = self.ratios is None
         waves = self.simulate(vstart, cycles)
         self.ratios = bridge_ratios(waves, extrapolate=first or kind == "final")
-        point = window(waves, min(cycles, SHORT_CYCLES) if kind == "short" else cycles)
+        point = window(waves, min(cycles, SHORT_CYCLES) if kind == "short" else cycles, self.period)
         print("  %s from %.4f V: domain %.4f V, store %+.3f uA (%.1f %% of the load), shunt %.3f uA"
               % (kind, vstart, point["vout"], 1e6 * point["store_a"],
                  100 * point["store_a"] / point["load_a"], 1e6 * point["shunt_a"]), flush=True)
@@ -322,10 +322,14 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     pin = spice_number(os.environ.get("SIGNOFF_PIN", DEFAULT_PIN_DBM))
     load = spice_number(os.environ.get("SIGNOFF_RLOAD", DEFAULT_LOAD_OHM))
+    cmatch = os.environ.get("SIGNOFF_CMATCH", DEFAULT_CMATCH).strip()
+    freq = os.environ.get("SIGNOFF_FREQ", DEFAULT_FREQ).strip()
     if load <= 0:
         raise ValueError("the load must be positive, got %g ohm" % load)
+    if spice_number(cmatch) <= 0 or spice_number(freq) <= 0:
+        raise ValueError("the match needs a positive cmatch and freq, got %s and %s" % (cmatch, freq))
 
-    bench = Bench(folder, pin, load)
+    bench = Bench(folder, pin, load, cmatch, freq)
     try:
         point = find_state(bench.short, bench.final, first_guess(pin, load), -2 / load)
     except NoSettledState as reason:

@@ -1,0 +1,6 @@
+.include spice/isarectifier.spice
+.param pin=-10
+.control
+run
+.endc
+.end
