@@ -11,7 +11,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 
 .PHONY: sim pce trim core layout layout-plot flow model model-params model-pce model-startup model-reader \
-	model-plots test unit signoff pending crossings clean
+	model-plots test unit signoff pending crossings port-cap match-tolerance clean
 
 # the macro's benches simulate the drawn core as extracted
 CORE_GDS := build/gds/isar_rect.gds
@@ -153,6 +153,43 @@ crossing-%:
 	@mkdir -p build/crossings
 	-$(SIGNOFF) sim corners/crossings.toml $(CROSSING_BENCHES) $(crossing_$*) --samples 0 -j 1 \
 		--out build/crossings/$* > build/crossings/$*.log 2>&1
+
+# tolerance of the match at tt, -10 dBm into 100 kohm, outside CI
+MATCH_JOBS ?= 2
+BOARD_CMATCH_FF := 80
+# the macro's port at 1.5 V, tt, no field, from make port-cap
+PORT_CAP_FF ?= 32.7
+MATCH_CAP_STEPS := m10 m5 p5 p10
+MATCH_FREQS_MHZ := 860 880 920 940
+MATCH_CASES := nominal $(addprefix cap_,$(MATCH_CAP_STEPS)) $(addprefix freq_,$(MATCH_FREQS_MHZ))
+
+# a step of the port's whole capacitance (board shunt and port), taken up by the shunt capacitor
+step_percent = $(subst m,-,$(subst p,,$(1)))
+cmatch_ff = $(shell $(PYTHON) -c "print('%.4g' % ($(BOARD_CMATCH_FF) + $(call step_percent,$(1)) / 100 * ($(BOARD_CMATCH_FF) + $(PORT_CAP_FF))))")
+
+match_nominal := --at cmatch=$(BOARD_CMATCH_FF)f --at freq=900e6
+$(foreach step,$(MATCH_CAP_STEPS),$(eval match_cap_$(step) := --at cmatch=$(call cmatch_ff,$(step))f --at freq=900e6))
+$(foreach mhz,$(MATCH_FREQS_MHZ),$(eval match_freq_$(mhz) := --at cmatch=$(BOARD_CMATCH_FF)f --at freq=$(mhz)e6))
+
+match_rows := cap:0:$(BOARD_CMATCH_FF)f:900e6:nominal freq:900:$(BOARD_CMATCH_FF)f:900e6:nominal \
+	$(foreach step,$(MATCH_CAP_STEPS),cap:$(call step_percent,$(step)):$(call cmatch_ff,$(step))f:900e6:cap_$(step)) \
+	$(foreach mhz,$(MATCH_FREQS_MHZ),freq:$(mhz):$(BOARD_CMATCH_FF)f:$(mhz)e6:freq_$(mhz))
+
+port-cap: core
+	$(PYTHON) tools/match_tolerance.py port-cap build/match/port_cap
+
+match-tolerance: core
+	$(MAKE) -k -j $(MATCH_JOBS) $(addprefix match-case-,$(MATCH_CASES))
+	$(PYTHON) tools/match_tolerance.py table build/match --port-cap $(PORT_CAP_FF)f \
+		--board-cmatch $(BOARD_CMATCH_FF)f $(match_rows)
+
+# A detuned match can leave the search without a settled state and the case without a vout,
+# which is a figure here, so the recipe ignores signoff's status and the table reads the
+# search's own output of every case, failing on anything it does not recognise.
+match-case-%:
+	@mkdir -p build/match
+	-$(SIGNOFF) sim $(CONFIG) sens --corner tt --at pin=-10 --at rload=100k $(match_$*) --samples 0 \
+		--out build/match/$* > build/match/$*.log 2>&1
 
 clean:
 	rm -rf build

@@ -234,6 +234,108 @@ devices and low passives. The sens bench took 283 to 442 s a case, the trim benc
 2 to 45 s, except the 10 uA point at ss and -40 C. Its operating point landed only after several of the bench's
 node-set guesses, which took 672 s.
 
+Tolerance of the match
+----------------------
+
+The L-match on the board (255 nH in series, 80 fF across the port) was tuned on the extracted core at tt, so the
+macro's output at -10 dBm depends on how closely the port's capacitance and the carrier follow that tuning. The
+shunt capacitor sits in parallel with the macro's own port capacitance, and a change of either moves the resonance
+alike. ``make port-cap`` measures the port at 900 MHz with an ac run of benches/port_cap.spice (tt, 27 C, extracted
+core, domain forced at 1.5 V by the tester, no field). It gives 32.73 fF and -22.1 uS. The negative conductance
+comes from the bridge's cross-coupled pairs at their balanced operating point (both bridge nodes at 0.624 V). With
+the board's 80 fF the port sees 112.7 fF in all.
+
+``make match-tolerance`` runs the sens bench at tt, -10 dBm into 100 kOhm, two cases at a time, over a change of
+that whole capacitance of -10 to +10 % (taken up by ``cmatch``, so -10 % is 68.73 fF) and over the carrier from
+860 to 940 MHz at the board's 80 fF. Each case is ``signoff sim signoff/isarectifier.toml sens --corner tt --at
+pin=-10 --at rload=100k --at cmatch=VALUE --at freq=VALUE --samples 0 --out build/match/CASE``, and the target then
+writes build/match/table.md. A case whose search finds no settled state would be entered as no output, because the
+store then feeds the load. Every case below settled.
+
+Runs of ``make match-tolerance`` with the sens bench of commit 1ed9a10, tt, extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port capacitance
+     - ``cmatch``
+     - Carrier
+     - vout
+     - PCE
+     - Runs
+     - run_s
+   * - -10 %
+     - 68.73 fF
+     - 900 MHz
+     - 0.7275 V
+     - 50.2 %
+     - 10
+     - 698
+   * - -5 %
+     - 74.36 fF
+     - 900 MHz
+     - 1.1721 V
+     - 46.0 %
+     - 5
+     - 276
+   * - nominal
+     - 80 fF
+     - 900 MHz
+     - 1.5401 V
+     - 47.2 %
+     - 4
+     - 238
+   * - +5 %
+     - 85.64 fF
+     - 900 MHz
+     - 1.4660 V
+     - 47.2 %
+     - 4
+     - 223
+   * - +10 %
+     - 91.27 fF
+     - 900 MHz
+     - 1.2374 V
+     - 46.1 %
+     - 5
+     - 344
+   * - nominal
+     - 80 fF
+     - 860 MHz
+     - 0.8118 V
+     - 50.6 %
+     - 8
+     - 497
+   * - nominal
+     - 80 fF
+     - 880 MHz
+     - 1.2223 V
+     - 46.5 %
+     - 5
+     - 342
+   * - nominal
+     - 80 fF
+     - 920 MHz
+     - 1.4712 V
+     - 46.8 %
+     - 4
+     - 226
+   * - nominal
+     - 80 fF
+     - 940 MHz
+     - 1.2557 V
+     - 45.4 %
+     - 5
+     - 320
+
+The output keeps 1.0 V from -6.9 % of the port capacitance (``cmatch`` 72.2 fF) to beyond +10 % (91.3 fF), and
+from 869 MHz to beyond 940 MHz. Each lower edge is the line between the two settings about it. The output falls
+steeply on that side, so the edge is known only to within the 5 % and 20 MHz steps. Below the edge the macro settles
+at 0.73 V (-10 %) or 0.81 V (860 MHz) with a PCE near 50 %, but only 5.3 % of the available power reaches the load
+at -10 % against 23.7 % at nominal, because most of it is reflected at the port. Note
+that a smaller capacitance and a lower carrier detune the match the same way, so a board whose port runs low in
+capacitance has little margin at the bottom of the band. The cases shared the machine with other simulations.
+
 Run time
 --------
 
