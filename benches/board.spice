@@ -9,9 +9,9 @@
 * resistance; the capacitor is C0G of Q = 500.
 * Tuned once at tt, with the macro's wire loads, for the largest output current at -10 dBm
 * with the domain at 1.8 V, then fixed for every corner and power. The tuning is sharp, and a detuned match can leave the
-* bridge oscillating with the inductor, so keep the two values as a pair. Checked again on the
-* extracted core at tt (sens): 80 fF gave 1.537 V, 90 fF 1.293 V, and at 70 fF the store was
-* still feeding the load.
+* bridge oscillating with the inductor, so keep the two values as a pair. make match-tolerance
+* gives the output against the shunt and the carrier (extracted core, tt): 1.540 V at 80 fF,
+* 0.728 V at 68.7 fF and 1.237 V at 91.3 fF.
 .subckt isar_rf RFP RFN VSS params: pin=-10 freq=900e6 tcut=1 lmatch=255n cmatch=80f
 bsp sp mid v = {sqrt(8*50*1e-3*pwr(10, pin/10))/2}*sin(2*pi*{freq}*time)*(time < {tcut} ? 1 : 0)
 bsn sn mid v = -{sqrt(8*50*1e-3*pwr(10, pin/10))/2}*sin(2*pi*{freq}*time)*(time < {tcut} ? 1 : 0)
