@@ -69,7 +69,7 @@ FIT_PARAMS = $(FIT_DIR)/isar_model_params.svh
 MODEL_RUNS = build/model/$(CORNER)
 MODEL_SOURCES := model/isar_model.sv
 
-$(FIT_PARAMS): tools/model_fit.py $(CORE_NETLIST) $(wildcard spice/*.spice) benches/board.spice
+$(FIT_PARAMS): tools/model_fit.py $(CORE_NETLIST) $(wildcard spice/*.spice) benches/board.spice $(wildcard benches/model_*.spice)
 	$(MAKE) --no-print-directory model CORNER=$(CORNER)
 	test -f $@
 

@@ -4,16 +4,18 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import threading
+import time
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
-from model_fit import (PERIOD, SHUNT_CURRENTS_A, block_figures, crossing, current_staircase,  # noqa: E402
-                       cycle_mean, figure, fit_line, fuse_lines, included_params, interpolate,
-                       limiter_figures, parameter_text, read_columns, rect_current, rise_threshold,
-                       staircase, threshold_staircase)
+from model_fit import (FIRST, LATER, PERIOD, SHUNT_CURRENTS_A, Runs, block_figures, crossing,  # noqa: E402
+                       current_staircase, cycle_mean, figure, fill_deck, fit_line, fuse_lines, included_params,
+                       interpolate, limiter_figures, macro_guess, parameter_text, pwl_line, read_columns,
+                       rect_current, rise_threshold, staircase, threshold_staircase)
 
 
 def case(name):
@@ -420,6 +422,124 @@ class Model(unittest.TestCase):
             code, text = self.run_model(thevenin_table(40e-6), pin, 100e3)
             self.assertEqual(code, 0, text)
             self.assertAlmostEqual(figure(text, "pport_model_uw"), microwatts, delta=0.01)
+
+
+class FillDeck(unittest.TestCase):
+    includes = ("/kit/header.spice", "/run/cells.spice")
+
+    def template(self, name="deck_known.spice"):
+        with open(case(name)) as handle:
+            return handle.read()
+
+    def test_known_deck(self):
+        lines = fill_deck(self.template(), {"level": 1.25, "stop": 2e-6}, self.includes,
+                          elements=["vin in 0 PWL(0 0 2u 1.25)"], extra=[".ic v(in)=1.25"]).splitlines()
+        self.assertEqual(lines[:4], ["deck_known: a divider with a pulsed source", ".include /kit/header.spice",
+                                     ".include /run/cells.spice",
+                                     ".include %s" % os.path.join(ROOT, "spice", "isarectifier.spice")])
+        self.assertIn(".param level=1.25", lines)
+        self.assertIn(".param stop=2e-06", lines)
+        self.assertIn(".param rtop=1k", lines)
+        self.assertIn("vin in 0 PWL(0 0 2u 1.25)", lines)
+        self.assertNotIn("vin in 0 PWL(0 0 1u 1)", lines)
+        self.assertEqual(lines.index(".ic v(in)=1.25") + 1, lines.index(".control"))
+        self.assertEqual(lines[-1], ".end")
+
+    def test_text_values_as_given(self):
+        text = fill_deck(self.template(), {"level": "1.500000"}, self.includes)
+        self.assertIn(".param level=1.500000\n", text)
+
+    def test_missing_param_fails(self):
+        with self.assertRaises(ValueError):
+            fill_deck(self.template(), {"level": 1.0, "vstart": 1.5}, self.includes)
+
+    def test_missing_element_fails(self):
+        with self.assertRaises(ValueError):
+            fill_deck(self.template(), {}, self.includes, elements=["vforce force 0 PWL(0 0 1u 1)"])
+
+    def test_untitled_deck_fails(self):
+        for template in (self.template("deck_untitled.spice"), ""):
+            with self.assertRaises(ValueError):
+                fill_deck(template, {"level": 1.0}, self.includes)
+
+    def test_extra_without_control_fails(self):
+        template = self.template().replace(".control", "").replace(".endc", "")
+        with self.assertRaises(ValueError):
+            fill_deck(template, {}, self.includes, extra=[".ic v(in)=1"])
+
+    def test_bench_decks_hold_the_names_filled(self):
+        # every deck the bench runs, with the names and elements the bench gives it
+        cases = (("model_rect.spice", {"pin": -10.0, "level": 1.4, "stop": 0.61e-6}, []),
+                 ("model_blocks.spice", {"stop": 1e-5},
+                  [pwl_line("vforce", "force 0", staircase()[0])] + fuse_lines(9).split("\n")),
+                 ("model_limiter.spice", {"stop": 1e-5}, [pwl_line("iforce", "0 VDD", current_staircase()[0])]),
+                 ("model_macro.spice", {"pin": -10.0, "rload": 1e5, "vstart": "1.5", "stop": 1e-6,
+                                        "start": 0.5e-6}, []))
+        for deck, params, elements in cases:
+            with open(os.path.join(ROOT, "benches", deck)) as handle:
+                text = fill_deck(handle.read(), params, self.includes, elements, extra=[".ic v(VDD)=1"])
+            self.assertIn("wrdata waves.tsv", text, deck)
+            self.assertNotIn(".include spice/", text, deck)
+
+
+class MacroGuess(unittest.TestCase):
+    levels = [0.6, 1.0, 1.4, 1.8]
+
+    def test_known_point(self):
+        # 40 uA behind 50 kohm into 100 kohm and 1 uA/V meets at 40 uA / 31 uS
+        currents = [40e-6 - volts / 50e3 for volts in self.levels]
+        iq = [(0.6, 0.6e-6), (1.8, 1.8e-6)]
+        self.assertAlmostEqual(macro_guess(self.levels, currents, iq, 100e3), 40 / 31, delta=1e-6)
+
+    def test_no_crossing_fails(self):
+        iq = [(0.6, 0.0), (1.8, 0.0)]
+        for currents in ([1e-3] * 4, [-1e-6] * 4, [-1e-6, 0.0, 1e-6, 2e-6]):
+            with self.assertRaises(ValueError):
+                macro_guess(self.levels, currents, iq, 100e3)
+
+
+class RunsOrder(unittest.TestCase):
+    def test_first_ahead_of_later(self):
+        runs = Runs(1)
+        started = []
+        gate = threading.Event()
+        try:
+            held = runs.submit(LATER, gate.wait)
+            later = runs.submit(LATER, started.append, "later")
+            first = runs.submit(FIRST, started.append, "first")
+            gate.set()
+            held.result(timeout=10)
+            later.result(timeout=10)
+            first.result(timeout=10)
+        finally:
+            gate.set()
+            runs.close()
+        self.assertEqual(started, ["first", "later"])
+
+    def test_failure_reaches_the_caller(self):
+        runs = Runs(2)
+        try:
+            future = runs.submit(FIRST, fit_line, [])
+            with self.assertRaises(ValueError):
+                future.result(timeout=10)
+        finally:
+            runs.close()
+
+    def test_close_drops_queued_runs(self):
+        runs = Runs(1)
+        gate = threading.Event()
+        held = runs.submit(FIRST, gate.wait)
+        queued = runs.submit(LATER, fit_line, [(0.0, 0.0), (1.0, 1.0)])
+        closer = threading.Thread(target=runs.close)
+        closer.start()
+        for _ in range(1000):
+            if queued.cancelled():
+                break
+            time.sleep(0.01)
+        gate.set()
+        closer.join(timeout=10)
+        self.assertTrue(held.result(timeout=10))
+        self.assertTrue(queued.cancelled())
 
 
 if __name__ == "__main__":

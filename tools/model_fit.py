@@ -1,12 +1,15 @@
 """Model bench: block fits, the SystemVerilog model and the transistors at -10 dBm into 100 kohm."""
 
+import itertools
 import math
 import os
+import queue
 import resource
 import subprocess
 import sys
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -18,6 +21,11 @@ from steady_state import (PERIOD, NotSettled, measure, read_waveforms, settle_po
                           store_state, window_mean)
 
 JOBS = int(os.environ.get("MODEL_JOBS", "3"))
+
+# run priorities
+FIRST = 0
+LATER = 1
+
 PIN_DBM = -10.0
 LOAD_OHM = 100e3
 
@@ -26,7 +34,12 @@ LOAD_OHM = 100e3
 # both be run on the model.
 RECT_POWERS_DBM = (-20.0, -15.0, -10.0, -5.0, 0.0, 5.0, 10.0)
 RECT_LEVELS_V = (0.6, 1.0, 1.4, 1.6, 1.8, 2.0, 2.4)
-RECT_STOP_S = 1.0e-6
+# From 1.0 V up the current moves by under 0.04 uA after 0.3 us, except at -20 dBm from 1.4 V where
+# about 1 uA still drifts, so those runs end 10 ns after their two windows. At 0.6 V it still falls
+# by about 0.1 % each 0.1 us at 1 us, so that level keeps its full run.
+RECT_STOP_S = 0.61e-6
+RECT_SLOW_LEVELS_V = (0.6,)
+RECT_SLOW_STOP_S = 1.0e-6
 RECT_CYCLES = 270
 
 # Block staircase through the tester's force line, as (name, volts, seconds held). Each hold is
@@ -61,176 +74,12 @@ MACRO_SPAN_V = 0.1
 MACRO_SHORT_CYCLES = 450
 MACRO_SHORT_S = 1e-6
 MACRO_LEAD_S = 0.1e-6
-MACRO_FINAL_CYCLES = 900
+# half a microsecond after the lead reads the output within 0.1 mV of a whole one
+MACRO_FINAL_CYCLES = 450
 REFINEMENTS = 2
 
-HEADER = """{title}
-.include {header}
-.include {netlist}
-.include {root}/spice/isarectifier.spice
-.include {root}/benches/board.spice
-"""
-
-RECT_DECK = HEADER + """
-* rectifier and store, domain forced by the tester
-xrect RFP RFN rect 0 isar_rect
-vrect rect VDD 0
-xstore VDD 0 isar_store
-xrf RFP RFN 0 isar_rf pin={pin}
-xtester VDD 0 isar_tester vforce={level}
-
-.ic v(VDD)={level}
-.save v(VDD) i(vrect) v(RFP) v(RFN) i(v.xrf.vport) i(v.xrf.vportn)
-.options method=gear
-.tran 25p {stop} 0 25p
-
-.control
-set num_threads=1
-run
-let v_dd = v(VDD)
-let i_rect = i(vrect)
-let p_port = v(RFP) * i(v.xrf.vport) + v(RFN) * i(v.xrf.vportn)
-set wr_vecnames
-set wr_singlescale
-wrdata {waves} v_dd i_rect p_port
-.endc
-.end
-"""
-
-BLOCK_DECK = HEADER + """
-xstore probe 0 isar_store
-vstore VDD probe 0
-xsense VDD 0 TAPC TAPL T0 T1 T2 T3 HYST isar_sense
-xlim VDD 0 TAPL VREF IBIAS IBC LIMEN isar_limiter
-xpg VDD 0 TAPC VREF IBC TEST PG HYST isar_pgcomp
-xref VDD 0 VREF isar_vref vref={{vref}}
-xbias VDD 0 IBIAS isar_ibias ibias={{ibias}}
-
-* wire loads as in the top level
-cwtapc TAPC 0 5f
-cwtapl TAPL 0 5f
-cwvref VREF 0 10f
-cwibc IBC 0 5f
-cwhyst HYST 0 5f
-cwpg PG 0 10f
-
-* fuse levels at code {code}, limiter enabled, mission mode
-{fuses}
-rlimen LIMEN VDD 100k
-rtest TEST 0 1k
-
-* tester staircase through its force line
-vforce force 0 PWL({pwl})
-rforce force VDD 10
-
-.save v(VDD) i(vforce) i(vstore) v(PG) v(TAPC) v(TAPL)
-.options method=gear
-.tran 10n {stop} 0 10n uic
-
-.control
-set num_threads=1
-run
-let v_dd = v(VDD)
-let i_supply = -i(vforce)
-let i_store = i(vstore)
-let v_pg = v(PG)
-let v_tapc = v(TAPC)
-let v_tapl = v(TAPL)
-set wr_vecnames
-set wr_singlescale
-wrdata {waves} v_dd i_supply i_store v_pg v_tapc v_tapl
-.endc
-.end
-"""
-
-LIMITER_DECK = HEADER + """
-xstore probe 0 isar_store
-vstore VDD probe 0
-xsense VDD 0 TAPC TAPL T0 T1 T2 T3 HYST isar_sense
-xlim VDD 0 TAPL VREF IBIAS IBC LIMEN isar_limiter
-xpg VDD 0 TAPC VREF IBC TEST PG HYST isar_pgcomp
-xref VDD 0 VREF isar_vref vref={{vref}}
-xbias VDD 0 IBIAS isar_ibias ibias={{ibias}}
-
-* wire loads as in the top level
-cwtapc TAPC 0 5f
-cwtapl TAPL 0 5f
-cwvref VREF 0 10f
-cwibc IBC 0 5f
-cwhyst HYST 0 5f
-cwpg PG 0 10f
-
-* fuse levels at code 8, limiter enabled, mission mode
-rt3 T3 VDD 1k
-rt2 T2 0 1k
-rt1 T1 0 1k
-rt0 T0 0 1k
-rlimen LIMEN VDD 100k
-rtest TEST 0 1k
-
-* tester forcing current into the domain
-iforce 0 VDD PWL({pwl})
-
-.save v(VDD) i(vstore) v(PG) v(TAPL)
-.options method=gear
-.tran 10n {stop} 0 10n uic
-
-.control
-set num_threads=1
-run
-let v_dd = v(VDD)
-let i_store = i(vstore)
-let v_pg = v(PG)
-let v_tapl = v(TAPL)
-set wr_vecnames
-set wr_singlescale
-wrdata {waves} v_dd i_store v_pg v_tapl
-.endc
-.end
-"""
-
-MACRO_DECK = HEADER + """
-xdut RFP RFN VDD 0 VREF IBIAS T0 T1 T2 T3 LIMEN TEST PG isarectifier
-xrf RFP RFN 0 isar_rf pin={pin}
-xref VDD 0 VREF isar_vref vref={{vref}}
-xbias VDD 0 IBIAS isar_ibias ibias={{ibias}}
-vload VDD load 0
-rl load 0 {load}
-
-* fuse levels at code 8, limiter enabled, mission mode
-rt3 T3 VDD 1k
-rt2 T2 0 1k
-rt1 T1 0 1k
-rt0 T0 0 1k
-rlimen LIMEN VDD 100k
-rtest TEST 0 1k
-
-.ic v(VDD)={vstart:.6f}{bridge_ic}
-.save v(RFP) v(RFN) i(v.xrf.vport) i(v.xrf.vportn) v(VDD) i(vload)
-+ @c.xdut.xstore.xc0.c1[i] v(xdut.xrect.BP) v(xdut.xrect.BN) v(xdut.xrect.GP1) v(xdut.xrect.GP2)
-.options method=gear
-.tran 25p {stop} {start} 25p
-
-.control
-set num_threads=1
-run
-let v_rfp = v(RFP)
-let v_rfn = v(RFN)
-let i_rfp = i(v.xrf.vport)
-let i_rfn = i(v.xrf.vportn)
-let v_dd = v(VDD)
-let i_load = i(vload)
-let i_store = @c.xdut.xstore.xc0.c1[i]
-let v_bp = v(xdut.xrect.BP)
-let v_bn = v(xdut.xrect.BN)
-let v_gp1 = v(xdut.xrect.GP1)
-let v_gp2 = v(xdut.xrect.GP2)
-set wr_vecnames
-set wr_singlescale
-wrdata {waves} v_rfp v_rfn i_rfp i_rfn v_dd i_load i_store v_bp v_bn v_gp1 v_gp2
-.endc
-.end
-"""
+DECKS = os.path.join(ROOT, "benches")
+WAVES = "waves.tsv"
 
 FAILURE_MARKERS = ("fatal error", "Error on line", "simulation(s) aborted", "Timestep too small")
 
@@ -535,42 +384,88 @@ def figure(text, name):
     raise ValueError("no %s in the run's output" % name)
 
 
+# decks
+
+def fill_deck(template, params, includes, elements=(), extra=()):
+    """A bench deck with its .param lines set, signoff's includes after the title, elements
+    replaced by name and extra lines ahead of .control.
+
+    ngspice resolves an include against its working directory, which is the run folder, so the
+    deck's includes, written from the project's root, are made absolute.
+    """
+    lines = template.splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
+        raise ValueError("the deck has no title line")
+    replacements = {}
+    for line in elements:
+        replacements[line.split()[0].lower()] = line
+    values = dict(params)
+    filled = [lines[0]] + [".include %s" % path for path in includes]
+    placed = False
+    for line in lines[1:]:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".include" and len(words) == 2 and not os.path.isabs(words[1]):
+            line = ".include %s" % os.path.join(ROOT, words[1])
+        elif keyword == ".param" and len(words) == 2 and "=" in words[1]:
+            name = words[1].split("=")[0]
+            if name in values:
+                line = ".param %s=%s" % (name, number(values.pop(name)))
+        elif keyword in replacements:
+            line = replacements.pop(keyword)
+        elif keyword == ".control":
+            filled.extend(extra)
+            placed = True
+        filled.append(line)
+    if values:
+        raise ValueError("the deck has no .param line for %s" % ", ".join(sorted(values)))
+    if replacements:
+        raise ValueError("the deck has no element %s" % ", ".join(sorted(replacements)))
+    if extra and not placed:
+        raise ValueError("the deck has no .control section to put extra lines ahead of")
+    return "\n".join(filled) + "\n"
+
+
+def number(value):
+    return value if isinstance(value, str) else "%.9g" % value
+
+
 # runs
 
 def tag(value):
     return ("%+.2f" % value).replace("+", "p").replace("-", "m").replace(".", "_")
 
 
-def simulate(folder, name, deck_text):
-    deck = os.path.join(folder, name + ".sp")
-    waves = os.path.join(folder, name + ".tsv")
-    with open(deck, "w") as handle:
-        handle.write(deck_text)
-    log = os.path.join(folder, name + ".log")
+def simulate(folder, name, deck, params, elements=(), extra=()):
+    """One ngspice run of a bench deck in its own folder, and the path of the table it wrote."""
+    with open(os.path.join(DECKS, deck)) as handle:
+        template = handle.read()
+    includes = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    run_folder = os.path.join(folder, name)
+    os.makedirs(run_folder, exist_ok=True)
+    with open(os.path.join(run_folder, deck), "w") as handle:
+        handle.write(fill_deck(template, params, includes, elements, extra))
+    waves = os.path.join(run_folder, WAVES)
+    if os.path.exists(waves):
+        os.remove(waves)
+    log = os.path.join(run_folder, "ngspice.log")
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", deck], cwd=run_folder, stdout=handle, stderr=subprocess.STDOUT)
     with open(log) as handle:
         text = handle.read()
     for marker in FAILURE_MARKERS:
         if marker in text:
-            raise SimulationFailed("%s: %s (see %s.log)" % (name, marker, name))
+            raise SimulationFailed("%s: %s (see %s/ngspice.log)" % (name, marker, name))
     if result.returncode != 0 or not os.path.exists(waves):
-        raise SimulationFailed("ngspice failed on %s (exit %d), see %s.log" % (name, result.returncode, name))
+        raise SimulationFailed("ngspice failed on %s (exit %d), see %s/ngspice.log" % (name, result.returncode, name))
     return waves
-
-
-def deck_paths(title):
-    return dict(title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                root=ROOT)
 
 
 def rect_point(folder, pin, level):
     """Mean rectifier output current over the last whole cycles, domain forced at level."""
     name = "rect_%s_%s" % (tag(pin), tag(level))
-    waves = os.path.join(folder, name + ".tsv")
-    simulate(folder, name, RECT_DECK.format(
-        pin=pin, level=level, stop=RECT_STOP_S, waves=waves,
-        **deck_paths("rectifier at %g dBm, domain forced at %g V" % (pin, level))))
+    stop = RECT_SLOW_STOP_S if level in RECT_SLOW_LEVELS_V else RECT_STOP_S
+    waves = simulate(folder, name, "model_rect.spice", {"pin": pin, "level": level, "stop": stop})
     table = read_columns(waves, ("v_dd", "i_rect", "p_port"))
     os.remove(waves)
     current = cycle_mean(table, "i_rect", RECT_CYCLES)
@@ -585,12 +480,14 @@ def rect_point(folder, pin, level):
     return current, port
 
 
-def staircase_run(folder, name, corners, code, title):
+def pwl_line(element, nodes, corners):
+    return "%s %s PWL(%s)" % (element, nodes, " ".join("%.6g %.6g" % corner for corner in corners))
+
+
+def staircase_run(folder, name, corners, code):
     """The string, limiter and comparator on the tester's force waveform, fuses at code."""
-    waves = os.path.join(folder, name + ".tsv")
-    pwl = " ".join("%.6g %.6g" % corner for corner in corners)
-    simulate(folder, name, BLOCK_DECK.format(
-        pwl=pwl, stop=corners[-1][0], waves=waves, code=code, fuses=fuse_lines(code), **deck_paths(title)))
+    elements = [pwl_line("vforce", "force 0", corners)] + fuse_lines(code).split("\n")
+    waves = simulate(folder, name, "model_blocks.spice", {"stop": corners[-1][0]}, elements)
     table = read_columns(waves, ("v_dd", "i_supply", "i_store", "v_pg", "v_tapc", "v_tapl"))
     os.remove(waves)
     return table
@@ -598,26 +495,19 @@ def staircase_run(folder, name, corners, code, title):
 
 def block_run(folder):
     corners, windows, events = staircase()
-    table = staircase_run(folder, "blocks", corners, FIT_CODE,
-                          "string, limiter and comparator on the tester's staircase")
-    return block_figures(table, windows, events)
+    return block_figures(staircase_run(folder, "blocks", corners, FIT_CODE), windows, events)
 
 
 def threshold_run(folder, code):
     corners, windows = threshold_staircase()
-    table = staircase_run(folder, "threshold_code%d" % code, corners, code,
-                          "rising threshold at code %d on the tester's ramp" % code)
+    table = staircase_run(folder, "threshold_code%d" % code, corners, code)
     return rise_threshold(table, windows["ramp_up"])
 
 
 def limiter_run(folder):
     corners, windows = current_staircase()
-    name = "limiter"
-    waves = os.path.join(folder, name + ".tsv")
-    pwl = " ".join("%.6g %.6g" % corner for corner in corners)
-    simulate(folder, name, LIMITER_DECK.format(
-        pwl=pwl, stop=corners[-1][0], waves=waves,
-        **deck_paths("limiter with the tester forcing its shunt current")))
+    waves = simulate(folder, "limiter", "model_limiter.spice", {"stop": corners[-1][0]},
+                     [pwl_line("iforce", "0 VDD", corners)])
     table = read_columns(waves, ("v_dd", "i_store", "v_pg", "v_tapl"))
     os.remove(waves)
     return table, windows
@@ -625,27 +515,46 @@ def limiter_run(folder):
 
 def macro_run(folder, name, vstart, cycles, ratios=None):
     stop = MACRO_LEAD_S + cycles * PERIOD if ratios else MACRO_SHORT_S
-    bridge_ic = "".join(" v(xdut.xrect.%s)=%.6f" % (node.upper(), ratios[node] * vstart)
-                        for node in sorted(ratios)) if ratios else ""
-    waves = os.path.join(folder, name + ".tsv")
-    simulate(folder, name, MACRO_DECK.format(
-        pin=PIN_DBM, load=LOAD_OHM, vstart=vstart, bridge_ic=bridge_ic, stop=stop,
-        start=stop - cycles * PERIOD - 50e-12, waves=waves,
-        **deck_paths("macro at %g dBm into %g ohm from %.4f V" % (PIN_DBM, LOAD_OHM, vstart))))
+    extra = [".ic" + "".join(" v(xdut.xrect.%s)=%.6f" % (node.upper(), ratios[node] * vstart)
+                             for node in sorted(ratios))] if ratios else []
+    params = {"pin": PIN_DBM, "rload": LOAD_OHM, "vstart": "%.6f" % vstart, "stop": stop,
+              "start": stop - cycles * PERIOD - 50e-12}
+    waves = simulate(folder, name, "model_macro.spice", params, extra=extra)
     try:
         return read_waveforms(waves)
     finally:
         os.remove(waves)
 
 
-def macro_output(folder, pool, guess):
+def macro_guess(levels, currents, iq, load_ohm):
+    """Domain voltage at which the rectifier's current at the bench's power meets the load and the
+    quiescent current, on the table's row and the block figures."""
+    iq_levels = [volts for volts, _ in iq]
+    iq_currents = [amperes for _, amperes in iq]
+
+    def excess(volts):
+        return interpolate(levels, currents, volts) - volts / load_ohm - interpolate(iq_levels, iq_currents, volts)
+
+    low, high = levels[0], levels[-1]
+    if not excess(low) > 0 > excess(high):
+        raise ValueError("the rectifier's current does not cross the load's between %g and %g V" % (low, high))
+    for _ in range(60):
+        middle = (low + high) / 2
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def macro_output(folder, runs, guess):
     """Settled output of the whole macro, found from two short runs about the guess.
 
     The final run starts its bridge nodes from the nearer short run's means, so that it settles
     within its lead, and is repeated along the secant while the store carries over 1% of the load.
     """
     levels = (guess - MACRO_SPAN_V, guess + MACRO_SPAN_V)
-    shorts = [pool.submit(macro_run, folder, "macro_short%d" % index, level, MACRO_SHORT_CYCLES)
+    shorts = [runs.submit(FIRST, macro_run, folder, "macro_short%d" % index, level, MACRO_SHORT_CYCLES)
               for index, level in enumerate(levels)]
     shorts = [future.result() for future in shorts]
     states = [store_state(waves, MACRO_SHORT_CYCLES) for waves in shorts]
@@ -660,7 +569,8 @@ def macro_output(folder, pool, guess):
     for attempt in range(REFINEMENTS + 1):
         if not 0.1 < vstart < RATING_V + 0.5:
             raise SimulationFailed("the macro's settled point %.3f V lies out of reach" % vstart)
-        waves = macro_run(folder, "macro_final%d" % attempt, vstart, MACRO_FINAL_CYCLES, ratios)
+        waves = runs.submit(FIRST, macro_run, folder, "macro_final%d" % attempt, vstart, MACRO_FINAL_CYCLES,
+                            ratios).result()
         volts, amperes = store_state(waves, MACRO_FINAL_CYCLES)
         try:
             figures = measure(waves, p_available, MACRO_FINAL_CYCLES)
@@ -673,6 +583,52 @@ def macro_output(folder, pool, guess):
               flush=True)
         return figures
     raise SimulationFailed("the macro has no settled window after %d refinements" % REFINEMENTS)
+
+
+class Runs:
+    """Simulations on a fixed number of workers, the lower priority first, then in order.
+
+    The macro's runs go ahead of the queued table points, so that its search runs alongside
+    the table and not after it.
+    """
+
+    def __init__(self, workers):
+        self.queue = queue.PriorityQueue()
+        self.order = itertools.count()
+        self.workers = [threading.Thread(target=self.work) for _ in range(workers)]
+        for worker in self.workers:
+            worker.start()
+
+    def submit(self, priority, function, *args):
+        future = Future()
+        self.queue.put((priority, next(self.order), future, function, args))
+        return future
+
+    def work(self):
+        while True:
+            _, _, future, function, args = self.queue.get()
+            if future is None:
+                return
+            if not future.set_running_or_notify_cancel():
+                continue
+            try:
+                future.set_result(function(*args))
+            except BaseException as failure:
+                future.set_exception(failure)
+
+    def close(self):
+        """Drops the queued runs, lets the running ones end and stops the workers."""
+        while True:
+            try:
+                _, _, future, _, _ = self.queue.get_nowait()
+            except queue.Empty:
+                break
+            if future is not None:
+                future.cancel()
+        for _ in self.workers:
+            self.queue.put((LATER + 1, next(self.order), None, None, None))
+        for worker in self.workers:
+            worker.join()
 
 
 def included_params(deps_path, folder):
@@ -715,34 +671,29 @@ def main():
     folder = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.getcwd())
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
 
-    with ThreadPoolExecutor(JOBS) as pool:
-        blocks = pool.submit(block_run, folder)
-        limiter = pool.submit(limiter_run, folder)
-        next_code = pool.submit(threshold_run, folder, STEP_CODE)
-        points = {(pin, level): pool.submit(rect_point, folder, pin, level)
-                  for pin in RECT_POWERS_DBM for level in RECT_LEVELS_V}
-        table = [[points[(pin, level)].result()[0] for level in RECT_LEVELS_V] for pin in RECT_POWERS_DBM]
-        port_table = [[points[(pin, level)].result()[1] for level in RECT_LEVELS_V] for pin in RECT_POWERS_DBM]
-        blocks = blocks.result()
-        blocks.update(limiter_figures(*limiter.result(), blocks["iq"]))
-        blocks["lsb_v"] = (next_code.result() - blocks["rise_v"]) / (STEP_CODE - FIT_CODE)
+    runs = Runs(JOBS)
+    try:
+        # the bench's own row and the quiescent current first, for the macro's start
+        blocks = runs.submit(FIRST, block_run, folder)
+        points = {(PIN_DBM, level): runs.submit(FIRST, rect_point, folder, PIN_DBM, level)
+                  for level in RECT_LEVELS_V}
+        limiter = runs.submit(LATER, limiter_run, folder)
+        next_code = runs.submit(LATER, threshold_run, folder, STEP_CODE)
+        # the longer runs first, so that the last ones queued are short
+        for level in sorted(RECT_LEVELS_V, key=lambda volts: volts not in RECT_SLOW_LEVELS_V):
+            for pin in RECT_POWERS_DBM:
+                if (pin, level) not in points:
+                    points[(pin, level)] = runs.submit(LATER, rect_point, folder, pin, level)
 
-        include = os.path.join(folder, "isar_model_params.svh")
-        with open(include, "w") as handle:
-            handle.write(parameter_text(corner, RECT_POWERS_DBM, RECT_LEVELS_V, table, port_table, blocks))
-        for volts, amperes in blocks["iq"]:
-            print("iq at %.3f V: %.3f uA" % (volts, 1e6 * amperes))
-        print("limiter: clamp %.4f V, gm %.4g S from %s" % (blocks["clamp_v"], blocks["shunt_gm_s"],
-              ", ".join("%.3f mA at %.5f V" % (1e3 * i, v) for i, v in blocks["shunt_points"])))
-        print("comparator: rise %.4f V, fall %.4f V, delays %.3f us and %.3f us"
-              % (blocks["rise_v"], blocks["fall_v"], 1e6 * blocks["rise_delay_s"], 1e6 * blocks["fall_delay_s"]))
-        print("trim step: %.3f mV a code (code %d against code %d)"
-              % (1e3 * blocks["lsb_v"], STEP_CODE, FIT_CODE))
-        print("store: %.1f pF" % (1e12 * blocks["store_f"]), flush=True)
-
-        vout_model, model_text = model_output(folder)
-        print(model_text.strip(), flush=True)
-        spice = macro_output(folder, pool, vout_model)
+        row = [points[(PIN_DBM, level)].result()[0] for level in RECT_LEVELS_V]
+        guess = macro_guess(RECT_LEVELS_V, row, blocks.result()["iq"], LOAD_OHM)
+        print("macro search from %.4f V" % guess, flush=True)
+        with ThreadPoolExecutor(1) as search:
+            spice = search.submit(macro_output, folder, runs, guess)
+            vout_model = fit_and_run_model(folder, corner, points, blocks, limiter, next_code)
+            spice = spice.result()
+    finally:
+        runs.close()
 
     vout_spice = spice["vout"]
     print("vout_model = %.5f" % vout_model)
@@ -753,6 +704,31 @@ def main():
     print("cpu_s = %.0f" % (usage.ru_utime + usage.ru_stime))
     print("run_s = %.0f" % (time.time() - started))
     return 0
+
+
+def fit_and_run_model(folder, corner, points, blocks, limiter, next_code):
+    """The model's include from the finished runs, and the model's settled output."""
+    table = [[points[(pin, level)].result()[0] for level in RECT_LEVELS_V] for pin in RECT_POWERS_DBM]
+    port_table = [[points[(pin, level)].result()[1] for level in RECT_LEVELS_V] for pin in RECT_POWERS_DBM]
+    blocks = dict(blocks.result())
+    blocks.update(limiter_figures(*limiter.result(), blocks["iq"]))
+    blocks["lsb_v"] = (next_code.result() - blocks["rise_v"]) / (STEP_CODE - FIT_CODE)
+
+    include = os.path.join(folder, "isar_model_params.svh")
+    with open(include, "w") as handle:
+        handle.write(parameter_text(corner, RECT_POWERS_DBM, RECT_LEVELS_V, table, port_table, blocks))
+    for volts, amperes in blocks["iq"]:
+        print("iq at %.3f V: %.3f uA" % (volts, 1e6 * amperes))
+    print("limiter: clamp %.4f V, gm %.4g S from %s" % (blocks["clamp_v"], blocks["shunt_gm_s"],
+          ", ".join("%.3f mA at %.5f V" % (1e3 * i, v) for i, v in blocks["shunt_points"])))
+    print("comparator: rise %.4f V, fall %.4f V, delays %.3f us and %.3f us"
+          % (blocks["rise_v"], blocks["fall_v"], 1e6 * blocks["rise_delay_s"], 1e6 * blocks["fall_delay_s"]))
+    print("trim step: %.3f mV a code (code %d against code %d)" % (1e3 * blocks["lsb_v"], STEP_CODE, FIT_CODE))
+    print("store: %.1f pF" % (1e12 * blocks["store_f"]), flush=True)
+
+    vout_model, model_text = model_output(folder)
+    print(model_text.strip(), flush=True)
+    return vout_model
 
 
 if __name__ == "__main__":
