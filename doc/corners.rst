@@ -280,3 +280,47 @@ before them. Each bench prints its own ``run_s``. The seconds of each run in tha
 
 The powerup runs sit near the 30 minutes that signoff allows a single run, because they ran beside the rest of
 the whole run on 8 cores.
+
+The model bench was shortened after that run. From 1.0 V up its rectifier table runs end at 0.61 us instead of
+1 us, and the macro's final run reads 450 cycles after its lead instead of 900. The macro's search starts from the
+table's -10 dBm row and the blocks' quiescent current and runs ahead of the rest of the table, so it no longer waits
+for the model. Both settings were judged at tt on the extracted core, with the other blocks from their schematics,
+in two runs of ``signoff sim signoff/isarectifier.toml model --corner tt``: one of commit 24ac949 with its waveforms
+kept, which also gave the new settings' figures from the same waveforms cut at the new stop times, and one of
+commit 5c5b5ef. Other work ran five to six simulations on the 8 cores during both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Old settings
+     - New settings
+   * - ``vout_model``
+     - 1.53924 V
+     - 1.53916 V
+   * - ``vout_spice``
+     - 1.53909 V
+     - 1.53905 V
+   * - Store share of the load current
+     - 0.21 %
+     - 0.22 %
+   * - Power for 1.0 V into 30 kOhm (model sweep, -20 to -5 dBm by 0.1 dB)
+     - -9.55 dBm
+     - -9.55 dBm
+   * - Largest move of the model sweep
+     -
+     - 0.20 mV, 0.03 points
+   * - ``cpu_s``
+     - 1358
+     - 1100
+   * - ``run_s``
+     - 569
+     - 379
+
+The limiter, comparator, store and quiescent figures come from the same block runs in both settings and did not
+move. Cut at 0.61 us, the 0.6 V level gave up to 2.4 % more current (8.63 against 8.43 uA at -15 dBm), which moved
+the model sweep by up to 5.8 mV and 0.9 points near -15 dBm, so that level keeps its 1 us run. Its current still
+falls by about 0.1 % each 0.1 us at 1 us, so the 0.6 V column is not settled in either setting.
+
+With the new settings and the same load on the machine the bench took 366 s at ss (``vout_model`` 1.55967 V,
+``vout_spice`` 1.55878 V) and 364 s at ff (1.48908 V and 1.48932 V), commit 5c5b5ef.
