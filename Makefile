@@ -10,7 +10,7 @@ PYTHON ?= python3
 # the kit's layout scripts need the python that carries the klayout module
 PYTHON_EXE ?= python3
 
-.PHONY: sim pce trim core layout layout-plot flow model model-params model-pce model-startup model-reader \
+.PHONY: sim pce trim core layout layout-plot flow model model-params model-pce model-startup model-reader model-sensitivity \
 	model-plots test unit signoff pending crossings port-cap match-tolerance clean
 
 # the macro's benches simulate the drawn core as extracted
@@ -109,6 +109,17 @@ model-reader:
 	vvp -n $(MODEL_RUNS)/reader.vvp +hold_us=500 \
 		> $(MODEL_RUNS)/reader.log || { cat $(MODEL_RUNS)/reader.log; exit 1; }
 	@grep -v "^model trace" $(MODEL_RUNS)/reader.log
+
+# the available power for 1.0 V into 100 kOhm, on the fit kept in model/fitted/CORNER
+model-sensitivity:
+	@$(PYTHON) tools/check_args.py CORNER=$(CORNER)
+	@test -f model/fitted/$(CORNER)/isar_model_params.svh || { echo "no kept fit in model/fitted/$(CORNER)" >&2; exit 1; }
+	@mkdir -p $(MODEL_RUNS)
+	iverilog -g2012 -Wall -I model/fitted/$(CORNER) -o $(MODEL_RUNS)/sensitivity.vvp \
+		benches/isar_model_sensitivity.sv $(MODEL_SOURCES)
+	vvp -n $(MODEL_RUNS)/sensitivity.vvp +rload=100e3 +vout=1.0 \
+		> $(MODEL_RUNS)/sensitivity.log || { cat $(MODEL_RUNS)/sensitivity.log; exit 1; }
+	@grep -v "^model sensitivity step" $(MODEL_RUNS)/sensitivity.log
 
 # datasheet plots from the model at tt, with the transistor points of doc/pce_tt_points.txt once kept
 model-plots:
