@@ -234,6 +234,108 @@ devices and low passives. The sens bench took 283 to 442 s a case, the trim benc
 2 to 45 s, except the 10 uA point at ss and -40 C. Its operating point landed only after several of the bench's
 node-set guesses, which took 672 s.
 
+Tolerance of the match
+----------------------
+
+The L-match on the board (255 nH in series, 80 fF across the port) was tuned on the extracted core at tt, so the
+macro's output at -10 dBm depends on how closely the port's capacitance and the carrier follow that tuning. The
+shunt capacitor sits in parallel with the macro's own port capacitance, and a change of either moves the resonance
+alike. ``make port-cap`` measures the port at 900 MHz with an ac run of benches/port_cap.spice (tt, 27 C, extracted
+core, domain forced at 1.5 V by the tester, no field). It gives 32.73 fF and -22.1 uS. The negative conductance
+comes from the bridge's cross-coupled pairs at their balanced operating point (both bridge nodes at 0.624 V). With
+the board's 80 fF the port sees 112.7 fF in all.
+
+``make match-tolerance`` runs the sens bench at tt, -10 dBm into 100 kOhm, two cases at a time, over a change of
+that whole capacitance of -10 to +10 % (taken up by ``cmatch``, so -10 % is 68.73 fF) and over the carrier from
+860 to 940 MHz at the board's 80 fF. Each case is ``signoff sim signoff/isarectifier.toml sens --corner tt --at
+pin=-10 --at rload=100k --at cmatch=VALUE --at freq=VALUE --samples 0 --out build/match/CASE``, and the target then
+writes build/match/table.md. A case whose search finds no settled state would be entered as no output, because the
+store then feeds the load. Every case below settled.
+
+Runs of ``make match-tolerance`` with the sens bench of commit 1ed9a10, tt, extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port capacitance
+     - ``cmatch``
+     - Carrier
+     - vout
+     - PCE
+     - Runs
+     - run_s
+   * - -10 %
+     - 68.73 fF
+     - 900 MHz
+     - 0.7275 V
+     - 50.2 %
+     - 10
+     - 698
+   * - -5 %
+     - 74.36 fF
+     - 900 MHz
+     - 1.1721 V
+     - 46.0 %
+     - 5
+     - 276
+   * - nominal
+     - 80 fF
+     - 900 MHz
+     - 1.5401 V
+     - 47.2 %
+     - 4
+     - 238
+   * - +5 %
+     - 85.64 fF
+     - 900 MHz
+     - 1.4660 V
+     - 47.2 %
+     - 4
+     - 223
+   * - +10 %
+     - 91.27 fF
+     - 900 MHz
+     - 1.2374 V
+     - 46.1 %
+     - 5
+     - 344
+   * - nominal
+     - 80 fF
+     - 860 MHz
+     - 0.8118 V
+     - 50.6 %
+     - 8
+     - 497
+   * - nominal
+     - 80 fF
+     - 880 MHz
+     - 1.2223 V
+     - 46.5 %
+     - 5
+     - 342
+   * - nominal
+     - 80 fF
+     - 920 MHz
+     - 1.4712 V
+     - 46.8 %
+     - 4
+     - 226
+   * - nominal
+     - 80 fF
+     - 940 MHz
+     - 1.2557 V
+     - 45.4 %
+     - 5
+     - 320
+
+The output keeps 1.0 V from -6.9 % of the port capacitance (``cmatch`` 72.2 fF) to beyond +10 % (91.3 fF), and
+from 869 MHz to beyond 940 MHz. Each lower edge is the line between the two settings about it. The output falls
+steeply on that side, so the edge is known only to within the 5 % and 20 MHz steps. Below the edge the macro settles
+at 0.73 V (-10 %) or 0.81 V (860 MHz) with a PCE near 50 %, but only 5.3 % of the available power reaches the load
+at -10 % against 23.7 % at nominal, because most of it is reflected at the port. Note
+that a smaller capacitance and a lower carrier detune the match the same way, so a board whose port runs low in
+capacitance has little margin at the bottom of the band. The cases shared the machine with other simulations.
+
 Run time
 --------
 
@@ -280,3 +382,135 @@ before them. Each bench prints its own ``run_s``. The seconds of each run in tha
 
 The powerup runs sit near the 30 minutes that signoff allows a single run, because they ran beside the rest of
 the whole run on 8 cores.
+
+Time steps and run lengths
+--------------------------
+
+A change of time step, solver or run length is kept only where every judged figure of its bench moves by under
+2 mV (or 0.2 points of PCE) against the bench as it was, at each corner. The records below are nominal runs of
+``signoff sim signoff/isarectifier.toml BENCH --corner CORNER --samples 0`` on the extracted core. The seconds are
+those of runs made while other benches ran beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Corner
+     - Figure before
+     - Figure after
+     - Seconds before, after
+   * - powerup
+     - 50 ps largest step for 25 ps, KLU, run ended at the last power-good edge
+     - tt
+     - ``window_margin_mv`` 6.283
+     - 6.299
+     - 1398, 845
+   * - powerup
+     - the same
+     - ss
+     - 7.98 (whole run of 9747ec8)
+     - 7.871
+     -
+   * - powerup
+     - the same
+     - ff
+     - 0.69 (whole run of 9747ec8)
+     - 0.739
+     -
+   * - clamp
+     - 35 ps largest step for 25 ps (dropped)
+     - tt
+     - ``vout_max`` 1.94576 V
+     - 1.9413 V
+     -
+   * - clamp
+     - 50 ps largest step for 25 ps (dropped)
+     - tt
+     - ``vout_max`` 1.94576 V
+     - 1.9196 V
+     -
+   * - clamp
+     - KLU for the default solver, 25 ps kept
+     - tt
+     - ``vout_max`` 1.94576, ``vout_min`` 1.88077, ``v_ox_max`` 3.4265 V
+     - 1.9456, 1.8805, 3.4255 V
+     - 439, 399
+   * - clamp
+     - the same
+     - ss
+     - 1.917, 1.882, 3.39 V (whole run of 9747ec8)
+     - 1.9160, 1.8811, 3.3897 V
+     - 490 after
+   * - clamp
+     - the same
+     - ff
+     - 1.873, 1.870, 3.40 V (whole run of 9747ec8)
+     - 1.8727, 1.8696, 3.4039 V
+     - 481 after
+   * - softstart
+     - KLU for the default solver (dropped)
+     - tt
+     - ``ishunt_ua`` 0.0017666, ``pg_max_v`` 0.029324
+     - the same to every printed digit
+     - 608, 636
+   * - softstart
+     - 50 ps largest step for 25 ps in the field part (dropped)
+     - tt
+     - ``ishunt_ua`` 0.0017666, ``pg_max_v`` 0.029324, ``t_rise_us`` 6.043
+     - 0.0017666, 0.029324, 5.69
+     - 608, 335
+
+The powerup records at tt were made on the sense string before its hysteresis legs were shortened to 13.8 um, and
+the ss and ff records compare with the whole run of 9747ec8, whose powerup ran at 25 ps. With the present string
+the tt run gives 11.509 mV in 547 s. The softstart rows do not move at 50 ps because both are set in the slow part,
+but the field part's rise from 1.0 to 1.6 V came 6 % sooner, so the step was not taken. KLU gave the softstart
+bench no gain and was left out of it. A 50 ps step in the PCE
+sweep had already put the port power 8 % low (design-failure notes, PCE sweep at ss).
+
+Model bench
+~~~~~~~~~~~
+
+The model bench was shortened after the whole run of 9747ec8. From 1.0 V up its rectifier table runs end at 0.61 us instead of
+1 us, and the macro's final run reads 450 cycles after its lead instead of 900. The macro's search starts from the
+table's -10 dBm row and the blocks' quiescent current and runs ahead of the rest of the table, so it no longer waits
+for the model. Both settings were judged at tt on the extracted core, with the other blocks from their schematics,
+in two runs of ``signoff sim signoff/isarectifier.toml model --corner tt``: one of commit 24ac949 with its waveforms
+kept, which also gave the new settings' figures from the same waveforms cut at the new stop times, and one of
+commit 5c5b5ef. Other work ran five to six simulations on the 8 cores during both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Old settings
+     - New settings
+   * - ``vout_model``
+     - 1.53924 V
+     - 1.53916 V
+   * - ``vout_spice``
+     - 1.53909 V
+     - 1.53905 V
+   * - Store share of the load current
+     - 0.21 %
+     - 0.22 %
+   * - Power for 1.0 V into 30 kOhm (model sweep, -20 to -5 dBm by 0.1 dB)
+     - -9.55 dBm
+     - -9.55 dBm
+   * - Largest move of the model sweep
+     -
+     - 0.20 mV, 0.03 points
+   * - ``cpu_s``
+     - 1358
+     - 1100
+   * - ``run_s``
+     - 569
+     - 379
+
+The limiter, comparator, store and quiescent figures come from the same block runs in both settings and did not
+move. Cut at 0.61 us, the 0.6 V level gave up to 2.4 % more current (8.63 against 8.43 uA at -15 dBm), which moved
+the model sweep by up to 5.8 mV and 0.9 points near -15 dBm, so that level keeps its 1 us run. Its current still
+falls by about 0.1 % each 0.1 us at 1 us, so the 0.6 V column is not settled in either setting.
+
+With the new settings and the same load on the machine the bench took 366 s at ss (``vout_model`` 1.55967 V,
+``vout_spice`` 1.55878 V) and 364 s at ff (1.48908 V and 1.48932 V), commit 5c5b5ef.
