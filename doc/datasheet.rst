@@ -90,9 +90,9 @@ Operation
 
 From an empty store, PG is low and the microcontroller draws nothing while the field charges the store. PG rises
 at the trimmed threshold (1.75 V) and the microcontroller runs. If the harvest is smaller than the load, the domain
-falls to the falling threshold (about 75 mV lower), PG falls within 0.2 us, and the store recharges. Above the
-load's need the limiter shunts the excess and holds the domain near 1.866 V. The limiter and the comparator are
-held off below about 1.0 V by supply lockouts that do not depend on VREF.
+falls to the falling threshold (about 70 mV lower), PG falls within 0.1 us at ff (0.16 us at ss, -40 C), and the
+store recharges. Above the load's need the limiter shunts the excess and holds the domain near 1.866 V. The
+limiter and the comparator are held off below about 1.0 V by supply lockouts that do not depend on VREF.
 
 Results
 -------
@@ -311,6 +311,87 @@ above the 2.1 V that the design holds itself to, until a swing-driven RF limit o
 built (see the design-failure notes). At the PCE peak (-6 dBm, limiter off, 1.63 V on 30 kOhm) the bridge nodes
 reach 2.09 V against the rails, so the limit is passed somewhere between -6 and +10 dBm. That crossing power was
 not measured.
+
+Match tolerance and sensitivity
+-------------------------------
+
+The board's L-match (255 nH in series, 80 fF across the port) is tuned to the port as drawn and extracted. The port
+itself is 32.73 fF and -22.1 uS at 900 MHz with the domain at 1.5 V and no field (``make port-cap``, ac run at tt,
+extracted core), so the shunt sees 112.7 fF in all. The output into 100 kOhm at -10 dBm against that capacitance
+and against the carrier, from ``make match-tolerance`` (sens bench at tt, extracted core, commit 1ed9a10):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port capacitance
+     - ``cmatch``
+     - Carrier
+     - Output
+   * - -10 %
+     - 68.73 fF
+     - 900 MHz
+     - 0.728 V
+   * - -5 %
+     - 74.36 fF
+     - 900 MHz
+     - 1.172 V
+   * - nominal
+     - 80 fF
+     - 900 MHz
+     - 1.540 V
+   * - +5 %
+     - 85.64 fF
+     - 900 MHz
+     - 1.466 V
+   * - +10 %
+     - 91.27 fF
+     - 900 MHz
+     - 1.237 V
+   * - nominal
+     - 80 fF
+     - 860 MHz
+     - 0.812 V
+   * - nominal
+     - 80 fF
+     - 880 MHz
+     - 1.222 V
+   * - nominal
+     - 80 fF
+     - 920 MHz
+     - 1.471 V
+   * - nominal
+     - 80 fF
+     - 940 MHz
+     - 1.256 V
+
+The output stays at or above 1.0 V from -6.9 % to beyond +10 % of the port capacitance, and from 869 MHz to beyond
+940 MHz. Both lower edges are straight lines between the swept points across a steep fall, so they hold to within
+the 5 % and 20 MHz steps. A board whose port capacitance may come out low must shift the shunt capacitor up by that
+amount.
+
+The sensitivity is the available power at which the output reaches 1.0 V across 100 kOhm. It comes from a bisection
+on the model fitted at each corner (``make model-sensitivity CORNER=...``, kept fits in model/fitted), and one
+transistor run of the sens bench at that power checks it (``signoff sim signoff/isarectifier.toml sens --corner
+CORNER --at pin=POWER --samples 0``, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model, power for 1.0 V
+     - Transistors at that power
+   * - tt, 27 C
+     - -12.59 dBm
+     - 1.035 V at -12.59 dBm
+   * - ss, -40 C
+     - -12.65 dBm
+     - 1.036 V at -12.66 dBm
+   * - ff, 85 C
+     - -12.43 dBm
+     - 1.037 V at -12.43 dBm
+
+The transistors give 35 to 37 mV more than the model at these powers, so the sensitivity of the transistor circuit
+lies slightly below the model's figure, at about -12.6 dBm at every corner.
 
 Production trim
 ---------------

@@ -166,3 +166,102 @@ The first-cut netlists were simulated block by block, which showed six more faul
 
 Note that TAPC carries a 110 fF MIM lead capacitor from the domain, which speeds the comparator's falling response at
 ss -40 C. It is not a divider of the tap's ratio, and TAPC's capacitance stays at 0.254 pF, within its 0.3 pF.
+
+Findings from the corners, layout and model work
+------------------------------------------------
+
+The landed netlists, the whole sign-off run of that work and its design-failure notes were read again, and one
+reviewer broke the first draft of the plan's fixes with scratch runs of the schematic core at +10 dBm (F18 to F23).
+Runs of the landed benches at conditions the rows do not name found five more (F24 to F28).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F18
+     - PCE was still rising when the output passed 1.95 V (64.0 % at -6 dBm, tt, extracted core), so the
+       reduction found no upper edge and gave 0x for a band of about 4x.
+     - high
+     - The 0.9 level comes from the highest PCE of every point, those past the rating included. The band about
+       the best rated point is closed by its crossing or by the rating, whichever is lower, and an empty band
+       gives 0 with ``range_top = none``. The sweep runs on until PCE is a point below its best or the output
+       passes 2.4 V, in steps of at most 1 dB in the band. Runs from false operating points of the sense string
+       are refused and remade.
+     - tests/test_pce_reduce.py and tests/test_pce_sweep.py on the cases in tests/cases/ (band closed by the
+       rating, peak past the rating, empty band, wobble, the recorded tt sweep); pce ``range_x`` and
+       ``range_top`` at tt. Met: 3.80x, -10.29 to -4.48 dBm, closed by the rating (signoff sim, tt, extracted
+       core, 532 s). The stretch of 4.5x is not met.
+   * - F19
+     - At +10 dBm the bridge's oxides see 3.4 V, and nothing driven from the domain can prevent it.
+     - high
+     - A swing limit of the bridge's own, pumped gates bounded actively, thick oxides where a thin one cannot
+       hold 2.1 V.
+     - clamp ``v_ox_max`` (row oxide_stress). Open, for the swing-limit work: 3.43 V tt, 3.39 V ss, 3.40 V ff.
+   * - F20
+     - Two thresholds act on one shunt gate, so the clamp leaves its window over mismatch (1.677 and 2.014 V at
+       ss).
+     - high
+     - One amplifier at one set point once the swing limit takes the fast part, and a loop plant fitted from
+       core transients.
+     - clamp rows with eight samples at every corner; loop ``pm_deg``. Open, for the swing-limit work.
+   * - F21
+     - The power-good falling edge had no budget left at ff. Power-good fell at 1.621 V on a nominal part, and the
+       plan's own budget gave 1.617 V.
+     - high
+     - A falling delay of at most 0.1 us at ff with a hysteresis of 65 to 75 mV. The trim bench ramps each
+       trimmed part down at 140 mV/us and prints ``vdd_pg_fall``.
+     - trim ``vdd_pg_fall`` over corners, temperatures and samples (the project's row ``vdd_pg_fall``, at least
+       1.62 V). Nominal parts: 1.6687 V tt, 1.6583 V ss -40 C, 1.6676 V and 0.085 us at ff 85 C, hysteresis
+       69.9 to 70.2 mV (signoff sim of the trim bench, schematic).
+   * - F22
+     - The whole CI took 66.7 minutes against the 30 it aims at.
+     - medium
+     - Run lengths, windows, steps and solvers tested against the figures they serve, each change recorded at
+       every corner.
+     - the step records and the table of seconds in the corners and crossings page.
+   * - F23
+     - The PCE sweep and the model bench built their decks as Python strings.
+     - low
+     - Plain decks in benches/ with ``.param`` lines that the scripts fill. The sens search was moved the
+       same way.
+     - benches/pce.spice, benches/sens.spice, benches/model_rect.spice, benches/model_blocks.spice,
+       benches/model_limiter.spice and benches/model_macro.spice; the fillers' tests.
+   * - F24
+     - The trim bench failed in any checkout whose path held a capital letter, because ngspice lowercased the
+       path of the compiled logic.
+     - high
+     - The deck names the file relative to the run folder.
+     - ``make trim CODE=auto`` from a copy under /tmp/CapTest: code 8, 1.7547 V, 75.97 mV at tt. The whole CI is
+       run from a clone under a path with a capital letter.
+   * - F25
+     - The sens bench printed no output where its two secant steps did not settle (500 kOhm at tt, a detuned
+       match).
+     - high
+     - A search that brackets the zero of the store current, accepts the limiter's hold and is limited by count.
+     - tests/test_sens_search.py; sens at tt into 500 kOhm (1.8897 V, held by the limiter) and 50 kOhm
+       (1.2059 V), extracted core.
+   * - F26
+     - The match is tuned on a cliff, and nothing stated its tolerance.
+     - medium
+     - The datasheet gives the -10 dBm output against the port capacitance and the carrier, and the sensitivity
+       at each corner.
+     - ``make match-tolerance`` and ``make model-sensitivity`` with one sens run at each corner, outside CI. 1.0 V
+       is kept from -6.9 % to beyond +10 % of the port capacitance and from 869 to beyond 940 MHz (tt); the
+       sensitivity is -12.59, -12.65 and -12.43 dBm (model, tt, ss, ff).
+   * - F27
+     - Single runs sat near signoff's 30-minute limit (sens 20 to 28 minutes and the ss PCE sweep 29.7 minutes in
+       a loaded run).
+     - high
+     - Every single run about 10 minutes on an idle machine.
+     - the table of seconds in the corners and crossings page. On a shared machine: sens 220 s, pce 532 s (tt)
+       and 493 s (ss), model 379 s, powerup 547 s, clamp 399 s (tt).
+   * - F28
+     - The adaptive bias costs efficiency at low domain voltage, since SENSE holds a fixed 0.93 of the domain.
+     - medium
+     - SENSE near 0 below about 1.1 V and rising above it.
+     - pce at tt (range and stretch rows). Open: the stretch of 4.5x is not met (3.80x).

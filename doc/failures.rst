@@ -216,7 +216,7 @@ or 1.76 to 1.78 V. Still open: from 1.75 V at rest, a step of an ideal
 relaxes between 1.80 and 2.02 V (scratch decks, 20 us); no bench of the specification starts this way.
 
 Limiter tap ratio after a fast start (R3)
-----------------------------------------
+-----------------------------------------
 
 With the fourth form of the limiter the power-good edge of the lost field in powerup still came 2.5 mV below
 1.62 V at tt (powerup, tt, 1024 s). A scratch run of the same part showed the domain falling at 94 mV/us, set by

@@ -85,6 +85,9 @@ resistors lie as 50 um segments in a bank below. The picture is made by `make la
 | `make pce SWEEP=-20:10:0.1 MODEL=1` | the PCE sweep on the model fitted at CORNER, every line marked as the model's |
 | `make model-startup`, `make model-reader` | on the model: 2 ms of start-up at -10 dBm with the microcontroller on power-good; the field stepping -20, -10, +10 and -10 dBm |
 | `make model-params CORNER=tt` | keeps the tt fit in model/fitted/tt, where the trim search bench reads it |
+| `make model-sensitivity CORNER=tt` | on the kept fit: the available power for 1.0 V into 100 kOhm, by bisection |
+| `make port-cap` | the macro's port capacitance at 900 MHz, 1.5 V and no field (ac run, tt, extracted core) |
+| `make match-tolerance` | the sens bench at tt over the port capacitance (-10 to +10 %) and the carrier (860 to 940 MHz), outside CI |
 | `make model-plots` | redraws doc/model_pce.png and doc/model_startup.png from the model's runs at tt |
 | `make test` | the project's own tests, then `make layout` (the core's configuration), `signoff run` on the macro's configuration, and the open-item list |
 
@@ -118,6 +121,17 @@ verdict, and only SIGNOFF PASS is signed off. Rows not met yet, and parts not bu
 | F15 | an invalid ss model bin stops every ss run | the ss runs of every bench; an operating point of every geometry at ss, tt, ff | met: every bench ran at ss |
 | F16 | the SENSE branch breaks the quiescent-current row | iq `idd_ua` | met: SENSE divider 0.11 uA of its 0.6 uA, iq 2.90 uA (signoff sim, tt) |
 | F17 | softstart reads a shunt that does not exist | softstart at tt | met: softstart reads xsh |
+| F18 | the PCE-range reduction gives 0 for a band the rating closes | tests of the reduction and the sweep on tests/cases/; pce `range_x`, `range_top` at tt | met: 3.80x, -10.29 to -4.48 dBm, closed by the rating (signoff sim pce, tt, extracted core); stretch 4.5x not met |
+| F19 | the bridge's oxides see 3.4 V at +10 dBm | clamp `v_ox_max` (row oxide_stress) | open, for the swing-limit work: 3.43 V tt, 3.39 V ss, 3.40 V ff |
+| F20 | two thresholds on one shunt gate leave the window over mismatch | clamp rows with 8 samples; loop `pm_deg` | open, for the swing-limit work |
+| F21 | the power-good falling edge has no budget at ff | trim `vdd_pg_fall` over corners, temperatures and samples (own row, >= 1.62 V) | met on nominal parts: 1.6687 V tt, 1.6583 V ss -40 C, 1.6676 V and 0.085 us ff 85 C (signoff sim trim, schematic) |
+| F22 | CI far over 30 minutes | step records and seconds table in doc/corners.rst | powerup cut from about 1400 s to 547 s and the PCE sweep to 532 s (tt, shared machine); the clamp's 27 runs of about 400 s remain |
+| F23 | decks hidden in Python strings | benches/pce.spice, sens.spice, model_*.spice; the fillers' tests | met |
+| F24 | the trim bench fails under a path with capitals | `make trim CODE=auto` under /tmp/CapTest; CI from a clone under a capitalised path | met: code 8, 1.7547 V at tt |
+| F25 | sens prints no output where two secant steps do not settle | tests/test_sens_search.py; sens into 500 kOhm and 50 kOhm at tt | met: 1.8897 V (limiter holds), 1.2059 V (extracted core) |
+| F26 | the match's tolerance is not stated | `make match-tolerance`, `make model-sensitivity` and a sens run at each corner, outside CI | 1.0 V kept from -6.9 % to beyond +10 % of the port capacitance and 869 to beyond 940 MHz (tt); sensitivity -12.59 / -12.65 / -12.43 dBm (model, tt / ss / ff), 1.035 to 1.037 V from the transistors there |
+| F27 | single runs near signoff's 30-minute limit | seconds table in doc/corners.rst | see F22 |
+| F28 | the adaptive bias costs efficiency at low domain voltage | pce range and stretch rows at tt | open: stretch 4.5x not met (3.80x) |
 | R1 | shunt and power-good on during a slow start | softstart slow part from 0 V | met: at most 0.011 uA in the shunt and 0.091 V on power-good at every corner (signoff sim) |
 | R2 | fast attack too slow for +10 dBm | clamp `vout_max` with the cold-start peak | open: met nominal at every corner (1.946 V tt), up to 2.012 V (tt), 2.014 V (ss) and 1.974 V (ff) over the samples |
 | R3 | a lost field takes the domain below 1.62 V before power-good falls | powerup part with the field cut at code 4 | power-good falls at 1.626 V (tt), 1.628 V (ss), 1.621 V (ff) |
