@@ -23,7 +23,9 @@ rt0 T0 0 1k
 rlimen LIMEN VDD 100k
 rtest TEST 0 1k
 
-* The bench adds a second .ic for the bridge nodes when it starts from an earlier run's state.
+* The bench adds a second .ic for the bridge nodes when it starts from an earlier run's state,
+* and a third for a block whose start fell on a false operating point. It reads the start from
+* the initial transient solution in the log, so the deck must never set noinit.
 .ic v(VDD)={vstart}
 .save v(RFP) v(RFN) i(v.xrf.vport) i(v.xrf.vportn) v(VDD) i(vload)
 + @c.xdut.xstore.xc0.c1[i] v(xdut.xrect.BP) v(xdut.xrect.BN) v(xdut.xrect.GP1) v(xdut.xrect.GP2)

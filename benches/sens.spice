@@ -27,7 +27,9 @@ rtest TEST 0 1k
 
 * The shunt starts off. From an operating point above the set point it would start fully on
 * and empty the store within a microsecond, long before the slow loop lets go of it.
-* The search adds a second .ic for the bridge nodes once an earlier run has given their state.
+* The search adds a second .ic for the bridge nodes once an earlier run has given their state,
+* and a third for a block whose start fell on a false operating point. It reads the start from
+* the initial transient solution in the log, so the deck must never set noinit.
 .ic v(VDD)={vstart} v(xdut.xlim.gate)=0
 .save v(RFP) v(RFN) i(v.xrf.vport) i(v.xrf.vportn) v(VDD) i(vload) @c.xdut.xstore.xc0.c1[i]
 + @m.xdut.xlim.xsh.msky130_fd_pr__nfet_01v8[id]

@@ -7,15 +7,17 @@ import tempfile
 import threading
 import time
 import unittest
+from unittest import mock
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
-from model_fit import (FIRST, LATER, PERIOD, SHUNT_CURRENTS_A, Runs, block_figures, crossing,  # noqa: E402
-                       current_staircase, cycle_mean, figure, fill_deck, fit_line, fuse_lines, included_params,
-                       interpolate, limiter_figures, macro_guess, parameter_text, pwl_line, read_columns,
-                       rect_current, rise_threshold, staircase, threshold_staircase)
+from model_fit import (FIRST, LATER, PERIOD, SHUNT_CURRENTS_A, WAVES, FalseStart, Runs,  # noqa: E402
+                       SimulationFailed, block_figures, crossing, current_staircase, cycle_mean, figure,
+                       fill_deck, fit_line, fuse_lines, included_params, interpolate, limiter_figures,
+                       macro_guess, macro_run, parameter_text, pwl_line, read_columns, rect_current,
+                       rise_threshold, staircase, threshold_staircase)
 
 
 def case(name):
@@ -540,6 +542,74 @@ class RunsOrder(unittest.TestCase):
         closer.join(timeout=10)
         self.assertTrue(held.result(timeout=10))
         self.assertTrue(queued.cancelled())
+
+
+class MacroFalseStart(unittest.TestCase):
+    """Macro runs on canned ngspice logs, each run handing back the window case as its waveforms."""
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
+        self.logs = []
+        self.extras = []
+        patcher = mock.patch("model_fit.simulate", side_effect=self.simulate)
+        patcher.start()
+        self.addCleanup(patcher.stop)
+
+    def simulate(self, folder, name, deck, params, elements=(), extra=()):
+        self.extras.append(list(extra))
+        run_folder = os.path.join(folder, name)
+        os.makedirs(run_folder, exist_ok=True)
+        shutil.copy(case(self.logs.pop(0)), os.path.join(run_folder, "ngspice.log"))
+        waves = os.path.join(run_folder, WAVES)
+        shutil.copy(case("sens_window.tsv"), waves)
+        return waves
+
+    def test_sound_start_is_kept(self):
+        sound = {}
+        self.logs = ["sens_op_sound.txt"]
+        waves = macro_run(self.folder, "macro_short0", 1.5, 450, sound=sound)
+        self.assertIn("v_dd", waves)
+        self.assertEqual(self.extras, [[]])
+        self.assertAlmostEqual(sound["xdut.xsense.mid"], 0.5 / 1.5)
+
+    def test_false_start_is_made_again_with_its_block_held(self):
+        sound = {}
+        self.logs = ["sens_op_sound.txt", "sens_op_false.txt", "sens_op_sound.txt"]
+        macro_run(self.folder, "macro_short0", 1.5, 450, sound=sound)
+        ratios = {"bp": 0.4, "bn": 0.4, "gp1": 0.6, "gp2": 0.6}
+        macro_run(self.folder, "macro_final0", 1.2, 450, ratios, sound)
+        self.assertEqual(len(self.extras), 3)
+        self.assertEqual(len(self.extras[1]), 1)
+        self.assertEqual(self.extras[2][1], ".ic v(xdut.xsense.mid)=0.400000 v(xdut.xsense.top6)=0.480000 "
+                                            "v(xdut.xsense.upper2)=0.416000 v(xdut.xsense.xrbot.x0.t2)=0.000037 "
+                                            "v(xdut.xsense.xru2.x0.t1)=0.416000")
+
+    def test_false_start_without_a_sound_one_names_its_blocks(self):
+        self.logs = ["sens_op_false.txt"]
+        with self.assertRaises(FalseStart) as raised:
+            macro_run(self.folder, "macro_short1", 1.5, 450, sound={})
+        self.assertEqual(raised.exception.blocks, {"xdut.xsense"})
+        self.assertFalse(os.path.exists(os.path.join(self.folder, "macro_short1", WAVES)))
+
+    def test_still_false_after_the_retries_fails(self):
+        sound = {}
+        self.logs = ["sens_op_sound.txt"] + ["sens_op_false.txt"] * 3
+        macro_run(self.folder, "macro_short0", 1.5, 450, sound=sound)
+        with self.assertRaises(SimulationFailed) as raised:
+            macro_run(self.folder, "macro_short1", 1.5, 450, sound=sound)
+        self.assertNotIsInstance(raised.exception, FalseStart)
+        self.assertEqual(self.logs, [])
+
+    def test_log_without_a_solution_fails(self):
+        self.logs = ["sens_op_no_solution.txt"]
+        with self.assertRaises(SimulationFailed):
+            macro_run(self.folder, "macro_short0", 1.5, 450, sound={})
+
+    def test_bench_deck_keeps_the_solution_printed(self):
+        with open(os.path.join(ROOT, "benches", "model_macro.spice")) as handle:
+            lines = [line.lower() for line in handle if not line.startswith("*")]
+        self.assertFalse(any("noinit" in line for line in lines))
 
 
 if __name__ == "__main__":

@@ -1,13 +1,17 @@
 import os
+import shutil
+import subprocess
 import sys
+import tempfile
 import unittest
 from unittest import mock
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "tools"))
 
-from sens_search import (COLUMNS, CLAMP_HIGH_V, CLAMP_LOW_V, ROOT, Bench, NoSettledState,  # noqa: E402
-                         fill_deck, find_state, first_guess, next_start, spice_number, state, window)
+from sens_search import (COLUMNS, CLAMP_HIGH_V, CLAMP_LOW_V, ROOT, WAVES, Bench, NoSettledState,  # noqa: E402
+                         SimulationFailed, fill_deck, find_state, first_guess, next_start, spice_number,
+                         state, window)
 from steady_state import read_waveforms  # noqa: E402
 
 PLANT_COLUMNS = ("volts", "store_a", "load_a", "shunt_a")
@@ -215,6 +219,83 @@ class Deck(unittest.TestCase):
         self.assertFalse(any(line.startswith(".ic v(xdut.xrect") for line in first))
         self.assertIn(".ic v(xdut.xrect.BP)=1.250000 v(xdut.xrect.BN)=-0.125000 v(xdut.xrect.GP1)=0.750000"
                       " v(xdut.xrect.GP2)=0.625000", later)
+
+
+class FalseStart(unittest.TestCase):
+    """Bench runs on canned ngspice logs, each run handing back the window case as its waveforms."""
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
+        environment = {"SIGNOFF_HEADER": "/kit/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice"}
+        patcher = mock.patch.dict(os.environ, environment)
+        patcher.start()
+        self.addCleanup(patcher.stop)
+        self.bench = Bench(self.folder, -10.0, 100e3)
+        self.logs = []
+        self.decks = []
+        patcher = mock.patch("sens_search.subprocess.run", side_effect=self.ngspice)
+        patcher.start()
+        self.addCleanup(patcher.stop)
+
+    def ngspice(self, command, cwd, stdout, stderr):
+        with open(command[-1]) as handle:
+            self.decks.append(handle.read().splitlines())
+        stdout.write(read_case(self.logs.pop(0)))
+        shutil.copy(os.path.join(HERE, "cases", "sens_window.tsv"), os.path.join(cwd, WAVES))
+        return subprocess.CompletedProcess(command, 0)
+
+    def hints(self, deck):
+        return [line for line in deck if line.startswith(".ic v(xdut.xsense")]
+
+    def test_sound_start_is_kept(self):
+        self.logs = ["sens_op_sound.txt"]
+        waves = self.bench.simulate(1.5, 90)
+        self.assertEqual(len(self.decks), 1)
+        self.assertEqual(self.hints(self.decks[0]), [])
+        self.assertAlmostEqual(self.bench.reference["xdut.xsense.mid"], 0.5 / 1.5)
+        self.assertIn("v_dd", waves)
+        self.assertFalse(os.path.exists(os.path.join(self.folder, WAVES)))
+
+    def test_false_start_is_made_again_with_its_block_held(self):
+        self.logs = ["sens_op_sound.txt", "sens_op_false.txt", "sens_op_sound.txt"]
+        self.bench.simulate(1.5, 90)
+        self.bench.simulate(1.2, 90)
+        self.assertEqual(len(self.decks), 3)
+        self.assertEqual(self.hints(self.decks[1]), [])
+        # every node of the sense string at its share of the domain in the first start
+        self.assertEqual(self.hints(self.decks[2]),
+                         [".ic v(xdut.xsense.mid)=0.400000 v(xdut.xsense.top6)=0.480000 "
+                          "v(xdut.xsense.upper2)=0.416000 v(xdut.xsense.xrbot.x0.t2)=0.000037 "
+                          "v(xdut.xsense.xru2.x0.t1)=0.416000"])
+        self.assertEqual(self.bench.count, 2)
+
+    def test_first_start_false_fails(self):
+        self.logs = ["sens_op_false.txt"]
+        with self.assertRaises(SimulationFailed) as raised:
+            self.bench.simulate(1.5, 540)
+        self.assertIn("no sound start", str(raised.exception))
+        self.assertFalse(os.path.exists(os.path.join(self.folder, WAVES)))
+
+    def test_still_false_after_the_retries_fails(self):
+        self.logs = ["sens_op_sound.txt"] + ["sens_op_false.txt"] * 3
+        self.bench.simulate(1.5, 90)
+        with self.assertRaises(SimulationFailed) as raised:
+            self.bench.simulate(1.5, 90)
+        self.assertIn("after 3 runs", str(raised.exception))
+        self.assertEqual(self.logs, [])
+        self.assertFalse(os.path.exists(os.path.join(self.folder, WAVES)))
+
+    def test_log_without_a_solution_fails(self):
+        self.logs = ["sens_op_no_solution.txt"]
+        with self.assertRaises(SimulationFailed) as raised:
+            self.bench.simulate(1.5, 90)
+        self.assertIn("no initial transient solution", str(raised.exception))
+
+    def test_bench_deck_keeps_the_solution_printed(self):
+        with open(os.path.join(ROOT, "benches", "sens.spice")) as handle:
+            lines = [line.lower() for line in handle if not line.startswith("*")]
+        self.assertFalse(any("noinit" in line for line in lines))
 
 
 if __name__ == "__main__":

@@ -16,7 +16,8 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
 from pce_reduce import RATING_V  # noqa: E402
-from pce_sweep import bridge_ratios  # noqa: E402
+from pce_sweep import (BRIDGE_NODES, OP_RETRIES, SimulationFailed, block, bridge_ratios,  # noqa: E402
+                       false_nodes, op_hint, operating_point)
 from steady_state import (PERIOD, NotSettled, measure, read_waveforms, settle_point,  # noqa: E402
                           store_state, window_mean)
 
@@ -83,9 +84,17 @@ WAVES = "waves.tsv"
 
 FAILURE_MARKERS = ("fatal error", "Error on line", "simulation(s) aborted", "Timestep too small")
 
+# first sound start of the macro's runs, as each node's share of the domain
+_sound = {}
+_sound_lock = threading.Lock()
 
-class SimulationFailed(RuntimeError):
-    pass
+
+class FalseStart(SimulationFailed):
+    """A macro run fell on a false operating point before any macro run had a sound one."""
+
+    def __init__(self, message, blocks):
+        super().__init__(message)
+        self.blocks = blocks
 
 
 # tables and fits
@@ -513,13 +522,45 @@ def limiter_run(folder):
     return table, windows
 
 
-def macro_run(folder, name, vstart, cycles, ratios=None):
+def macro_run(folder, name, vstart, cycles, ratios=None, sound=None, blocks=()):
+    """Waveforms of one macro run from the store at vstart.
+
+    A start with a node out of range is made again with every node of the affected blocks held
+    at its share of the domain in sound, the first sound start of the macro's runs, as the PCE
+    sweep does. Without one yet, FalseStart carries the blocks to hold.
+    """
+    sound = _sound if sound is None else sound
     stop = MACRO_LEAD_S + cycles * PERIOD if ratios else MACRO_SHORT_S
-    extra = [".ic" + "".join(" v(xdut.xrect.%s)=%.6f" % (node.upper(), ratios[node] * vstart)
-                             for node in sorted(ratios))] if ratios else []
+    bridge = [".ic" + "".join(" v(xdut.xrect.%s)=%.6f" % (node.upper(), ratios[node] * vstart)
+                              for node in sorted(ratios))] if ratios else []
+    highest = max([vstart] + [ratios[node] * vstart for node in BRIDGE_NODES]) if ratios else vstart
     params = {"pin": PIN_DBM, "rload": LOAD_OHM, "vstart": "%.6f" % vstart, "stop": stop,
               "start": stop - cycles * PERIOD - 50e-12}
-    waves = simulate(folder, name, "model_macro.spice", params, extra=extra)
+    blocks = set(blocks)
+    for _ in range(OP_RETRIES + 1):
+        with _sound_lock:
+            hint = [op_hint(sound, blocks, vstart)] if blocks and sound else []
+        waves = simulate(folder, name, "model_macro.spice", params, extra=bridge + hint)
+        nodes = operating_point(os.path.join(folder, name, "ngspice.log"))
+        wrong = false_nodes(nodes, highest)
+        if not wrong:
+            with _sound_lock:
+                if not sound:
+                    sound.update({node: volts / nodes["vdd"] for node, volts in nodes.items()})
+            break
+        os.remove(waves)
+        worst = max(wrong, key=lambda node: abs(nodes[node]))
+        print("%s from %.4f V: false operating point, %d nodes out of range (%s at %.4g V)"
+              % (name, vstart, len(wrong), worst, nodes[worst]), flush=True)
+        blocks |= {block(node) for node in wrong}
+        with _sound_lock:
+            known = bool(sound)
+        if not known:
+            raise FalseStart("%s starts from a false operating point (%s at %.4g V) and no sound start "
+                             "is known yet" % (name, worst, nodes[worst]), blocks)
+    else:
+        raise SimulationFailed("%s still starts from a false operating point after %d runs (%s at %.4g V)"
+                               % (name, OP_RETRIES + 1, worst, nodes[worst]))
     try:
         return read_waveforms(waves)
     finally:
@@ -556,7 +597,19 @@ def macro_output(folder, runs, guess):
     levels = (guess - MACRO_SPAN_V, guess + MACRO_SPAN_V)
     shorts = [runs.submit(FIRST, macro_run, folder, "macro_short%d" % index, level, MACRO_SHORT_CYCLES)
               for index, level in enumerate(levels)]
-    shorts = [future.result() for future in shorts]
+    held = {}
+    for index, future in enumerate(shorts):
+        try:
+            shorts[index] = future.result()
+        except FalseStart as failure:
+            held[index] = failure.blocks
+    # The two shorts run side by side, so one that fell on a false start is made again once the
+    # other has given a sound one.
+    if len(held) == len(levels):
+        raise SimulationFailed("both macro shorts start from false operating points")
+    for index, blocks in held.items():
+        shorts[index] = runs.submit(FIRST, macro_run, folder, "macro_short%d" % index, levels[index],
+                                    MACRO_SHORT_CYCLES, None, None, blocks).result()
     states = [store_state(waves, MACRO_SHORT_CYCLES) for waves in shorts]
     for (volts, amperes) in states:
         print("macro short at %.4f V: store %+.3f uA" % (volts, 1e6 * amperes), flush=True)

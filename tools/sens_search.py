@@ -11,7 +11,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
-from pce_sweep import BRIDGE_NODES, START_S, bridge_ratios  # noqa: E402
+from pce_sweep import (BRIDGE_NODES, OP_RETRIES, START_S, SimulationFailed, block, bridge_ratios,  # noqa: E402
+                       false_nodes, op_hint, operating_point)
 from steady_state import PERIOD, SETTLED_SHARE, read_waveforms, settle_point, window_mean  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "sens.spice")
@@ -47,10 +48,6 @@ COLUMNS = ("time", "v_rfp", "v_rfn", "i_rfp", "i_rfn", "v_dd", "i_load", "i_stor
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15}
-
-
-class SimulationFailed(RuntimeError):
-    pass
 
 
 def fill_deck(template, params, includes, extra=()):
@@ -265,11 +262,12 @@ class Bench:
         self.freq = freq
         self.period = 1 / spice_number(freq)
         self.ratios = None
+        self.reference = {}
         self.count = 0
         with open(DECK) as handle:
             self.template = handle.read()
 
-    def deck(self, vstart, cycles):
+    def deck(self, vstart, cycles, blocks=()):
         params = {"pin": repr(self.pin), "rload": repr(self.load), "cmatch": self.cmatch, "freq": self.freq,
                   "vstart": "%.6f" % vstart, "stop": repr(START_S + cycles * self.period),
                   "start": repr(START_S - 50e-12)}
@@ -277,24 +275,59 @@ class Bench:
         if self.ratios:
             extra.append(".ic" + "".join(" v(xdut.xrect.%s)=%.6f" % (node.upper(), self.ratios[node] * vstart)
                                          for node in BRIDGE_NODES))
+        if blocks:
+            extra.append(op_hint(self.reference, blocks, vstart))
         includes = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         return fill_deck(self.template, params, includes, extra)
 
+    def highest_start(self, vstart):
+        """Highest voltage that the deck's .ic lines set."""
+        if not self.ratios:
+            return vstart
+        return max([vstart] + [self.ratios[node] * vstart for node in BRIDGE_NODES])
+
     def simulate(self, vstart, cycles):
+        """Waveforms of one run from the store at vstart.
+
+        A start with a node out of range is refused and made again with every node of the
+        affected blocks held at its share of the domain in the bench's first sound start, as the
+        PCE sweep does. A log without the initial transient solution stops the bench.
+        """
         name = "run%d" % self.count
         self.count += 1
         deck = os.path.join(self.folder, name + ".sp")
+        log_path = os.path.join(self.folder, name + ".log")
         waves = os.path.join(self.folder, WAVES)
-        with open(deck, "w") as handle:
-            handle.write(self.deck(vstart, cycles))
-        if os.path.exists(waves):
+        highest = self.highest_start(vstart)
+        blocks = set()
+        for _ in range(OP_RETRIES + 1):
+            with open(deck, "w") as handle:
+                handle.write(self.deck(vstart, cycles, blocks))
+            if os.path.exists(waves):
+                os.remove(waves)
+            with open(log_path, "w") as log:
+                result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=log,
+                                        stderr=subprocess.STDOUT)
+            if result.returncode != 0 or not os.path.exists(waves):
+                raise SimulationFailed("ngspice failed on %s (exit %d), see %s.log"
+                                       % (deck, result.returncode, name))
+            nodes = operating_point(log_path)
+            wrong = false_nodes(nodes, highest)
+            if not wrong:
+                if not self.reference:
+                    self.reference = {node: volts / nodes["vdd"] for node, volts in nodes.items()}
+                break
             os.remove(waves)
-        with open(os.path.join(self.folder, name + ".log"), "w") as log:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=log,
-                                    stderr=subprocess.STDOUT)
-        if result.returncode != 0 or not os.path.exists(waves):
-            raise SimulationFailed("ngspice failed on %s (exit %d), see %s.log"
-                                   % (deck, result.returncode, name))
+            worst = max(wrong, key=lambda node: abs(nodes[node]))
+            print("  %s from %.4f V: false operating point, %d nodes out of range (%s at %.4g V)"
+                  % (name, vstart, len(wrong), worst, nodes[worst]), flush=True)
+            if not self.reference:
+                raise SimulationFailed("%s starts from a false operating point (%s at %.4g V) and no "
+                                       "sound start is known yet" % (name, worst, nodes[worst]))
+            blocks |= {block(node) for node in wrong}
+        else:
+            raise SimulationFailed("%s still starts from a false operating point after %d runs "
+                                   "(%s at %.4g V)" % (name, OP_RETRIES + 1, worst, nodes[worst]))
         try:
             return read_waveforms(waves, COLUMNS)
         finally:
