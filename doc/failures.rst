@@ -666,3 +666,21 @@ was caught there, the -12 dBm final with 56 V inside the sense string. PCE was 4
 66.50% at -12 to -4 dBm (2.065 V at -4 dBm), with band points of 60.09, 63.19 and 65.50% at -9, -7 and -5 dBm. The
 peak within the rating is 65.50% at -5 dBm. The band from -9.09 dBm to the rating at -4.52 dBm gives 2.87x at ss,
 where no range row applies.
+
+False operating points in the sens and model benches
+----------------------------------------------------
+
+The sens search and the macro runs of the model bench simulate the same macro with the same sense string, but
+took every start as sound. Both now apply the PCE sweep's check and remake, through the sweep's own functions.
+ngspice prints the initial transient solution in every transient unless ``noinit`` is set, so neither deck may
+set it. A log without the table stops the bench with an error.
+
+The sens search keeps the first sound start of its own runs. The model bench runs its two macro short runs side
+by side, so a short that falls on a false point before any sound start is known is made again once the other
+short has given one, with the blocks it found already held. When both shorts fall on one, the bench stops.
+
+Two runs of ``signoff sim signoff/isarectifier.toml sens --corner tt`` (extracted core, -10 dBm into 100 kohm,
+``--out build/sim/sens-tt`` and ``build/sim/sens-tt-commit``) each settled at 1.5401 V in four runs (219 s and
+209 s), the figure of the bench before the check. No start was refused. ``MODEL_JOBS=2 signoff sim signoff/isarectifier.toml model --corner tt --out build/sim/model-tt``
+(extracted core, two jobs) gave ``vout_model`` 1.53916 V and ``vout_spice`` 1.53905 V (0.0069%) in 519 s, the
+figures of the bench before the check, and none of its three macro runs was refused.
