@@ -684,3 +684,14 @@ Two runs of ``signoff sim signoff/isarectifier.toml sens --corner tt`` (extracte
 209 s), the figure of the bench before the check. No start was refused. ``MODEL_JOBS=2 signoff sim signoff/isarectifier.toml model --corner tt --out build/sim/model-tt``
 (extracted core, two jobs) gave ``vout_model`` 1.53916 V and ``vout_spice`` 1.53905 V (0.0069%) in 519 s, the
 figures of the bench before the check, and none of its three macro runs was refused.
+
+PCE band below the sweep at ff
+------------------------------
+
+At ff, 85 C the sweep from -12 dBm gave 0x with ``range_top = none``, although every point from -12 to -6 dBm lay
+above the level (58.11 % at -12 dBm against a level of 56.28 %). The band's lower edge lay below the sweep, and
+the reduction gives no range for an edge it does not hold. The sweep now adds points 2 dB apart below its lowest
+point while that point is rated and at or above the level, at most four. ``signoff sim signoff/isarectifier.toml
+pce --corner ff --out build/sim/pce-ff`` (extracted core, two jobs) then added -14 dBm (52.25 %) and the band
+points, and gave 7.33x from -12.95 to -4.29 dBm, closed by the rating, in 556 s. The row is judged at tt alone,
+where the sweep holds its lower edge (-10.29 dBm), so the tt figure does not move.

@@ -6,7 +6,7 @@ import unittest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "tools"))
 
-from pce_reduce import read_table, reduce_sweep, sweep_done  # noqa: E402
+from pce_reduce import band_below, read_table, reduce_sweep, sweep_done  # noqa: E402
 
 
 def case(name):
@@ -197,3 +197,14 @@ class Garbled(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class BandBelow(unittest.TestCase):
+    def test_lowest_point_at_the_level(self):
+        self.assertTrue(band_below([point(-12, 58.1, 0.7), point(-10, 59.9, 1.0), point(-6, 62.5, 1.6)]))
+
+    def test_lowest_point_under_the_level(self):
+        self.assertFalse(band_below([point(-12, 54.0, 0.7), point(-10, 59.9, 1.0), point(-6, 62.5, 1.6)]))
+
+    def test_lowest_point_past_the_rating(self):
+        self.assertFalse(band_below([point(-12, 60.0, 2.0), point(-10, 61.0, 2.2)]))

@@ -2,10 +2,12 @@ import math
 import os
 import sys
 import unittest
+from unittest import mock
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "tools"))
 
+import pce_sweep  # noqa: E402
 from pce_sweep import (DECK, PERIOD, SimulationFailed, band_fill, block, bridge_ratios,  # noqa: E402
                        false_nodes, fill_deck, first_guess, local_slope, next_start, op_hint,
                        operating_point, past_ceiling, powers, refine, run_slope, settled_level)
@@ -274,3 +276,36 @@ class OpHint(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ExtendLow(unittest.TestCase):
+    # the ff sweep of the extracted core: every point from -12 dBm up lies above the level
+    ff = [(-12, 58.11, 0.713), (-10, 59.90, 0.960), (-8, 61.60, 1.261), (-6, 62.53, 1.613),
+          (-4, 61.78, 2.010)]
+
+    def rows(self, points):
+        return [{"pin_dbm": pin, "pce_pct": pce, "vout": vout, "v_rf_max": 1.0}
+                for pin, pce, vout in points]
+
+    def fake(self, table):
+        def low_point(folder, pin, rows, states):
+            return {"pin_dbm": pin, "pce_pct": table[pin], "vout": 0.5, "v_rf_max": 1.0,
+                    "eff_av_pct": 20.0, "store_pct": 0.0}
+        return low_point
+
+    def test_points_added_until_one_falls_under_the_level(self):
+        with mock.patch.object(pce_sweep, "low_point", self.fake({-14: 57.0, -16: 54.0})):
+            rows = pce_sweep.extend_low("unused", self.rows(self.ff), {})
+        self.assertEqual([row["pin_dbm"] for row in rows][:3], [-16, -14, -12])
+
+    def test_no_point_where_the_sweep_holds_the_edge(self):
+        points = [(-12, 50.0, 0.7)] + self.ff[1:]
+        with mock.patch.object(pce_sweep, "low_point", self.fake({})):
+            rows = pce_sweep.extend_low("unused", self.rows(points), {})
+        self.assertEqual(rows[0]["pin_dbm"], -12)
+
+    def test_limited_by_count(self):
+        table = {-12 - 2 * step: 60.0 for step in range(1, 10)}
+        with mock.patch.object(pce_sweep, "low_point", self.fake(table)):
+            rows = pce_sweep.extend_low("unused", self.rows(self.ff), {}, limit=3)
+        self.assertEqual(rows[0]["pin_dbm"], -18)

@@ -110,6 +110,14 @@ def reduce_sweep(points):
     return figures
 
 
+def band_below(points):
+    """True when the lowest point is rated and at or above the level, so the band's lower edge lies
+    below the sweep."""
+    rows = _checked(points)
+    level = BAND * max(row["pce_pct"] for row in rows)
+    return rows[0]["vout"] <= RATING_V and rows[0]["pce_pct"] >= level
+
+
 def sweep_done(rows, drop_points=DROP_POINTS, ceiling_v=CEILING_V):
     """Why the sweep stops after its latest settled row, or None while it goes on.
 

@@ -15,7 +15,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
-from pce_reduce import CEILING_V, RATING_V, reduce_sweep, sweep_done  # noqa: E402
+from pce_reduce import CEILING_V, RATING_V, band_below, reduce_sweep, sweep_done  # noqa: E402
 from steady_state import (PERIOD, NotSettled, measure, read_waveforms, settle_point,  # noqa: E402
                           store_state, window_mean)
 
@@ -38,6 +38,8 @@ REFINEMENTS = 4
 CLOSE_SHARE = 0.015
 BAND_STEP_DB = 1.0
 FILL_ROUNDS = 2
+LOW_STEP_DB = 2.0
+LOW_POINTS = 4
 MAX_POINTS = 24
 
 # The kit's high-resistance poly model has false operating points, tens to over a thousand volts
@@ -475,6 +477,42 @@ def fill_point(folder, pin, rows, states):
     return settle(folder, pin, vstart, slope, ratios)
 
 
+def low_point(folder, pin, rows, states):
+    """Settled row below the sweep's lowest point, started from the output carried down at the
+    growth of the two lowest points."""
+    first, second = rows[0], rows[1]
+    guess = first["vout"] * (first["vout"] / second["vout"]) ** (
+        (first["pin_dbm"] - pin) / (second["pin_dbm"] - first["pin_dbm"]))
+    slope, ratios = states[first["pin_dbm"]]
+    vstart, slope, ratios, _ = approach(folder, pin, guess, slope, ratios)
+    row = settle(folder, pin, vstart, slope, ratios)
+    if row.get("past_ceiling"):
+        raise SimulationFailed("a point below the sweep at %g dBm lies past the ceiling" % pin)
+    states[pin] = (slope, ratios)
+    return row
+
+
+def extend_low(folder, rows, states, step=LOW_STEP_DB, limit=LOW_POINTS):
+    """Rows with points added below the sweep, one at a time, while the band reaches its bottom.
+
+    A band whose lower edge the sweep does not reach would give no range, so points are added
+    step by step below it until one falls under the level, limited by count.
+    """
+    added = 0
+    while len(rows) >= 2 and band_below(rows):
+        if added == limit or len(rows) >= MAX_POINTS:
+            print("band still reaches %+.2f dBm after %d points below the sweep"
+                  % (rows[0]["pin_dbm"], added), flush=True)
+            break
+        pin = rows[0]["pin_dbm"] - step
+        print("band reaches the sweep's lowest point, point added at %g dBm" % pin, flush=True)
+        row = low_point(folder, pin, rows, states)
+        report(row)
+        rows = [row] + rows
+        added += 1
+    return rows
+
+
 def sweep_points(folder, sweep, jobs):
     """Settled rows of the sweep, in rising power, and why it stopped.
 
@@ -512,6 +550,8 @@ def sweep_points(folder, sweep, jobs):
             future.cancel()
     print("sweep stops after %+.2f dBm: %s" % (rows[-1]["pin_dbm"] if rows else sweep[0],
                                            reason or "last power of the sweep"), flush=True)
+
+    rows = extend_low(folder, rows, states)
 
     for _ in range(FILL_ROUNDS):
         if len(rows) < 2:
