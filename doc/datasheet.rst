@@ -225,9 +225,11 @@ Curves
 .. image:: pce.png
 
 PCE and output on 30 kOhm against available power, limiter off, at each corner (pce bench, ``signoff sim`` at
-tt, ss and ff on the extracted core). The sweep stops at the last point below the 1.95 V rating. The picture is
-made by ``python3 tools/plot_pce.py doc/pce.png tt=LOG ss=LOG ff=LOG`` from the point lines that the bench prints
-into its command.log.
+tt and ss of commit 4e3439f and at ff of commit db94a72, extracted core). The sweep runs past the 1.95 V rating
+until PCE falls a point below its best or the output passes 2.4 V, and the points past the rating count only for
+the 0.9 level. The range is 3.80x at tt (-10.29 to -4.48 dBm), 2.87x at ss (-9.09 to -4.52 dBm) and 7.33x at ff
+(-12.95 to -4.29 dBm), each closed by the rating. The picture is made by ``python3 tools/plot_pce.py doc/pce.png
+tt=LOG ss=LOG ff=LOG`` from the point lines that the bench prints into its command.log.
 
 Model
 -----
@@ -454,7 +456,6 @@ Area
 What was not run
 ----------------
 
-The model's runs (sweep, start-up, reader ramp) were made at tt only. The trim search bench runs around the tt fit
+The model's sweep, start-up and reader ramp were run at tt only, and its sensitivity search at tt, ss and ff. The trim search bench runs around the tt fit
 and takes the comparator's delays after a large step, so a slower edge at half an LSB of overdrive is covered only
-by its second pass at three delays a clock. The transistor PCE sweep does not start below sensitivity (see the
-design-failure notes). The clamp rows over mismatch, the PCE range and the oxide stress are not met.
+by its second pass at three delays a clock. The clamp rows over mismatch and the oxide stress are not met, nor is the stretch of the PCE range (4.5x).
