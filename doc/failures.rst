@@ -695,3 +695,136 @@ point while that point is rated and at or above the level, at most four. ``signo
 pce --corner ff --out build/sim/pce-ff`` (extracted core, two jobs) then added -14 dBm (52.25 %) and the band
 points, and gave 7.33x from -12.95 to -4.29 dBm, closed by the rating, in 556 s. The row is judged at tt alone,
 where the sweep holds its lower edge (-10.29 dBm), so the tt figure does not move.
+
+Swing limit, first cut (F19)
+----------------------------
+
+At +10 dBm the bridge nodes swing far beyond both rails, and the pumped PMOS gates ride above them. The first cut
+adds a swing detector fed from BP and BN alone, a two-stage gain path from the detected peak to the gate G of a
+100 um NMOS shunt across BP and BN, and a 50 fF capacitor on each pumped gate that the same G switches to ground
+(pump share). Each attempt was made in a copy of the core's schematic outside the project's netlists. The core's
+layout is not redrawn and the circuit is not in the macro, so the extracted core and every signoff row still use
+the bridge without the limit.
+
+Every figure below comes from a scratch plain-ngspice run of the schematic core with 42 fF added from each bridge
+node to ground to stand for the drawn wiring, at tt unless named. The +10 dBm runs are the clamp deck (cold start,
+3.5 us, no load) with the whole macro. The -10 dBm runs are the core-alone deck into 100 kOhm with the store started
+at 1.45 V, judged by the store's drift over the last 1 us (the store is 202 pF, so -64 mV/us at 1.27 V means that
+the bridge delivers nothing). Runs are folders under ``build/`` named after the attempt, bench, store start, shunt
+capacitor of the match and corner. The match's shunt capacitor was lowered in some runs to offset the shunt's own
+capacitance; the board's value is 80 fF.
+
+The bridge without the limit gives the reference (``run_base_clamp_tt``, ``run_base_core*_tt``). At +10 dBm
+v_ox_max is 4.09 V on MP2 at 1.45 us, against 3.43 V on the extracted core. At -10 dBm the store drifts by +1.4,
+-4.2 and -9.8 mV/us from 1.45, 1.50 and 1.55 V, so it settles near 1.46 V. Note that even there the pumped gate
+is 2.35 V above its drain and BP-BN peaks at 1.83 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - +10 dBm v_ox_max (V)
+     - BP-BN peak (V)
+     - -10 dBm drift (mV/us)
+   * - a1
+     - lvt detector diodes, two-drop threshold with 5.7 MOhm, weak gain stages, four PMOS drops from each pumped
+       gate to its drain, 80 fF
+     - 3.70 (MP2), G at most 0.24 V
+     - 3.19
+     - -66.4
+   * - a2
+     - a1 with the pump share instead of the PMOS drops, 80 fF
+     - not run
+     - not run
+     - -66.4
+   * - a3
+     - native (nfet_03v3_nvt) detector diodes, stronger gain stages, 36, 48 and 62 fF
+     - not run
+     - not run
+     - -66.6, -61.5, -57.8
+   * - a4
+     - a3 with a native bridge NMOS pair (10/0.5 um) and a three-drop threshold, 40 fF
+     - not run
+     - 0.52 at -10 dBm
+     - -71.6
+   * - a5
+     - a3 with lvt detector diodes, at 62, 68, 73 and 80 fF
+     - 3.94 (MP1) at 62 fF, 3.90 at 80 fF, G at most 0.17 V
+     - 3.33
+     - -41.8, -64.1, -65.6, -66.4
+   * - a6
+     - a5 with a one-drop threshold, 62 fF
+     - 2.98 (MP1)
+     - 2.55
+     - -42.2
+   * - a7
+     - a6 with 4 um detector diodes, 62 fF
+     - 2.87 (MP1)
+     - 2.45
+     - -48.9
+
+The detector of a1 and a5 never switched the shunt on: DET reached at most 2.07 to 2.13 V against a BP-BN peak
+of 3.2 to 3.3 V, too little for a two-drop threshold. With the one-drop threshold of a6 and a7, G reaches 0.69 V,
+BP-BN falls from 3.3 V to 2.45 V, and v_rf_max falls from 3.17 V to 2.38 V (a7, ``run_a7_clamp_cm62f_tt``). The worst
+oxide is then MP1's gate against its drain, 2.87 V at the end of the run. The domain was still rising at that point
+(1.823 V to 1.837 V in the final window), so this figure is not the settled one. The new devices stay below 2.1 V in
+that run: the shunt's gate against its nodes 1.97 V and the detector diodes 1.73 V. G at 0.69 V is near the
+threshold of the pump-share switches, so the share is barely switched in and the pumped gate still rides 2.87 V
+above its drain.
+
+The same a7 at the corners (``run_a7_clamp_cm62f_ss`` and ``run_a7_clamp_cm62f_ff``, clamp deck) shows the
+threshold moving with the thresholds of the devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - v_ox_max (V)
+     - BP-BN peak (V)
+     - v_rf_max (V)
+     - Shunt gate oxide (V)
+     - Domain in the final window (V)
+   * - ss
+     - 3.13 (MP2)
+     - 2.75
+     - 2.66
+     - 2.28
+     - 1.817 to 1.915
+   * - tt
+     - 2.87 (MP1)
+     - 2.45
+     - 2.38
+     - 1.97
+     - 1.823 to 1.837
+   * - ff
+     - 2.46 (MP2)
+     - 2.08
+     - 2.07
+     - 1.59
+     - 1.585 on average, power-good low
+
+At ff the limit sits so low that the domain stops near 1.59 V and power-good never rises in the window. At ss the
+shunt's own gate oxide exceeds 2.1 V. No corner meets 2.1 V on every 1.8 V device.
+
+At -10 dBm the shunt stayed off in every attempt (G below 1 mV on average), yet the output collapsed. The runs
+point to capacitance and reverse conduction rather than to the shunt conducting, although they do not separate
+every cause:
+
+- The off shunt puts 72 fF on each bridge node at 100 um (36 fF at 50 um, 144 fF at 200 um; ``run_coff_tt``, AC at
+  900 MHz with both nodes at 0.75 V and the gate at 0 V). The tuned match is sharp, and none of the match's shunt
+  capacitors tried between 36 and 80 fF restored the output.
+- With the shunt cut to 1 um and the board's 80 fF (a3 otherwise, ``run_d1_core1.45_cm80f_tt``) the store still fell
+  by 40 mV/us, so the detector and the pump-share capacitors with their switch junctions cost about as much as the
+  shunt. Their shares were not separated.
+- A native NMOS conducts at zero gate-source voltage. As the bridge pair it shorts the swing near its zero
+  crossings, leaving 0.52 V of BP-BN at -10 dBm (a4). As a detector diode it can discharge DET back into the low
+  node, and a3 with native diodes did fall faster than a5 with lvt diodes at 62 fF (-57.8 against -41.8 mV/us).
+
+The threshold is set by MOS thresholds alone, so it moves with the corner. It also has to fall between 1.83 V of
+BP-BN at -10 dBm and the 2.1 V that the thin-oxide NMOS pair allows, and the pair sees VDD plus 0.16 V at no
+current, so a thin-oxide pair leaves no room at the top of the window.
+
+The next cut needs a detector with a steeper transfer and a reference of its own, a smaller off shunt with the
+match retuned on the extracted core, and a gate bound that does not load the pumped gates at -10 dBm. The bridge
+NMOS pair needs a thick oxide that does not conduct at zero gate-source voltage.
