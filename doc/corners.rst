@@ -339,9 +339,11 @@ capacitance has little margin at the bottom of the band. The cases shared the ma
 Run time
 --------
 
-The whole CI run of commit 9747ec8 (``.ci/run`` from a clean clone on 8 cores) took 85.0 minutes: 3754 s for the
-macro's rows and 1286 s for its three planted faults, with the core's own configuration and the unit tests
-before them. Each bench prints its own ``run_s``. The seconds of each run in that whole run were:
+The whole CI run of commit f8a2b05 (``.ci/run`` from a clean clone under /tmp/Ci on 8 cores, with the shared
+documents beside it and nothing else running) took 60.9 minutes: 2936 s for the macro's rows and 650 s for its
+three planted faults, with the core's own configuration and the unit tests before them. The run before, of commit
+9747ec8, took 85.0 minutes. Each bench prints its own ``run_s``. The seconds of each run in the whole run of
+f8a2b05 were:
 
 .. list-table::
    :header-rows: 1
@@ -349,39 +351,44 @@ before them. Each bench prints its own ``run_s``. The seconds of each run in tha
    * - Bench
      - Runs
      - Seconds a run
-   * - powerup
-     - 3
-     - 1660, 1685, 1703
    * - softstart
      - 3
-     - 835, 825, 869
-   * - model
+     - 842, 848, 910
+   * - powerup
      - 3
-     - 756, 637, 895
-   * - sens
-     - 3
-     - 516, 687, 521
+     - 680, 768, 900
    * - pce
      - 3
-     - 496, 478, 666
+     - 539, 592, 650
+   * - model
+     - 3
+     - 411, 500, 502
    * - clamp
      - 27 (3 nominal and 24 samples)
-     - about 390 to 615
-   * - loop
-     - 12
-     - 2 to 35, and 759 for one
-   * - trim
-     - 72
-     - about 28 to 33, and 57 for one
+     - 345 to 469
+   * - sens
+     - 3
+     - 229, 247, 247
    * - flow
      - 1
-     - 100
+     - 115
+   * - logic
+     - 1
+     - 59
+   * - loop
+     - 12
+     - 2 to 45
+   * - trim
+     - 72
+     - 28.5 to 37.8, and 58.5 to 64.5 for three
    * - iq
      - 1
-     - 8
+     - 9
 
-The powerup runs sit near the 30 minutes that signoff allows a single run, because they ran beside the rest of
-the whole run on 8 cores.
+The aim of 30 minutes is still missed. The clamp's 27 cold starts take 10,485 s of the machine's time, 45 % of
+the 8 cores over the 2936 s of the macro's rows, and they keep the 25 ps step because a longer one moved ``vout_max`` by 4.5 mV. Their
+window must hold the limiter's 2 us turns until the swing-limit work replaces the level path. Every single run
+stayed within about 15 minutes beside the rest of the whole run, against 28 minutes in the run before.
 
 Time steps and run lengths
 --------------------------

@@ -97,9 +97,10 @@ limiter and the comparator are held off below about 1.0 V by supply lockouts tha
 Results
 -------
 
-Figures from the whole sign-off run of commit 9747ec8 (85.0 minutes of CI on 8 cores), nominal unless samples
-are named, with the extracted core in the macro's benches; the bridge current at ss and ff is from ``signoff sim``
-of the iq bench alone.
+Figures from the whole sign-off run of commit f8a2b05 (60.9 minutes of CI on 8 cores), nominal unless samples are
+named, with the extracted core in the macro's benches; the bridge current at ss and ff is from ``signoff sim`` of
+the iq bench alone, and the PCE range at ss and ff from ``signoff sim`` of the pce bench (commits 4e3439f and
+db94a72).
 
 .. list-table::
    :header-rows: 1
@@ -112,21 +113,21 @@ of the iq bench alone.
      - View
    * - Output into 100 kOhm at -10 dBm
      - >= 1.0 V
-     - 1.537
-     - 1.558
-     - 1.490
+     - 1.540
+     - 1.561
+     - 1.491
      - extracted core
    * - Peak PCE into 30 kOhm, limiter off
      - >= 30%
-     - 64.0
-     - 64.4
+     - 64.7
+     - 65.5
      - 62.5
      - extracted core
    * - PCE range at >= 0.9 of peak
-     - >= 3.5x
-     - 0 (not met)
-     -
-     -
+     - >= 3.5x (judged at tt)
+     - 3.80
+     - 2.87
+     - 7.33
      - extracted core
    * - Output at +10 dBm, no load, lowest, 8 samples
      - >= 1.82 V
@@ -136,8 +137,8 @@ of the iq bench alone.
      - extracted core
    * - Output at +10 dBm, no load, highest, 8 samples
      - <= 1.95 V
-     - 2.012 (not met)
-     - 2.014 (not met)
+     - 2.011 (not met)
+     - 2.014 (not met, two samples print none)
      - 1.974 (not met)
      - extracted core
    * - Limiter phase margin, 10 uA to 2 mA
@@ -146,17 +147,23 @@ of the iq bench alone.
      - 65.0
      - 65.4
      - schematic
-   * - Rising threshold after trim
+   * - Rising threshold after trim, 8 samples at -40, 27 and 85 C
      - 1.72 to 1.78 V
-     - 1.745 to 1.756 V over 72 runs (8 samples at -40, 27 and 85 C at each corner)
-     -
-     -
+     - 1.745 to 1.756
+     - 1.748 to 1.755
+     - 1.748 to 1.755
      - schematic
-   * - Hysteresis
+   * - Hysteresis, same runs
      - 60 to 140 mV
-     - 73.0 to 77.1 mV over the same 72 runs
-     -
-     -
+     - 67.5 to 70.8
+     - 67.5 to 86.7
+     - 68.0 to 71.3
+     - schematic
+   * - Domain at PG's fall, trimmed, falling at 140 mV/us, same runs
+     - >= 1.62 V
+     - 1.659 to 1.672
+     - 1.656 to 1.665
+     - 1.667 to 1.676
      - schematic
    * - Quiescent current at 1.8 V
      - <= 4 uA
@@ -166,21 +173,21 @@ of the iq bench alone.
      - extracted core
    * - Window margin with PG high
      - >= 0 mV
-     - 6.3
-     - 8.0
-     - 0.69
+     - 11.5
+     - 13.1
+     - 5.8
      - extracted core
    * - Shunt current from 1.0 to 1.6 V
      - <= 1 uA
-     - 0.0013 to 0.011 over the corners
-     -
-     -
+     - 0.0018
+     - 0.011
+     - 0.0013
      - extracted core
    * - PG level from 1.0 to 1.6 V
      - <= 0.3 V
-     - 0.029 to 0.091 over the corners
-     -
-     -
+     - 0.029
+     - 0.047
+     - 0.091
      - extracted core
    * - Bridge current with the match, no field, 1.8 V
      - <= 0.3 uA at tt
@@ -188,11 +195,17 @@ of the iq bench alone.
      - 0.152
      - 0.655 (1.95 V)
      - extracted core
+   * - Oxide stress at +10 dBm
+     - <= 2.1 V
+     - 3.43 (not met)
+     - 3.39 (not met)
+     - 3.40 (not met)
+     - extracted core
    * - Model against transistors at -10 dBm
      - <= 5%
-     - 0.009
-     - 0.068
-     - 0.022
+     - 0.007
+     - 0.057
+     - 0.016
      - model against extracted core
    * - Model output at -10 dBm into 100 kOhm (the project's own row)
      - >= 1.0 V
@@ -218,6 +231,10 @@ of the iq bench alone.
      -
      -
      - routed, slow and fast corners
+
+The widest hysteresis (86.7 mV) is one sample at ss, -40 C, whose slow falling edge came about 20 mV below those of
+the other seven samples (see the design-failure notes). The two ss samples without a highest output at +10 dBm hold
+PG low over the clamp's window.
 
 Curves
 ------

@@ -828,3 +828,28 @@ current, so a thin-oxide pair leaves no room at the top of the window.
 The next cut needs a detector with a steeper transfer and a reference of its own, a smaller off shunt with the
 match retuned on the extracted core, and a gate bound that does not load the pumped gates at -10 dBm. The bridge
 NMOS pair needs a thick oxide that does not conduct at zero gate-source voltage.
+
+A wide hysteresis at ss, -40 C
+------------------------------
+
+In the whole run of f8a2b05 the trim bench gave sample 6 at ss, -40 C a hysteresis of 86.65 mV (code 7, rise
+1.7502 V, slow fall 1.6636 V), against 68.0 to 70.9 mV for the other seven samples there, whose slow falls lay at
+1.6794 to 1.6861 V. The fast fall of the same run came at 1.6622 V, so its falling delay printed 0.010 us against
+0.13 to 0.17 us elsewhere at that corner. The figures were read from the run's command log only. The sample meets
+pg_hyst and vdd_pg_fall, but a slow fall 20 mV low with almost no delay on the fast one points to the comparator's
+tap or the string during the slow ramp rather than to the hysteresis leg, and the untrimmed glitch noted above was
+seen at the same corner. It was not simulated again, and its cause is open.
+
+Planted port-capacitor fault lost at ss
+---------------------------------------
+
+The whole CI run of f8a2b05 failed on the planted fault that draws the port's series capacitors too small. The
+macro's rows all ran (2936 s, SIGNOFF OPEN on the listed rows), but the faulted model bench at ss stopped with "the
+macro has no settled window after 2 refinements": its three finals at 0.9021, 0.8940 and 0.8971 V left the store
+carrying -0.396, +0.225 and +0.124 uA against a limit of about 0.09 uA. With two runs of 450 cycles in place of 900,
+the secant between finals that each start from the previous one's bridge means needs more steps. The model bench
+now allows four refinements, as the sens search allows five finals. In a copy with the fault's patch applied,
+``signoff sim signoff/isarectifier.toml model --corner ss`` then met the same three finals and settled on the fourth
+(0.9009 V, store -0.68 % of the load), and the model's output of 0.8967 V fails the model output row, as the fault
+needs. The same run also refused and remade one false start there
+(``macro_final1``, 3515 V inside the limiter's nulling resistor), so the check of false operating points acted.

@@ -77,7 +77,10 @@ MACRO_SHORT_S = 1e-6
 MACRO_LEAD_S = 0.1e-6
 # half a microsecond after the lead reads the output within 0.1 mV of a whole one
 MACRO_FINAL_CYCLES = 450
-REFINEMENTS = 2
+# Each final starts its bridge from the previous one's means, which moves the store current as much
+# as the start does, so a slow secant needs more than two steps (the core with the port capacitors
+# drawn too small, at ss, took more than three).
+REFINEMENTS = 4
 
 DECKS = os.path.join(ROOT, "benches")
 WAVES = "waves.tsv"
