@@ -339,11 +339,11 @@ capacitance has little margin at the bottom of the band. The cases shared the ma
 Run time
 --------
 
-The whole CI run of commit f8a2b05 (``.ci/run`` from a clean clone under /tmp/Ci on 8 cores, with the shared
-documents beside it and nothing else running) took 60.9 minutes: 2936 s for the macro's rows and 650 s for its
-three planted faults, with the core's own configuration and the unit tests before them. The run before, of commit
-9747ec8, took 85.0 minutes. Each bench prints its own ``run_s``. The seconds of each run in the whole run of
-f8a2b05 were:
+The whole CI run of commit 268805c (``.ci/run`` from a clean clone under /tmp/Ci on 8 cores, with the shared
+documents beside it and nothing else running) took 58.8 minutes: 2808 s for the macro's rows and 648 s for its
+three planted faults, with the core's own configuration and the unit tests before them. The run before it, of
+commit f8a2b05, took 60.9 minutes and failed on one planted fault. The run of 9747ec8 took 85.0 minutes. Each bench
+prints its own ``run_s``. The seconds of each run in the whole run of 268805c were:
 
 .. list-table::
    :header-rows: 1
@@ -353,42 +353,43 @@ f8a2b05 were:
      - Seconds a run
    * - softstart
      - 3
-     - 842, 848, 910
+     - 785, 787, 854
    * - powerup
      - 3
-     - 680, 768, 900
+     - 609, 725, 812
    * - pce
      - 3
-     - 539, 592, 650
+     - 562, 563, 623
    * - model
      - 3
-     - 411, 500, 502
+     - 394, 467, 499
    * - clamp
      - 27 (3 nominal and 24 samples)
-     - 345 to 469
+     - 335 to 484
    * - sens
      - 3
-     - 229, 247, 247
+     - 238, 255, 256
    * - flow
      - 1
-     - 115
+     - 102
    * - logic
      - 1
-     - 59
+     - 56
    * - loop
      - 12
-     - 2 to 45
+     - 2 to 38
    * - trim
      - 72
-     - 28.5 to 37.8, and 58.5 to 64.5 for three
+     - 28.0 to 34.4, and 57.0 to 59.5 for three
    * - iq
      - 1
-     - 9
+     - 8
 
-The aim of 30 minutes is still missed. The clamp's 27 cold starts take 10,485 s of the machine's time, 45 % of
-the 8 cores over the 2936 s of the macro's rows, and they keep the 25 ps step because a longer one moved ``vout_max`` by 4.5 mV. Their
-window must hold the limiter's 2 us turns until the swing-limit work replaces the level path. Every single run
-stayed within about 15 minutes beside the rest of the whole run, against 28 minutes in the run before.
+The aim of 30 minutes is still missed. The clamp's 27 cold starts take 9943 s of the machine's time, 44 % of the
+8 cores over the 2808 s of the macro's rows, and they keep the 25 ps step because a longer one moved ``vout_max`` by
+4.5 mV. Their window must hold the limiter's 2 us turns until the swing-limit work replaces the level path. Every
+single run stayed within about 15 minutes beside the rest of the whole run, against 28 minutes in the run of
+9747ec8.
 
 Time steps and run lengths
 --------------------------

@@ -97,7 +97,7 @@ limiter and the comparator are held off below about 1.0 V by supply lockouts tha
 Results
 -------
 
-Figures from the whole sign-off run of commit f8a2b05 (60.9 minutes of CI on 8 cores), nominal unless samples are
+Figures from the whole sign-off run of commit 268805c (58.8 minutes of CI on 8 cores; the run of f8a2b05 printed the same figures), nominal unless samples are
 named, with the extracted core in the macro's benches; the bridge current at ss and ff is from ``signoff sim`` of
 the iq bench alone, and the PCE range at ss and ff from ``signoff sim`` of the pce bench (commits 4e3439f and
 db94a72).

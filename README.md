@@ -20,10 +20,11 @@ enables the microcontroller. The main figure is 1.0 V held across 100 kOhm from 
 
 The macro's benches simulate the drawn rectifier core as extracted (make core) with the other blocks as schematics,
 so "extracted core" marks that mix. Corners: tt 27 C, ss -40 C, ff 85 C, with the locked configuration's supplies,
-passives and bias. Every figure below is from the whole CI run of commit f8a2b05 (`.ci/run` from a clean clone
-under /tmp/Ci with the shared documents beside it: `make test`, 60.9 minutes on 8 cores, 2936 s for the macro's rows). Its macro's rows ended
-OPEN with every failing row on the open-item list, but the run failed on one planted fault, since the faulted
-model bench at ss found no settled window; the next commit gives that search more steps (doc/failures.rst). Rows with samples give the worst over the
+passives and bias. Every figure below is from the whole CI run of commit 268805c (`.ci/run` from a clean clone
+under /tmp/Ci with the shared documents beside it and nothing else running: `make test`, 58.8 minutes on 8 cores,
+2808 s for the macro's rows and 648 s for its planted faults), which ended SIGNOFF OPEN with every failing row on
+the open-item list. The run of f8a2b05 before it printed the same figures and failed on one planted fault (see
+below). Rows with samples give the worst over the
 nominal run and the eight mismatch samples. Margins are to the nearest bound.
 
 | Row | Limit | tt | ss | ff | Worst (margin) | View |
@@ -53,15 +54,16 @@ nominal run and the eight mismatch samples. Margins are to the nearest bound.
 | Oxide stress at +10 dBm (own row) | <= 2.1 V | 3.43 | 3.39 | 3.40 | 3.43 V tt (-1.33), open | extracted core |
 | Drawn core alone, -10 dBm into 100 kOhm (isar_rect configuration) | >= 1.0 V | 1.601 | 1.604 | 1.583 | 1.583 V ff (+0.583), SIGNOFF PASS | extracted |
 
-Every open row stands in `signoff/pending` with its figure and its recorded attempts in doc/failures.rst. Two of
-the three planted faults were caught in that run: the limiter's nulling resistor a tenth of its length
-(limiter_pm -2.7 deg at ss) and the trim search's wait count off by one (182 failures). The third, the port's series
-capacitors drawn 12 um square for 22 um, gave 0.897 V at ss from the model once the search had four steps (a copy
-with the fault's patch, `signoff sim` of the model bench). The layout fault of the core was caught by LVS in the
+Every open row stands in `signoff/pending` with its figure and its recorded attempts in doc/failures.rst. The three
+planted faults of the macro were caught in the same run: the limiter's nulling resistor a tenth of its length
+(limiter_pm -2.7 deg at ss), the trim search's wait count off by one (182 failures), and the port's series
+capacitors drawn 12 um square for 22 um (model output 0.865 to 0.897 V over the corners). In the run of f8a2b05 the
+last one stopped at ss, where the faulted macro found no settled window in three finals; the model bench now allows
+four. The layout fault of the core was caught by LVS in the
 core's own run. The PCE range is judged at tt; at ff the sweep gave 7.33x (-12.95 to -4.29 dBm) in a `signoff sim` run
-of commit db94a72, and at ss 2.87x in a run of 4e3439f. The whole run took 60.9 minutes against the 30 minutes it
+of commit db94a72, and at ss 2.87x in a run of 4e3439f. The whole run took 58.8 minutes against the 30 minutes it
 aims at, so that aim is still missed. The clamp's 27 cold starts (345 to 469 s each) dominate, and the swing-limit
-work is to shorten them. The slowest single run was softstart (910 s). The seconds of every bench are in
+work is to shorten them. The slowest single run was softstart (854 s, ss). The seconds of every bench are in
 doc/corners.rst. The crossings of the corners (doc/corners.rst) met every row of sens, loop and trim on the
 schematic of 36999bc.
 
@@ -110,14 +112,14 @@ verdict, and only SIGNOFF PASS is signed off. Rows not met yet, and parts not bu
 |---|---|---|---|
 | F1 | a 0 dBm cold start outruns a slow limiter | powerup `window_margin_mv` (upper side), clamp `vdd_peak_start` | met at 0 dBm (powerup at every corner); the +10 dBm cold-start peak is 1.946 V tt, 1.917 V ss, 1.873 V ff nominal and up to 2.014 V over the samples (clamp, extracted core), open |
 | F2 | the trim search decides on a stale power-good | trim `code` against `vth_untrimmed`; logic `failures` (the search around the model, codes 0 to 15, at the tester's clock and at three fitted comparator delays a period) | three clocks a bit; code against untrimmed threshold in 72 trim runs; logic bench failures 0 |
-| F3 | an inverted microcontroller enable loads the empty store | powerup `iload_before_ua`, `iload_on_ua` (NMOS low-side switch) | met: 0.003 uA before power-good, 17.7 uA after (tt, whole run of f8a2b05) |
+| F3 | an inverted microcontroller enable loads the empty store | powerup `iload_before_ua`, `iload_on_ua` (NMOS low-side switch) | met: 0.003 uA before power-good, 17.7 uA after (tt, whole run of 268805c) |
 | F4 | the first power-good uses fuses that power-good holds off | fuses tied from t = 0 in powerup, softstart, sens, clamp, iq | tied in every deck |
 | F5 | a loose settling check lets the store feed the load | sens `store_pct`, tests/test_steady_state.py (a settling store is refused) | met: store 0.7% of the load current or less in sens |
 | F6 | overstressed points set the PCE peak | pce reduction on rated points only; tests/test_pce_reduce.py | met by the reduction and its tests |
-| F7 | the microcontroller runs below 1.62 V in intermittent operation | powerup `window_margin_mv` (lower side) | met at every corner, worst 5.82 mV at ff (powerup, extracted core, whole run of f8a2b05) |
+| F7 | the microcontroller runs below 1.62 V in intermittent operation | powerup `window_margin_mv` (lower side) | met at every corner, worst 5.82 mV at ff (powerup, extracted core, whole run of 268805c) |
 | F8 | the loop bench cannot make the 2 kOhm case | loop bench Thevenin feeds and `ishunt_dc` | met: ishunt_dc within 0.1% at every corner |
 | F9 | bridge devices above their rating at +10 dBm | clamp `v_rf_max`, `v_ox_max`; pce `v_rf_max` | open: `v_rf_max` 3.10 V and `v_ox_max` 3.43 V at +10 dBm (clamp, tt, extracted core); 2.09 V at the PCE peak |
-| F10 | no total CI budget | `run_s` of every bench | every bench prints run_s; the whole CI took 60.9 minutes on 8 cores (commit f8a2b05), over the 30 minutes it aims at |
+| F10 | no total CI budget | `run_s` of every bench | every bench prints run_s; the whole CI took 58.8 minutes on 8 cores (commit 268805c), over the 30 minutes it aims at |
 | F11 | the string's capacitance in the limiter loop | loop `pm_deg` at every corner with the string's MIM divider | met: 60.9 to 78.3 deg at every corner (signoff sim) |
 | F12 | the bridge conducts through the match with no field | iq `i_bridge_ua` (row bridge_current); powerup part at -10 dBm | met: 0.217 uA at 1.8 V (tt), printed 0.152 uA at ss and 0.655 uA at ff (1.95 V); power-good rises in the -10 dBm part at every corner (powerup, extracted core) |
 | F13 | the limiter's lockout never releases | softstart `shunt_gate_max_*_v`, clamp | met: lockout releases at 1.29, 1.51, 1.11 V (tt, ss, ff) |
@@ -128,17 +130,17 @@ verdict, and only SIGNOFF PASS is signed off. Rows not met yet, and parts not bu
 | F18 | the PCE-range reduction gives 0 for a band the rating closes | tests of the reduction and the sweep on tests/cases/; pce `range_x`, `range_top` at tt | met: 3.80x, -10.29 to -4.48 dBm, closed by the rating (signoff sim pce, tt, extracted core); stretch 4.5x not met |
 | F19 | the bridge's oxides see 3.4 V at +10 dBm | clamp `v_ox_max` (row oxide_stress) | open, for the swing-limit work: 3.43 V tt, 3.39 V ss, 3.40 V ff |
 | F20 | two thresholds on one shunt gate leave the window over mismatch | clamp rows with 8 samples; loop `pm_deg` | open, for the swing-limit work |
-| F21 | the power-good falling edge has no budget at ff | trim `vdd_pg_fall` over corners, temperatures and samples (own row, >= 1.62 V) | met: 1.656 V worst (ss 85 C sample 4) over the 72 trimmed runs of the whole run of f8a2b05; on nominal parts 0.085 us at ff 85 C with 69.97 mV of hysteresis (signoff sim trim, schematic) |
-| F22 | CI far over 30 minutes | step records and seconds table in doc/corners.rst | open: the whole run of f8a2b05 took 60.9 minutes (85.0 before); powerup 680 to 900 s a run against about 1700 s, PCE 539 to 650 s; the clamp's 27 runs of 345 to 469 s remain |
+| F21 | the power-good falling edge has no budget at ff | trim `vdd_pg_fall` over corners, temperatures and samples (own row, >= 1.62 V) | met: 1.656 V worst (ss 85 C sample 4) over the 72 trimmed runs of the whole run of 268805c; on nominal parts 0.085 us at ff 85 C with 69.97 mV of hysteresis (signoff sim trim, schematic) |
+| F22 | CI far over 30 minutes | step records and seconds table in doc/corners.rst | open: the whole run of 268805c took 58.8 minutes (85.0 before); powerup 609 to 812 s a run against about 1700 s, PCE 562 to 623 s; the clamp's 27 runs of 335 to 484 s remain |
 | F23 | decks hidden in Python strings | benches/pce.spice, sens.spice, model_*.spice; the fillers' tests | met |
 | F24 | the trim bench fails under a path with capitals | `make trim CODE=auto` under /tmp/CapTest; CI from a clone under a capitalised path | met: code 8, 1.7547 V at tt |
 | F25 | sens prints no output where two secant steps do not settle | tests/test_sens_search.py; sens into 500 kOhm and 50 kOhm at tt | met: 1.8897 V (limiter holds), 1.2059 V (extracted core) |
 | F26 | the match's tolerance is not stated | `make match-tolerance`, `make model-sensitivity` and a sens run at each corner, outside CI | 1.0 V kept from -6.9 % to beyond +10 % of the port capacitance and 869 to beyond 940 MHz (tt); sensitivity -12.59 / -12.65 / -12.43 dBm (model, tt / ss / ff), 1.035 to 1.037 V from the transistors there |
-| F27 | single runs near signoff's 30-minute limit | seconds table in doc/corners.rst | slowest single run 910 s (softstart, ss, in the whole run of f8a2b05 beside other work), against 1703 s before |
+| F27 | single runs near signoff's 30-minute limit | seconds table in doc/corners.rst | slowest single run 854 s (softstart, in the whole run of 268805c beside other work), against 1703 s before |
 | F28 | the adaptive bias costs efficiency at low domain voltage | pce range and stretch rows at tt | open: stretch 4.5x not met (3.80x) |
 | R1 | shunt and power-good on during a slow start | softstart slow part from 0 V | met: at most 0.011 uA in the shunt and 0.091 V on power-good at every corner (signoff sim) |
 | R2 | fast attack too slow for +10 dBm | clamp `vout_max` with the cold-start peak | open: met nominal at every corner (1.946 V tt), up to 2.012 V (tt), 2.014 V (ss) and 1.974 V (ff) over the samples |
-| R3 | a lost field takes the domain below 1.62 V before power-good falls | powerup part with the field cut at code 4 | power-good falls at 1.632 V (tt), 1.633 V (ss), 1.626 V (ff) (powerup, whole run of f8a2b05) |
+| R3 | a lost field takes the domain below 1.62 V before power-good falls | powerup part with the field cut at code 4 | power-good falls at 1.632 V (tt), 1.633 V (ss), 1.626 V (ff) (powerup, whole run of 268805c) |
 | R4 | start-up benches pass without reaching 1.6 V or power-good edges | softstart and powerup print only with the rise and both edges | met: both benches printed no figure without the rise and the edges |
 
 The datasheet (doc/datasheet.rst) gives the pins, corners, operation, production trim and RF stress. The findings are kept with their failing cases in doc/design_review.rst, and design failures met on the way, with
