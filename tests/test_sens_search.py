@@ -183,7 +183,7 @@ def read_case(name):
 class Deck(unittest.TestCase):
     def test_known_fill(self):
         deck = fill_deck(read_case("sens_deck_known.spice"), {"pin": "-5.0", "rload": "500000.0"},
-                         ("/kit/header.spice", "/run/cells.spice"), [".ic v(rfp)=0"]).splitlines()
+                         ("/kit/header.spice", "/run/cells.spice"), extra=[".ic v(rfp)=0"]).splitlines()
         self.assertEqual(deck[:4], ["sens: a small deck to fill", ".include /kit/header.spice",
                                     ".include /run/cells.spice",
                                     ".include %s" % os.path.join(ROOT, "spice", "isarectifier.spice")])

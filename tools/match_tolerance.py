@@ -11,7 +11,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
-from sens_search import fill_deck, spice_number  # noqa: E402
+from deck import fill_deck  # noqa: E402
+from sens_search import spice_number  # noqa: E402
 
 PORT_DECK = os.path.join(ROOT, "benches", "port_cap.spice")
 CELLS = ("isar_store", "isar_sense", "isar_limiter", "isar_pgcomp")

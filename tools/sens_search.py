@@ -11,6 +11,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
+from deck import fill_deck  # noqa: E402
 from pce_sweep import (BRIDGE_NODES, OP_RETRIES, START_S, SimulationFailed, block, bridge_ratios,  # noqa: E402
                        false_nodes, op_hint, operating_point)
 from steady_state import PERIOD, SETTLED_SHARE, read_waveforms, settle_point, window_mean  # noqa: E402
@@ -48,39 +49,6 @@ COLUMNS = ("time", "v_rfp", "v_rfn", "i_rfp", "i_rfn", "v_dd", "i_load", "i_stor
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15}
-
-
-def fill_deck(template, params, includes, extra=()):
-    """The bench deck with its .param lines set from params, includes after the title and extra
-    lines ahead of .control.
-
-    The deck's own includes are written from the project's root and made absolute, because
-    ngspice reads them from the run folder. A parameter the deck has no .param line for fails.
-    """
-    lines = template.splitlines()
-    if not lines or not lines[0].strip() or lines[0].lstrip()[:1] in (".", "*", "+"):
-        raise ValueError("the deck has no title line")
-    values = dict(params)
-    filled = [lines[0]] + [".include %s" % path for path in includes]
-    placed = not extra
-    for line in lines[1:]:
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".include" and len(words) == 2 and not os.path.isabs(words[1]):
-            line = ".include %s" % os.path.join(ROOT, words[1])
-        elif keyword == ".param" and len(words) == 2 and "=" in words[1]:
-            name = words[1].split("=")[0]
-            if name in values:
-                line = ".param %s=%s" % (name, values.pop(name))
-        elif keyword == ".control" and not placed:
-            filled.extend(extra)
-            placed = True
-        filled.append(line)
-    if values:
-        raise ValueError("the deck has no .param line for %s" % ", ".join(sorted(values)))
-    if not placed:
-        raise ValueError("the deck has no .control section")
-    return "\n".join(filled) + "\n"
 
 
 class NoSettledState(RuntimeError):
@@ -278,7 +246,7 @@ class Bench:
         if blocks:
             extra.append(op_hint(self.reference, blocks, vstart))
         includes = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        return fill_deck(self.template, params, includes, extra)
+        return fill_deck(self.template, params, includes, extra=extra)
 
     def highest_start(self, vstart):
         """Highest voltage that the deck's .ic lines set."""
