@@ -59,10 +59,10 @@ planted faults of the macro were caught in the same run: the limiter's nulling r
 (limiter_pm -2.7 deg at ss), the trim search's wait count off by one (182 failures), and the port's series
 capacitors drawn 12 um square for 22 um (model output 0.865 to 0.897 V over the corners). In the run of f8a2b05 the
 last one stopped at ss, where the faulted macro found no settled window in three finals; the model bench now allows
-four. The layout fault of the core was caught by LVS in the
-core's own run. The PCE range is judged at tt; at ff the sweep gave 7.33x (-12.95 to -4.29 dBm) in a `signoff sim` run
-of commit db94a72, and at ss 2.87x in a run of 4e3439f. The whole run took 58.8 minutes against the 30 minutes it
-aims at, so that aim is still missed. The clamp's 27 cold starts (345 to 469 s each) dominate, and the swing-limit
+four. The layout fault of the core was caught by LVS in the core's own run. The PCE range is judged at tt; at ff the
+sweep gave 7.33x (-12.95 to -4.29 dBm) in a `signoff sim` run of commit db94a72, and at ss 2.87x in a run of
+4e3439f, both on the extracted core. The whole run took 58.8 minutes against the 30 minutes it
+aims at, so that aim is still missed. The clamp's 27 cold starts (335 to 484 s each) dominate, and the swing-limit
 work is to shorten them. The slowest single run was softstart (854 s, ss). The seconds of every bench are in
 doc/corners.rst. The crossings of the corners (doc/corners.rst) met every row of sens, loop and trim on the
 schematic of 36999bc.
@@ -128,16 +128,16 @@ verdict, and only SIGNOFF PASS is signed off. Rows not met yet, and parts not bu
 | F16 | the SENSE branch breaks the quiescent-current row | iq `idd_ua` | met: SENSE divider 0.11 uA of its 0.6 uA, iq 2.90 uA (signoff sim, tt) |
 | F17 | softstart reads a shunt that does not exist | softstart at tt | met: softstart reads xsh |
 | F18 | the PCE-range reduction gives 0 for a band the rating closes | tests of the reduction and the sweep on tests/cases/; pce `range_x`, `range_top` at tt | met: 3.80x, -10.29 to -4.48 dBm, closed by the rating (signoff sim pce, tt, extracted core); stretch 4.5x not met |
-| F19 | the bridge's oxides see 3.4 V at +10 dBm | clamp `v_ox_max` (row oxide_stress) | open, for the swing-limit work: 3.43 V tt, 3.39 V ss, 3.40 V ff |
+| F19 | the bridge's oxides see 3.4 V at +10 dBm | clamp `v_ox_max` (row oxide_stress) | open, for the swing-limit work: 3.43 V tt, 3.39 V ss, 3.40 V ff (clamp, extracted core, whole run of 268805c) |
 | F20 | two thresholds on one shunt gate leave the window over mismatch | clamp rows with 8 samples; loop `pm_deg` | open, for the swing-limit work |
 | F21 | the power-good falling edge has no budget at ff | trim `vdd_pg_fall` over corners, temperatures and samples (own row, >= 1.62 V) | met: 1.656 V worst (ss 85 C sample 4) over the 72 trimmed runs of the whole run of 268805c; on nominal parts 0.085 us at ff 85 C with 69.97 mV of hysteresis (signoff sim trim, schematic) |
 | F22 | CI far over 30 minutes | step records and seconds table in doc/corners.rst | open: the whole run of 268805c took 58.8 minutes (85.0 before); powerup 609 to 812 s a run against about 1700 s, PCE 562 to 623 s; the clamp's 27 runs of 335 to 484 s remain |
 | F23 | decks hidden in Python strings | benches/pce.spice, sens.spice, model_*.spice; the fillers' tests | met |
-| F24 | the trim bench fails under a path with capitals | `make trim CODE=auto` under /tmp/CapTest; CI from a clone under a capitalised path | met: code 8, 1.7547 V at tt |
-| F25 | sens prints no output where two secant steps do not settle | tests/test_sens_search.py; sens into 500 kOhm and 50 kOhm at tt | met: 1.8897 V (limiter holds), 1.2059 V (extracted core) |
-| F26 | the match's tolerance is not stated | `make match-tolerance`, `make model-sensitivity` and a sens run at each corner, outside CI | 1.0 V kept from -6.9 % to beyond +10 % of the port capacitance and 869 to beyond 940 MHz (tt); sensitivity -12.59 / -12.65 / -12.43 dBm (model, tt / ss / ff), 1.035 to 1.037 V from the transistors there |
+| F24 | the trim bench fails under a path with capitals | `make trim CODE=auto` under /tmp/CapTest; CI from a clone under a capitalised path | met: code 8, 1.7547 V at tt (trim, schematic) |
+| F25 | sens prints no output where two secant steps do not settle | tests/test_sens_search.py; sens into 500 kOhm and 50 kOhm at tt | met: 1.8897 V (limiter holds), 1.2059 V (signoff sim of sens, extracted core) |
+| F26 | the match's tolerance is not stated | `make match-tolerance`, `make model-sensitivity` and a sens run at each corner, outside CI | 1.0 V kept from -6.9 % to beyond +10 % of the port capacitance and 869 to beyond 940 MHz (sens at tt, extracted core, make match-tolerance of 1ed9a10); sensitivity -12.59 / -12.65 / -12.43 dBm (model, tt / ss / ff), 1.035 to 1.037 V from the transistors there (signoff sim of sens, extracted core) |
 | F27 | single runs near signoff's 30-minute limit | seconds table in doc/corners.rst | slowest single run 854 s (softstart, in the whole run of 268805c beside other work), against 1703 s before |
-| F28 | the adaptive bias costs efficiency at low domain voltage | pce range and stretch rows at tt | open: stretch 4.5x not met (3.80x) |
+| F28 | the adaptive bias costs efficiency at low domain voltage | pce range and stretch rows at tt | open: stretch 4.5x not met (3.80x at tt, pce, extracted core, whole run of 268805c) |
 | R1 | shunt and power-good on during a slow start | softstart slow part from 0 V | met: at most 0.011 uA in the shunt and 0.091 V on power-good at every corner (signoff sim) |
 | R2 | fast attack too slow for +10 dBm | clamp `vout_max` with the cold-start peak | open: met nominal at every corner (1.946 V tt), up to 2.012 V (tt), 2.014 V (ss) and 1.974 V (ff) over the samples |
 | R3 | a lost field takes the domain below 1.62 V before power-good falls | powerup part with the field cut at code 4 | power-good falls at 1.632 V (tt), 1.633 V (ss), 1.626 V (ff) (powerup, whole run of 268805c) |
