@@ -114,18 +114,18 @@ verdict, and only SIGNOFF PASS is signed off. Rows not met yet, and parts not bu
 | F2 | the trim search decides on a stale power-good | trim `code` against `vth_untrimmed`; logic `failures` (the search around the model, codes 0 to 15, at the tester's clock and at three fitted comparator delays a period) | three clocks a bit; code against untrimmed threshold in 72 trim runs; logic bench failures 0 |
 | F3 | an inverted microcontroller enable loads the empty store | powerup `iload_before_ua`, `iload_on_ua` (NMOS low-side switch) | met: 0.003 uA before power-good, 17.7 uA after (tt, whole run of 268805c) |
 | F4 | the first power-good uses fuses that power-good holds off | fuses tied from t = 0 in powerup, softstart, sens, clamp, iq | tied in every deck |
-| F5 | a loose settling check lets the store feed the load | sens `store_pct`, tests/test_steady_state.py (a settling store is refused) | met: store 0.7% of the load current or less in sens |
+| F5 | a loose settling check lets the store feed the load | sens `store_pct`, tests/test_steady_state.py (a settling store is refused) | met: store 0.7% of the load current or less in sens (extracted core, whole run of 268805c) |
 | F6 | overstressed points set the PCE peak | pce reduction on rated points only; tests/test_pce_reduce.py | met by the reduction and its tests |
 | F7 | the microcontroller runs below 1.62 V in intermittent operation | powerup `window_margin_mv` (lower side) | met at every corner, worst 5.82 mV at ff (powerup, extracted core, whole run of 268805c) |
-| F8 | the loop bench cannot make the 2 kOhm case | loop bench Thevenin feeds and `ishunt_dc` | met: ishunt_dc within 0.1% at every corner |
+| F8 | the loop bench cannot make the 2 kOhm case | loop bench Thevenin feeds and `ishunt_dc` | met: ishunt_dc within 0.1% at every corner (loop, schematic, whole run of 268805c) |
 | F9 | bridge devices above their rating at +10 dBm | clamp `v_rf_max`, `v_ox_max`; pce `v_rf_max` | open: `v_rf_max` 3.10 V and `v_ox_max` 3.43 V at +10 dBm (clamp, tt, extracted core); 2.09 V at the PCE peak |
 | F10 | no total CI budget | `run_s` of every bench | every bench prints run_s; the whole CI took 58.8 minutes on 8 cores (commit 268805c), over the 30 minutes it aims at |
-| F11 | the string's capacitance in the limiter loop | loop `pm_deg` at every corner with the string's MIM divider | met: 60.9 to 78.3 deg at every corner (signoff sim) |
+| F11 | the string's capacitance in the limiter loop | loop `pm_deg` at every corner with the string's MIM divider | met: 60.9 to 78.3 deg at every corner (loop, schematic, whole run of 268805c) |
 | F12 | the bridge conducts through the match with no field | iq `i_bridge_ua` (row bridge_current); powerup part at -10 dBm | met: 0.217 uA at 1.8 V (tt), printed 0.152 uA at ss and 0.655 uA at ff (1.95 V); power-good rises in the -10 dBm part at every corner (powerup, extracted core) |
 | F13 | the limiter's lockout never releases | softstart `shunt_gate_max_*_v`, clamp | met: lockout releases at 1.29, 1.51, 1.11 V (tt, ss, ff) |
 | F14 | bridge oxides overstressed at +10 dBm | clamp `v_ox_max` on every terminal pair of the core's devices (row oxide_stress) | open: 3.43 V tt, 3.39 V ss, 3.40 V ff against 2.1 V, three attempts recorded |
 | F15 | an invalid ss model bin stops every ss run | the ss runs of every bench; an operating point of every geometry at ss, tt, ff | met: every bench ran at ss |
-| F16 | the SENSE branch breaks the quiescent-current row | iq `idd_ua` | met: SENSE divider 0.11 uA of its 0.6 uA, iq 2.90 uA (signoff sim, tt) |
+| F16 | the SENSE branch breaks the quiescent-current row | iq `idd_ua` | met: SENSE divider 0.11 uA of its 0.6 uA, iq 2.90 uA (iq at tt, extracted core, whole run of 268805c) |
 | F17 | softstart reads a shunt that does not exist | softstart at tt | met: softstart reads xsh |
 | F18 | the PCE-range reduction gives 0 for a band the rating closes | tests of the reduction and the sweep on tests/cases/; pce `range_x`, `range_top` at tt | met: 3.80x, -10.29 to -4.48 dBm, closed by the rating (signoff sim pce, tt, extracted core); stretch 4.5x not met |
 | F19 | the bridge's oxides see 3.4 V at +10 dBm | clamp `v_ox_max` (row oxide_stress) | open, for the swing-limit work: 3.43 V tt, 3.39 V ss, 3.40 V ff (clamp, extracted core, whole run of 268805c) |
@@ -138,8 +138,8 @@ verdict, and only SIGNOFF PASS is signed off. Rows not met yet, and parts not bu
 | F26 | the match's tolerance is not stated | `make match-tolerance`, `make model-sensitivity` and a sens run at each corner, outside CI | 1.0 V kept from -6.9 % to beyond +10 % of the port capacitance and 869 to beyond 940 MHz (sens at tt, extracted core, make match-tolerance of 1ed9a10); sensitivity -12.59 / -12.65 / -12.43 dBm (model, tt / ss / ff), 1.035 to 1.037 V from the transistors there (signoff sim of sens, extracted core) |
 | F27 | single runs near signoff's 30-minute limit | seconds table in doc/corners.rst | slowest single run 854 s (softstart, in the whole run of 268805c beside other work), against 1703 s before |
 | F28 | the adaptive bias costs efficiency at low domain voltage | pce range and stretch rows at tt | open: stretch 4.5x not met (3.80x at tt, pce, extracted core, whole run of 268805c) |
-| R1 | shunt and power-good on during a slow start | softstart slow part from 0 V | met: at most 0.011 uA in the shunt and 0.091 V on power-good at every corner (signoff sim) |
-| R2 | fast attack too slow for +10 dBm | clamp `vout_max` with the cold-start peak | open: met nominal at every corner (1.946 V tt), up to 2.012 V (tt), 2.014 V (ss) and 1.974 V (ff) over the samples |
+| R1 | shunt and power-good on during a slow start | softstart slow part from 0 V | met: at most 0.011 uA in the shunt and 0.091 V on power-good at every corner (softstart, extracted core, whole run of 268805c) |
+| R2 | fast attack too slow for +10 dBm | clamp `vout_max` with the cold-start peak | open: met nominal at every corner (1.946 V tt), up to 2.011 V (tt), 2.014 V (ss) and 1.974 V (ff) over the samples (clamp, extracted core, whole run of 268805c) |
 | R3 | a lost field takes the domain below 1.62 V before power-good falls | powerup part with the field cut at code 4 | power-good falls at 1.632 V (tt), 1.633 V (ss), 1.626 V (ff) (powerup, whole run of 268805c) |
 | R4 | start-up benches pass without reaching 1.6 V or power-good edges | softstart and powerup print only with the rise and both edges | met: both benches printed no figure without the rise and the edges |
 
