@@ -17,8 +17,8 @@ sys.path.insert(0, HERE)
 
 from deck import fill_deck  # noqa: E402
 from pce_reduce import RATING_V  # noqa: E402
-from pce_sweep import (BRIDGE_NODES, OP_RETRIES, SimulationFailed, block, bridge_ratios,  # noqa: E402
-                       false_nodes, op_hint, operating_point)
+from pce_sweep import (BRIDGE_NODES, SimulationFailed, bridge_ratios, op_hint,  # noqa: E402
+                       sound_run)
 from steady_state import (PERIOD, NotSettled, measure, read_waveforms, settle_point,  # noqa: E402
                           store_state, window_mean)
 
@@ -494,31 +494,15 @@ def macro_run(folder, name, vstart, cycles, ratios=None, sound=None, blocks=()):
     highest = max([vstart] + [ratios[node] * vstart for node in BRIDGE_NODES]) if ratios else vstart
     params = {"pin": PIN_DBM, "rload": LOAD_OHM, "vstart": "%.6f" % vstart, "stop": stop,
               "start": stop - cycles * PERIOD - 50e-12}
-    blocks = set(blocks)
-    for _ in range(OP_RETRIES + 1):
+
+    def attempt(held):
         with _sound_lock:
-            hint = [op_hint(sound, blocks, vstart)] if blocks and sound else []
+            hint = [op_hint(sound, held, vstart)] if held and sound else []
         waves = simulate(folder, name, "model_macro.spice", params, extra=bridge + hint)
-        nodes = operating_point(os.path.join(folder, name, "ngspice.log"))
-        wrong = false_nodes(nodes, highest)
-        if not wrong:
-            with _sound_lock:
-                if not sound:
-                    sound.update({node: volts / nodes["vdd"] for node, volts in nodes.items()})
-            break
-        os.remove(waves)
-        worst = max(wrong, key=lambda node: abs(nodes[node]))
-        print("%s from %.4f V: false operating point, %d nodes out of range (%s at %.4g V)"
-              % (name, vstart, len(wrong), worst, nodes[worst]), flush=True)
-        blocks |= {block(node) for node in wrong}
-        with _sound_lock:
-            known = bool(sound)
-        if not known:
-            raise FalseStart("%s starts from a false operating point (%s at %.4g V) and no sound start "
-                             "is known yet" % (name, worst, nodes[worst]), blocks)
-    else:
-        raise SimulationFailed("%s still starts from a false operating point after %d runs (%s at %.4g V)"
-                               % (name, OP_RETRIES + 1, worst, nodes[worst]))
+        return waves, os.path.join(folder, name, "ngspice.log")
+
+    waves = sound_run(attempt, name, "%s from %.4f V" % (name, vstart), highest, sound, _sound_lock, blocks,
+                      FalseStart)
     try:
         return read_waveforms(waves)
     finally:

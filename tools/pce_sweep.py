@@ -139,13 +139,47 @@ def op_hint(reference, blocks, vstart):
     return ".ic " + " ".join("v(%s)=%.6f" % (name, reference[name] * vstart) for name in chosen)
 
 
+def sound_run(attempt, name, label, highest, reference, lock=None, blocks=(), unknown=None):
+    """Waveform file of the first run of a deck whose start holds every node in range.
+
+    attempt(blocks) writes and runs the deck with every node of those blocks held at its share
+    of the domain in reference, and returns the paths of its waveforms and its log. The first
+    sound start fills reference. A start with a node out of range is refused, its waveforms
+    removed, and made again with the blocks of those nodes held, at most OP_RETRIES times.
+    Without a sound start yet, unknown(message, blocks) gives the error raised.
+    """
+    lock = lock or threading.Lock()
+    blocks = set(blocks)
+    for _ in range(OP_RETRIES + 1):
+        waves, log_path = attempt(blocks)
+        nodes = operating_point(log_path)
+        wrong = false_nodes(nodes, highest)
+        if not wrong:
+            with lock:
+                if not reference:
+                    reference.update({node: volts / nodes["vdd"] for node, volts in nodes.items()})
+            return waves
+        os.remove(waves)
+        worst = max(wrong, key=lambda node: abs(nodes[node]))
+        print("%s: false operating point, %d nodes out of range (%s at %.4g V)"
+              % (label, len(wrong), worst, nodes[worst]), flush=True)
+        blocks |= {block(node) for node in wrong}
+        with lock:
+            known = bool(reference)
+        if not known:
+            message = ("%s starts from a false operating point (%s at %.4g V) and no sound start is known yet"
+                       % (name, worst, nodes[worst]))
+            raise (unknown or (lambda text, held: SimulationFailed(text)))(message, blocks)
+    raise SimulationFailed("%s still starts from a false operating point after %d runs (%s at %.4g V)"
+                           % (name, OP_RETRIES + 1, worst, nodes[worst]))
+
+
 def simulate(folder, name, pin, vstart, cycles, ratios=None):
     """One transient from the store at vstart; returns its waveforms over the last cycles.
 
     ratios gives the bridge nodes' start as a share of the store voltage. Without it they start
     from the operating point without rf, from where the pumped gates take about 1 us to settle
     at low power, since only their 8.7 Mohm resistors move them while the clamps are off.
-    A start with a node out of range is refused and made again (see OP_RETRIES).
     """
     deck = os.path.join(folder, name + ".sp")
     waves = os.path.join(folder, name + ".tsv")
@@ -160,9 +194,10 @@ def simulate(folder, name, pin, vstart, cycles, ratios=None):
               "tstart": "%.9g" % (START_S - 50e-12), "tstop": "%.9g" % (START_S + cycles * PERIOD)}
     with open(DECK) as handle:
         template = handle.read()
-    blocks = set()
-    for _ in range(OP_RETRIES + 1):
-        hint = op_hint(_reference, blocks, vstart) if blocks else ""
+
+    def attempt(blocks):
+        with _reference_lock:
+            hint = op_hint(_reference, blocks, vstart) if blocks else ""
         places = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
                   "root": ROOT, "bridge_ic": bridge_ic, "op_hint": hint, "waves": waves}
         with open(deck, "w") as handle:
@@ -173,24 +208,9 @@ def simulate(folder, name, pin, vstart, cycles, ratios=None):
         if result.returncode != 0 or not os.path.exists(waves):
             raise SimulationFailed("ngspice failed on %s (exit %d), see %s.log"
                                    % (deck, result.returncode, name))
-        nodes = operating_point(log_path)
-        wrong = false_nodes(nodes, highest)
-        if not wrong:
-            with _reference_lock:
-                if not _reference:
-                    _reference.update({node: volts / nodes["vdd"] for node, volts in nodes.items()})
-            break
-        os.remove(waves)
-        worst = max(wrong, key=lambda node: abs(nodes[node]))
-        print("  %g dBm %s: false operating point, %d nodes out of range (%s at %.4g V)"
-              % (pin, name, len(wrong), worst, nodes[worst]), flush=True)
-        if not _reference:
-            raise SimulationFailed("%s starts from a false operating point (%s at %.4g V) and no "
-                                   "sound start is known yet" % (name, worst, nodes[worst]))
-        blocks |= {block(node) for node in wrong}
-    else:
-        raise SimulationFailed("%s still starts from a false operating point after %d runs "
-                               "(%s at %.4g V)" % (name, OP_RETRIES + 1, worst, nodes[worst]))
+        return waves, log_path
+
+    sound_run(attempt, name, "  %g dBm %s" % (pin, name), highest, _reference, _reference_lock)
     try:
         return read_waveforms(waves)
     finally:

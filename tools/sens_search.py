@@ -12,8 +12,8 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
 from deck import fill_deck  # noqa: E402
-from pce_sweep import (BRIDGE_NODES, OP_RETRIES, START_S, SimulationFailed, block, bridge_ratios,  # noqa: E402
-                       false_nodes, op_hint, operating_point)
+from pce_sweep import (BRIDGE_NODES, START_S, SimulationFailed, bridge_ratios, op_hint,  # noqa: E402
+                       sound_run)
 from steady_state import PERIOD, SETTLED_SHARE, read_waveforms, settle_point, window_mean  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "sens.spice")
@@ -266,9 +266,8 @@ class Bench:
         deck = os.path.join(self.folder, name + ".sp")
         log_path = os.path.join(self.folder, name + ".log")
         waves = os.path.join(self.folder, WAVES)
-        highest = self.highest_start(vstart)
-        blocks = set()
-        for _ in range(OP_RETRIES + 1):
+
+        def attempt(blocks):
             with open(deck, "w") as handle:
                 handle.write(self.deck(vstart, cycles, blocks))
             if os.path.exists(waves):
@@ -279,23 +278,9 @@ class Bench:
             if result.returncode != 0 or not os.path.exists(waves):
                 raise SimulationFailed("ngspice failed on %s (exit %d), see %s.log"
                                        % (deck, result.returncode, name))
-            nodes = operating_point(log_path)
-            wrong = false_nodes(nodes, highest)
-            if not wrong:
-                if not self.reference:
-                    self.reference = {node: volts / nodes["vdd"] for node, volts in nodes.items()}
-                break
-            os.remove(waves)
-            worst = max(wrong, key=lambda node: abs(nodes[node]))
-            print("  %s from %.4f V: false operating point, %d nodes out of range (%s at %.4g V)"
-                  % (name, vstart, len(wrong), worst, nodes[worst]), flush=True)
-            if not self.reference:
-                raise SimulationFailed("%s starts from a false operating point (%s at %.4g V) and no "
-                                       "sound start is known yet" % (name, worst, nodes[worst]))
-            blocks |= {block(node) for node in wrong}
-        else:
-            raise SimulationFailed("%s still starts from a false operating point after %d runs "
-                                   "(%s at %.4g V)" % (name, OP_RETRIES + 1, worst, nodes[worst]))
+            return waves, log_path
+
+        sound_run(attempt, name, "  %s from %.4f V" % (name, vstart), self.highest_start(vstart), self.reference)
         try:
             return read_waveforms(waves, COLUMNS)
         finally:
