@@ -829,6 +829,518 @@ The next cut needs a detector with a steeper transfer and a reference of its own
 match retuned on the extracted core, and a gate bound that does not load the pumped gates at -10 dBm. The bridge
 NMOS pair needs a thick oxide that does not conduct at zero gate-source voltage.
 
+Swing limit, second cut, thin-oxide bridge (F19)
+------------------------------------------------
+
+The second cut keeps the thin-oxide bridge and bounds the gate drive of every bridge device. Each bridge NMOS gate
+is pumped from the opposite node through 35 fF, with 8.7 MOhm to that node for its dc level, so the gate takes
+about 0.85 of the node's swing about the node's mean instead of the whole swing. A detector takes the crest of
+either node through an lvt diode, and a threshold of two lvt drops drives, through a gain stage, the gate G of one
+NMOS shunt from each bridge node to ground. Each shunt then sees a node and never the differential swing. G is
+charged from the domain and held on a capacitor with 0.5 MOhm to ground, and the same G switches a pump share
+onto each PMOS gate. It was run on a scratch copy of the core's schematic only. The core's netlist, its layout and
+every signoff row still hold the bridge without the limit.
+
+Every figure below comes from a scratch plain-ngspice run of the schematic core with 42 fF added from each bridge
+node to ground, at tt unless named, with the benches of the first cut. The +10 dBm runs are the clamp deck (whole
+macro, cold start, 3.5 us, no load). There v_ox_max is the largest voltage across any terminal pair of any 1.8 V
+device of the core over the whole run, and the window is the final 1.2 us. The -10 dBm runs are the core-alone
+deck into 100 kOhm with the store started at 1.45 V (1.50 V where named), judged by the store's drift over the
+last 1 us. The match's shunt capacitor is the board's 80 fF unless named. Runs are folders under ``build/`` named
+after the attempt, bench, store start, match capacitor and corner.
+
+The bridge without the limit, in the same decks, gives the reference of the first cut (``run_base_clamp_tt``,
+``run_base_core1.45_tt``, ``run_base_core1.5_tt``): v_ox_max 4.09 V on MP2 at +10 dBm, and a drift of +1.4 and
+-4.2 mV/us from 1.45 and 1.50 V at -10 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - +10 dBm v_ox_max (V), device and pair
+     - BP-BN peak (V), whole run / window
+     - -10 dBm drift (mV/us)
+     - Runs
+   * - b1
+     - pumped NMOS gates, 55 fF on the detector, 20 um shunts, gain stage and G powered from the detector,
+       55 fF pump share
+     - 3.34, MP1 gate to drain, in the window
+     - 2.96 / 2.96
+     - -8.1, -14.9 from 1.50 V; -21.6, -65.8, -45.5 at 72, 64 and 88 fF
+     - ``run_b1w_clamp_cm80f_tt``, ``run_b1_core*``
+   * - b2
+     - b1 without the pump share
+     - 3.39, MP1 gate to drain
+     - 2.95 / 2.95
+     - not run
+     - ``run_b2_clamp_cm80f_tt``
+   * - b3
+     - b1 with G driven by an inverter on the domain, 55 fF on G
+     - 2.88, MP2 gate to drain
+     - 2.71 / 2.71
+     - -8.4
+     - ``run_b3_*``
+   * - b3x
+     - b3 with the NMOS gates on the opposite nodes as before
+     - not run
+     - not run
+     - -12.6
+     - ``run_b3x_core1.45_cm80f_tt``
+   * - b4
+     - b3 with 10 um shunts
+     - 2.83, MP1 gate to drain
+     - 2.68 / 2.68
+     - -0.6
+     - ``run_b4_*``
+   * - b5
+     - 9 fF on the detector, G from a PMOS into 0.5 MOhm and 110 fF, 20 um shunts
+     - 2.57, MN1 gate to drain, 0.29 us; 2.54 in the window (MP2)
+     - 2.54 / 2.33
+     - not run
+     - ``run_b5_clamp_cm80f_tt``
+   * - b6
+     - b5 with 10 um shunts
+     - 2.57, MN1 gate to drain, 0.29 us; 2.37 in the window
+     - 2.55 / 2.36
+     - -0.8
+     - ``run_b6_*``
+   * - b7
+     - b6 with an lvt threshold diode, G charged by a 1/4 um PMOS onto 1 pF
+     - 3.49, MP2 gate to drain, 0.48 us; 2.21 in the window
+     - 3.15 / 2.18
+     - -1.4
+     - ``run_b7_*``
+   * - b8
+     - b7 with a 1/2 um PMOS onto 0.5 pF
+     - 3.02, MP1 gate to drain, 0.40 us; 2.17 in the window
+     - 2.87 / 2.19
+     - not run
+     - ``run_b8_clamp_cm80f_tt``
+   * - b9
+     - b8 with 5 um shunts and a 1/1 um PMOS
+     - 2.83, MP2 gate to drain, 0.36 us; 2.04 in the window (MN1)
+     - 2.76 / 2.15
+     - not run
+     - ``run_b9_clamp_cm80f_tt``
+   * - b10
+     - b9 with a 1/0.5 um PMOS
+     - 2.68, MN2 gate to drain, 0.33 us; 2.03 in the window (MN1)
+     - 2.65 / 2.13
+     - -1.7, -7.9 from 1.50 V
+     - ``run_b10_*``
+   * - b11
+     - b10 with a 20 fF pump share
+     - 2.68, MN2 gate to drain, 0.33 us; 2.21 in the window (MP1)
+     - 2.65 / 2.13
+     - not run
+     - ``run_b11_clamp_cm80f_tt``
+   * - b12
+     - b10 with 0.2 pF on G
+     - 2.61, MN1 gate to drain, 0.31 us; 2.12 in the window (MN1)
+     - 2.58 / 2.18
+     - not run
+     - ``run_b12_clamp_cm80f_tt``
+   * - b13
+     - b12 with a 20 fF pump share
+     - 2.61, MN2 gate to drain, 0.31 us; 2.22 in the window (MP1)
+     - 2.58 / 2.19
+     - not run
+     - ``run_b13_clamp_cm80f_tt``
+   * - b14
+     - b10 with a 2/0.5 um PMOS
+     - 2.64, MN1 gate to drain, 0.31 us; 2.06 in the window (MN1)
+     - 2.61 / 2.14
+     - not run
+     - ``run_b14_clamp_cm80f_tt``
+   * - b15
+     - b10 with 20 fF on the detector and 0.7 MOhm in its threshold leg
+     - 2.68, MN2 gate to drain, 0.33 us; 2.06 in the window (MN2)
+     - 2.65 / 2.16
+     - not run
+     - ``run_b15_clamp_cm80f_tt``
+   * - b16
+     - b14 with the detector of b15
+     - 2.64, MN1 gate to drain, 0.31 us; 2.09 in the window (MN1)
+     - 2.61 / 2.16
+     - not run
+     - ``run_b16_clamp_cm80f_tt``
+
+No attempt meets 2.1 V over the whole cold start, and none brings power-good up within the run.
+
+In b1 and b2 the gain stage and G were powered from the detector. The detector rippled between 0.9 and 1.6 V on
+every cycle, most likely loaded through G and the shunts' gate capacitance, so G stayed near 1 V and the crests
+still reached 2.7 V. With G powered from the domain (b3 to b6) the limit acted, but in bursts. The shunt collapsed
+the swing to under 0.2 V, the detector decayed, G fell, and the swing came back for a few cycles at full size, with
+a period of 40 to 60 ns. Those crests set the stress, and the domain stayed between 1.35 and 1.53 V. A slow G (b7,
+b8) ended the bursts and held the highest crest near 2.05 V in the window, where the worst pair fell to 2.17 to 2.21
+V. Narrower shunts (b9, b10) made the loop gentler, so the window stayed at or below 2.04 V on every device (b10:
+MN1 gate to drain 2.03 V, detector diodes and shunts 1.97 V, MP1 1.85 V).
+
+The slow G loses the cold start. The domain rises at about 4 V/us, and each node rides about 1 V above it, so the
+crest passes 2.1 V near 0.27 us with the domain at 1.15 V. G needs another 50 to 100 ns to reach the shunt's
+threshold, and meanwhile the crest reaches 2.3 to 2.8 V. A faster G (b12, b14) gained only 0.04 to 0.07 V there and
+raised the window by 0.03 to 0.09 V. A smoother detector (b15, b16) changed neither by more than 0.03 V.
+
+The domain stays low while the limit holds the crests. The loop regulates the detector, and the crests still vary
+from cycle to cycle. Over the window of b10 the crest of BP was 1.30 V in the lowest tenth of the cycles, 1.68 V in
+the median and 1.94 V in the highest tenth (1.97 V at most). The median crest lies only 0.16 V above the domain,
+the bridge's onset at no current, so the bridge charges the store only on the higher crests. The domain of b10 was
+1.51 to 1.52 V at the end of the run and still rising by about 15 mV/us. The MCU's 19 uA and the 1.62-1.95 V
+window were not shown by any run. A smaller pump share (b11, b13) did not lift the domain and raised MP1's gate
+above its drain, so the share is not what holds the domain down.
+
+At -10 dBm the shunts cost most. With 20 um shunts the store fell 9.5 to 9.8 mV/us faster than the reference
+(b1, b3), and no match capacitor between 64 and 88 fF recovered it. With 10 um shunts the cost was 2.0 to 2.2 mV/us
+(b4, b6). b10, with 5 um shunts, the lvt threshold leg and the slow G, cost 3.1 and 3.7 mV/us from 1.45 and 1.50
+V. Read linearly between its two runs, b10 settles near 1.44 V against 1.46 V for the reference, far above the
+1.0 V row. The match's shunt capacitor stays at the board's 80 fF, since 64 to 88 fF on b1 gave nothing better,
+and b10 adds less than b1. The pumped NMOS gates help at -10 dBm: the same core with the gates on the opposite
+nodes fell 4 mV/us faster (b3x).
+
+The threshold is set by device thresholds alone and moves with the corner. At dc, a leg of one lvt diode, one
+thin-oxide diode and a thin-oxide gain device turned G on at a node of 2.05 to 2.10 V at tt, 2.30 to 2.35 V at
+ss and 1.80 to 1.85 V at ff (``dcdet``). b10 at the
+corners (clamp deck) shows the same spread:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - v_ox_max (V), device and pair
+     - Worst pair in the window (V)
+     - BP-BN peak (V), whole run / window
+     - Domain in the window (V)
+     - Run
+   * - ss
+     - 2.80, MN1 gate to drain, 0.42 us
+     - 2.32 (MN1)
+     - 2.74 / 2.38
+     - 1.724 to 1.751, power-good rose within the window
+     - ``run_b10_clamp_cm80f_ss``
+   * - tt
+     - 2.68, MN2 gate to drain, 0.33 us
+     - 2.03 (MN1)
+     - 2.65 / 2.13
+     - 1.507 to 1.523, power-good low
+     - ``run_b10_clamp_cm80f_tt``
+   * - ff
+     - 2.56, MP2 gate to drain, 0.25 us
+     - 1.75 (MN1)
+     - 2.55 / 1.89
+     - 1.329 to 1.335, power-good low
+     - ``run_b10_clamp_cm80f_ff``
+
+At ss the limit sits too high for the oxides even in the window, and at ff it holds the domain far below the
+window. No corner meets 2.1 V on every 1.8 V device.
+
+At -10 dBm (core deck from 1.45 V) b10 drifted by +0.4 mV/us at ss and -11.8 mV/us at ff, against +2.5 and -2.1
+mV/us for the bridge without the limit in the same deck (``run_b10_core1.45_cm80f_ss``, ``_ff`` and
+``run_base_core1.45_cm80f_ss``, ``_ff``). At ff the limit already acts at -10 dBm, with G at 0.50 V on average.
+
+The next cut needs a threshold that does not move with the corner (the reference voltage is not a port of the
+core), a G that is fast while the crest is far above the threshold and slow near it, and a loop that holds every
+crest near the limit, so that the bridge delivers the MCU's current with the domain inside its window.
+
+Swing limit, second cut, native NMOS pair (F19)
+-----------------------------------------------
+
+The second cut moves the bridge NMOS pair to the kit's native thick-oxide device (nfet_03v3_nvt, three 4/0.5 um
+units a side), whose 11.6 nm oxide is rated for 3.3 V. A native device conducts at zero gate voltage, so its gate
+is not tied to the opposite node as the thin pair's was. Each gate is coupled from the opposite node through about
+200 fF and returned through 1 MOhm to a bias VNB, and so it sits below ground in its off half. A small pump off the
+bridge nodes (4 by 4 um capacitors, lvt diodes of 1/1 um, 1 MOhm returns) holds VNB near -0.3 V, and 4 MOhm to
+ground starts it at ground. The swing limit keeps the first cut's detector and gain stages, and drives thick-oxide
+shunts (nfet_g5v0d10v5) from each bridge node to ground in place of the thin shunt across BP-BN. Each shunt then
+sees one node, not the differential, and its 5 V oxide takes the full gate. It was run on a scratch copy of the
+core's schematic only, so the core's netlist, its layout and every signoff row still hold the former bridge. With s3 the scratch deck's match gives its best -10 dBm output of the shunt
+capacitors tried (60, 63 and 66 fF) at 63 fF, against the board's 80 fF, and the board is not changed. No design met every figure.
+
+Every figure comes from a scratch plain-ngspice run of the schematic core with 42 fF added from each bridge node
+to ground, with the decks of the first cut. The +10 dBm runs are the clamp deck (whole macro, cold start, 3.5 us,
+no load). The -10 dBm runs are the core deck (core alone into 100 kOhm, store started at 1.45 V, drift over the
+last 1 us). The clamp bench's own stress list still takes the thin pair's gate at the opposite node, so the stress
+figures below come from a scratch list of every terminal pair of every device in the core, with thin-oxide devices
+against 2.1 V and thick-oxide devices against 3.3 V. Runs are folders under ``build/`` named after the attempt,
+bench, store start, shunt capacitor of the match (cmatch, 80 fF on the board) and corner. A run marked ``ic``
+starts VNB at -0.3 V: from the deck's operating point the swing takes about 1.5 us to build at -10 dBm with the
+store at 1.45 V (``run_p5_core1.45_cm70f_tt``), so the 3 us deck would judge the start rather than the settled
+output. The start of the macro at -10 dBm from an empty store was not run.
+
+The bridge without the limit gives the reference in the same decks. At -10 dBm it gives 1.453 V rising by
+1.4 mV/us at tt (BP-BN peak 1.80 V), 1.457 V and +2.5 mV/us at ss, 1.442 V and -2.1 mV/us at ff
+(``run_base_core1.45_cm80f_*``). Its +10 dBm figure, 4.09 V on MP2, is the first cut's and was not run again.
+
+The pair alone
+~~~~~~~~~~~~~~
+
+These attempts have no swing limit and are judged at -10 dBm, tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - cmatch (fF)
+     - Output (V) and drift (mV/us)
+     - BP-BN peak (V)
+     - Run
+   * - n1
+     - three native units a side, 10 by 10 um coupling, gates returned to ground
+     - 45, 60, 70, 75, 80
+     - 1.257 -68.3, 1.284 -57.3, 1.394 -1.4, 1.329 -22.6, 1.269 -62.3
+     - 0.78, 1.66, 1.74, 1.65, 1.43
+     - ``run_n1_core1.45_cm*_tt``
+   * - n2
+     - n1 with two units and 8 by 8 um
+     - 65
+     - 1.272 -64.8
+     - 1.51
+     - ``run_n2_core1.45_cm65f_tt``
+   * - n3
+     - n1 with four units and 12 by 12 um
+     - 80
+     - 1.257 -66.8
+     - 1.02
+     - ``run_n3_core1.45_cm80f_tt``
+   * - dn0.3
+     - n1 returned to an ideal -0.3 V source
+     - 60, 70, 75
+     - 1.270 -66.2, 1.395 -18.2, 1.483 +11.3
+     - 1.31, 1.76, 1.84
+     - ``run_dn0.3_core1.45_cm*_tt``
+   * - dn0.5
+     - n1 returned to an ideal -0.5 V source
+     - 60
+     - 1.273 -66.5
+     - 1.22
+     - ``run_dn0.5_core1.45_cm60f_tt``
+   * - p1
+     - pump with lvt diode clamps on the pump nodes and 72 fF on VNB
+     - 70, 75, 80
+     - 1.251 -67.7, 1.249 -70.7, 1.247 -71.5 (VNB +0.09 to +0.14 V)
+     - 1.51, 0.66, 0.59
+     - ``run_p1_core1.45_cm*_tt``
+   * - p2
+     - p1 with 1 MOhm returns in place of the clamps
+     - 70, 75, 80
+     - 1.254 -59.5, 1.250 -69.6, 1.247 -71.1 (VNB +0.11 to +0.14 V)
+     - 1.55, 0.82, 0.61
+     - ``run_p2_core1.45_cm*_tt``
+   * - p3
+     - p2 with 4 MOhm from VNB to ground
+     - 70, 75, 80
+     - 1.323 +12.1, 1.267 -42.3, 1.256 -66.5
+     - 1.70, 1.58, 1.17
+     - ``run_p3_core1.45_cm*_tt``
+   * - p4
+     - p3 with diodes of l 1 um
+     - 70, 75
+     - 1.341 +15.6, 1.279 -22.5
+     - 1.71, 1.63
+     - ``run_p4_core1.45_cm*_tt``
+   * - p5
+     - p4 without the 72 fF on VNB
+     - 65, 70
+     - 1.327 -14.9, 1.318 +14.4
+     - 1.68, 1.70
+     - ``run_p5_core1.45_cm*_tt``
+   * - p5 ic
+     - p5, VNB started at -0.3 V
+     - 65, 70, 75, 80
+     - 1.298 -46.9, 1.432 -7.3, 1.475 +10.8, 1.405 -9.0
+     - 1.57, 1.78, 1.83, 1.74
+     - ``run_p5_core1.45_cm*fic_tt``
+
+Returned to ground, the native pair conducts near the zero crossings, where its gate is near 0 V and its drain
+near the middle of the swing. With 1.8 V on its drain a 4/0.5 um unit carries about 120 uA at zero gate voltage at tt,
+45 uA at ss (-40 C) and 180 uA at ff (85 C), and it falls below 0.1 uA only at about -0.4, -0.3 and -0.6 V of
+gate (``run_opcheck``, dc sweeps). The lvt clamps of p1 left
+VNB positive, because their leakage at small swing outruns the pump, and the pair then damped the swing for good.
+With VNB near -0.3 V (p5 ic at 75 fF) the output is 22 mV above the reference's at tt. The extra capacitance
+moves the match's best shunt capacitor from 80 fF to about 70 to 75 fF, and the output falls off within 5 fF of
+it.
+
+With the swing limit
+~~~~~~~~~~~~~~~~~~~~
+
+Unless named, every attempt has the p5 pair and bias. The +10 dBm columns give the worst thin-oxide device with
+its pair, the worst thick-oxide device, the BP-BN peak over the run, and the domain at the end of the run with
+power-good. Those runs take the match's shunt capacitor at 70 fF for s1, 75 fF for s3 and 63 fF from s4 on,
+unless named. The -10 dBm column gives output and drift with VNB started at -0.3 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - +10 dBm thin-oxide worst (V)
+     - +10 dBm thick-oxide worst (V)
+     - BP-BN peak (V)
+     - Domain at +10 dBm
+     - -10 dBm output (V), drift (mV/us)
+     - Runs
+   * - s1
+     - p3 pair, lvt detector diodes, lvt threshold drop and first gain device, 10 um thick shunt a node, thin
+       pump-share switches, cmatch 70 fF
+     - 2.46 (xmd1, BP to bulk), 2.38 (MP1)
+     - 3.62 (native pair, gate to drain)
+     - 2.65
+     - 1.877 to 1.900 V, power-good high
+     - not run
+     - ``run_s1_clamp_cm70f_tt``
+   * - s2
+     - s1 on the p5 pair
+     - not run
+     - not run
+     - not run
+     - not run
+     - 1.455 +4.5 at 70 fF, 1.403 -9.3 at 75 fF
+     - ``run_s2_core1.45_cm*fic_tt``
+   * - s3
+     - s2 with four 10 um shunts a node
+     - 2.00 (MP1)
+     - 2.89 (native pair, gate to drain)
+     - 2.22
+     - 1.647 V on average, power-good low
+     - 1.426 -6.9 at 60 fF, 1.442 +1.2 at 63 fF, 1.418 -3.8 at 66 fF
+     - ``run_s3_clamp_cm75f_tt``, ``run_s3_core1.45_cm*fic_tt``
+   * - s4
+     - s3 with a standard first gain device and thick pump-share switches
+     - 2.78 (MP1, gate to drain)
+     - 3.07
+     - 2.33
+     - 1.59 V at 2 us, power-good low
+     - 1.445 +2.2 at 63 fF
+     - ``run_s4_clamp_cm63f_tt``, ``run_s4_core1.45_cm63fic_tt``
+   * - s5
+     - s4 without the pump share
+     - 3.00 (MP1, gate to drain)
+     - 3.06
+     - 2.32
+     - 1.720 V on average, power-good low
+     - not run
+     - ``run_s5_clamp_cm63f_tt``
+   * - s6
+     - s4 with four times the detector's resistors
+     - not run
+     - not run
+     - not run
+     - not run
+     - 1.447 +3.3 at 63 fF, with G at 0.42 V
+     - ``run_s6_core1.45_cm63fic_tt``
+   * - s7
+     - s5 with a thick PMOS (1/0.5 um) from each pumped gate to the domain, gated by the pmos's own drain
+     - 2.62 (MP2, gate to drain)
+     - 3.06
+     - 2.31
+     - 1.706 V on average, power-good low
+     - not run
+     - ``run_s7_clamp_cm63f_tt``
+   * - s8
+     - s7 with five native units a side and 12 by 12 um coupling
+     - 2.57 (MP2, gate to drain)
+     - 3.01
+     - 2.20
+     - 1.706 V on average, power-good low
+     - not run
+     - ``run_s8_clamp_cm63f_tt``
+   * - s9
+     - s7 with 3 by 3 um pumping capacitors
+     - 2.43 (MP1, gate to drain)
+     - 3.06
+     - 2.32
+     - 1.706 V on average, power-good low
+     - not run
+     - ``run_s9_clamp_cm63f_tt``
+   * - s10
+     - s8 with 3 by 3 um pumping capacitors, 4/0.5 um gate switches and a standard threshold drop
+     - 2.31 (MP1, gate to drain), 2.28 (xmd1), and 2.32 with cmatch 45 fF
+     - 3.22
+     - 2.39
+     - 1.801 to 1.827 V, power-good high, and 1.801 to 1.816 V with cmatch 45 fF
+     - 1.319 -54.7 at 40 fF, 1.351 -8.7 at 45 fF, 1.292 -25.9 at 50 fF, 1.276 -66.3 at 55 fF, 1.278 -64.7
+       at 63 fF, 1.278 -64.6 at 70 fF
+     - ``run_s10_clamp_cm63f_tt``, ``run_s10_clamp_cm45f_tt``, ``run_s10_core1.45_cm*fic_tt``
+   * - s11
+     - s10 with an lvt threshold drop of l 2 um
+     - 2.22 (MP1, gate to drain)
+     - 3.08
+     - 2.26
+     - 1.740 V on average, power-good low
+     - 1.278 -64.7 at 63 fF
+     - ``run_s11_clamp_cm63f_tt``, ``run_s11_core1.45_cm63fic_tt``
+
+Attempt s3, the core's schematic now, at the three corners with the match's shunt capacitor at 63 fF
+(``run_s3_clamp_cm63f_*`` and ``run_s3_core1.45_cm63fic_*``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Thin-oxide worst (V)
+     - Thick-oxide worst (V)
+     - BP-BN peak (V)
+     - BP low and high (V)
+     - Domain in the final window (V)
+     - -10 dBm output (V), drift (mV/us)
+   * - ss
+     - 2.36 (xmd1, BP to bulk), 2.34 (MP1, gate to drain), 2.11 (MN5)
+     - 3.40 (native pair, gate to drain)
+     - 2.48
+     - -0.33, 2.36
+     - 1.846 to 1.867, power-good high
+     - 1.481 +9.9
+   * - tt
+     - 1.99 (MP1, gate to drain)
+     - 2.91 (native pair, gate to drain)
+     - 2.23
+     - -0.42, 1.96
+     - 1.658 on average, power-good low
+     - 1.442 +1.2
+   * - ff
+     - 1.89 (MP1, gate to drain)
+     - 2.68 (native pair, gate to drain)
+     - 1.98
+     - -0.48, 1.83
+     - 1.521 on average, power-good low
+     - 1.322 -21.8, G at 0.54 V
+
+From store starts of 1.45, 1.50 and 1.55 V at tt the store drifts by +1.2, -5.1 and -11.4 mV/us with s3 at
+63 fF, against +1.4, -4.2 and -9.8 mV/us for the reference at 80 fF (``run_s3_core1.50_cm63fic_tt``,
+``run_s3_core1.55_cm63fic_tt``, ``run_base_core1.50_cm80f_tt``, ``run_base_core1.55_cm80f_tt``), so both settle
+near 1.46 V.
+
+At tt every device stays inside its rating over the whole cold start, but the domain does not reach its window.
+At ss the domain reaches its window and the thin detector diodes, MP1 and the native pair exceed their ratings.
+At ff the limit holds the domain near 1.52 V at +10 dBm, and already acts at -10 dBm.
+
+Attempt s10 with the match's shunt capacitor at 45 fF shows the same spread (``run_s10_clamp_cm45f_*``,
+``run_s10_core1.45_cm45fic_ff``). At ss the domain holds 1.839 to 1.903 V with power-good high, BP-BN peaks at
+2.64 V, and the thin detector diodes (2.54 V), MP1 (2.42 V) and the native pair (3.66 V) exceed their ratings. At
+ff every device stays inside its rating (MP1 1.98 V, native pair 2.71 V), but the domain stays near 1.54 V with
+power-good low, and at -10 dBm the store falls by 26.7 mV/us from 1.45 V.
+
+The attempts show three limits that the second cut does not resolve.
+
+- The worst thin-oxide pair is MP1's gate against its drain. The pumped gate still rides above the domain while
+  the drain sits below ground. The drain falls to -0.26 to -0.48 V at +10 dBm, against -0.1 V at -10 dBm, and the
+  shares of the native pair and of the shunts in that low excursion were not separated. Five native units a side
+  (s8, s10) lifted the minimum at tt from -0.42 V to -0.26 V. With the domain at 1.88 V, MP1's source against its
+  drain alone is then 2.14 V, so the pmos pair needs the drain's low excursion bounded too.
+- The domain needs a BP-BN peak of about 2.4 V at tt to reach its window with power-good high (s1, s10). Near
+  2.2 V (s3) the oxides stay inside their ratings at tt, but the domain stops near 1.65 V. The swing limit's
+  threshold is one lvt drop and one MOS threshold, so it moves with the corner, and at ff it already acts at
+  -10 dBm.
+- s10 and s11 add capacitance on the bridge nodes (five native units with larger coupling, the 4 um gate
+  switches), and the match's best shunt capacitor moves below 55 fF. Of 40 to 70 fF the best is 45 fF, where
+  the swing recovers (BP-BN 1.62 V) but the store still falls by 9 mV/us at -10 dBm. The shares of the three
+  changes were not separated.
+
+The next cut needs a threshold from a reference that holds its value over the corners within about 0.1 V of
+BP-BN, and a bound on the bridge nodes' low excursion at +10 dBm, before the pmos pair can meet 2.1 V with the
+domain in its window.
+
 A wide hysteresis at ss, -40 C
 ------------------------------
 
@@ -853,3 +1365,219 @@ now allows four refinements, as the sens search allows five finals. In a copy wi
 (0.9009 V, store -0.68 % of the load), and the model's output of 0.8967 V fails the model output row, as the fault
 needs. The same run also refused and remade one false start there
 (``macro_final1``, 3515 V inside the limiter's nulling resistor), so the check of false operating points acted.
+
+Limiter at one set point, first cut (F20)
+-----------------------------------------
+
+The first cut makes the limiter one two-stage Miller amplifier that compares TAPL with VREF and drives the shunt
+gate. The level path, the rate path (kick, window and push) and the path that let mid follow the gate are removed,
+so nothing else acts on the gate except cf and the lockout's pull-down. The cut was run on a copy of the project;
+the macro keeps the previous limiter, because the cut cannot catch a start (below). The bias start-ups, the lockout and the enable logic
+are as before. Four changes were needed to keep the phase margin, to bring the offset down and to keep the tap's
+ratio:
+
+- The input pair is 20 x 4 um of lvt PMOS (8 x 2 um before), because lvt PMOS mismatch is 10.9 mV um in the kit's
+  model. Each load is eight separate 1 x 4 um units (one before), and the output driver is four units (one
+  before), so that x rests within about 80 mV of y.
+- The larger devices add capacitance at x and y, and with 1.6 MOhm and 3.2 pF the margin at 1 mA fell to 20 deg
+  with the crossover still near 1.5 MHz. Above the compensation zero the amplifier's gain is gm1 rz, so rz is now
+  800 kOhm and cc 6.3 pF (56 x 56 um), which keeps the zero at about 30 kHz and halves the crossover at high
+  currents.
+- A follower holds x about 160 mV under its regulating level once the gate is at the supply, so that x does not
+  fall to ground. Its gate is a stack of a replica of the driver and a copy of the follower at a quarter of the
+  bias, and it carries about 1 nA in regulation (2 nA at ff 85 C).
+- The larger pair couples TAPL to the supply through its well. In a scratch run of the string and limiter with the
+  domain ramped to 1.883 V in 2 us (``build/ratio_body.spice``, tt) TAPL/VDD read 0.3317 at 1.2 us and 0.3297 at
+  3 us, against 0.3239 and 0.3242 with the previous limiter, so after a fast start the limiter would regulate about
+  1.7 % low until the string settles. A 0.2 pF capacitor from TAPL to ground (10 x 10 um) gives 0.3248 and 0.3242.
+  With 0.1 and 0.4 pF the ratios were 0.3283 / 0.3270 and 0.3185 / 0.3192.
+
+Loop attempts, each ``signoff sim signoff/isarectifier.toml loop --corner tt`` on the schematic (worst margin over
+10 uA to 2 mA; the first run is ``build/run_loop_tt1``, the others were made in ``build/scratch_loop``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Load units a side
+     - Driver units
+     - cc, rz
+     - Worst margin (deg)
+   * - 20 x 4
+     - 8
+     - 8
+     - 3.2 pF, 1.6 MOhm
+     - 19.9 (1 mA)
+   * - 20 x 4
+     - 4
+     - 8
+     - 3.2 pF, 1.6 MOhm
+     - 26.5
+   * - 8 x 2
+     - 4
+     - 8
+     - 3.2 pF, 1.6 MOhm
+     - 37.4
+   * - 8 x 2
+     - 4
+     - 1
+     - 3.2 pF, 1.6 MOhm
+     - 51.2
+   * - 8 x 2
+     - 1
+     - 1
+     - 3.2 pF, 1.6 MOhm
+     - 60.6
+   * - 20 x 4
+     - 4
+     - 1
+     - 6.3 pF, 1.6 MOhm
+     - 40.8
+   * - 20 x 4
+     - 4
+     - 1
+     - 6.3 pF, 800 kOhm
+     - 69.6 (10 uA)
+   * - 20 x 4
+     - 8
+     - 4
+     - 6.3 pF, 800 kOhm
+     - 68.7 (1 mA)
+   * - 20 x 4
+     - 8
+     - 4
+     - 3.2 pF, 800 kOhm
+     - 55.9 at tt, 49.7 at ff (10 uA)
+
+The last row was tried for twice the slew rate and dropped. With the kept design (the row above it) the planted
+fault, adapted to the cut as rz drawn 14 um long for 140 um, gives -14.9 deg at tt, so the fault is still caught.
+
+The offset was measured on a scratch deck (``build/offset_sweep.spice``) of the limiter with the sense string at
+code 8, the store and the bench's reference and bias, at ss -40 C with twelve fixed mismatch seeds (``.option
+seed=1`` to 12). A current source standing for the rectifier landed the operating point on the string's false
+state at ss, so the domain is swept down from 1.97 V by a source instead, and the domain at which the shunt takes
+100 uA is read. The same deck with the previous limiter gives the spread before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Limiter
+     - Domain at 100 uA (V)
+     - Spread (mV)
+     - Sigma (mV)
+     - TAPL - VREF mean, sigma (mV)
+   * - previous (level, rate and amplifier)
+     - 1.8315 to 1.8785
+     - 47.0
+     - 16.6
+     - -4.4, 5.18
+   * - 10 x 2 pair, 8 load and 8 driver units
+     - 1.8426 to 1.8765
+     - 33.9
+     - 10.8
+     - -1.2, 3.22
+   * - one set point, before the tap capacitor
+     - 1.8460 to 1.8820
+     - 36.0
+     - 9.2
+     - -0.9, 1.61
+   * - one set point, as kept
+     - 1.8580 to 1.8695
+     - 11.5
+     - 3.9
+     - -0.9, 1.63
+
+The amplifier's own offset of 1.63 mV sigma at TAPL is 15.2 mV at three sigma referred to the domain, within the
+20 mV budgeted for it. The rest of the spread is the sense string's ratio (0.27 to 0.29 % sigma over the same
+seeds, about 5 mV at the domain), which the limiter does not set. The last two rows differ only by one capacitor,
+whose extra instance changes every later draw of the seeds: the amplifier's sigma is the same, while the domain's
+spread over twelve samples moves with how its offset and the string's ratio happen to combine. The second row was read from the operating point with the
+current source, where no seed landed on the false state.
+
+Figures of the kept design, each a ``signoff sim signoff/isarectifier.toml BENCH --corner tt`` with the extracted
+core and the other blocks as schematics (loop on schematics alone). The runs ending in ``2`` are of the kept design.
+The others were made before the tap capacitor and are given for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Figures
+   * - loop
+     - ``build/run_loop_tt2``
+     - pm_deg 69.3 / 72.4 / 68.7 / 71.6 at 10 uA / 100 uA / 1 mA / 2 mA, ugf 82 kHz to 718 kHz
+   * - loop at ss and ff
+     - ``build/run_loop_ss2``, ``build/run_loop_ff2``
+     - 71.0 deg worst at ss and 64.0 deg at ff, both at 10 uA
+   * - softstart
+     - ``build/run_softstart_tt2``
+     - ishunt_ua 0.0014, pg_max_v 0.029 (the same before the capacitor, ``build/run_softstart_tt``)
+   * - iq
+     - ``build/run_iq_tt2``
+     - idd_ua 2.587 (2.90 with the previous limiter), i_bridge_ua 0.217
+   * - clamp, +10 dBm, nominal
+     - ``build/run_clamp_tt2``
+     - vdd_peak_start 3.270 V, vout_min 3.269 V, vout_max 3.378 V, 0.58 mA in the shunt, v_ox_max 5.69 V (before
+       the capacitor, ``build/run_clamp_tt``: 3.235, 3.235 and 3.348 V)
+   * - clamp deck at 0 dBm, 6 us (scratch copy)
+     - ``build/scratch_clamp0dbm2``
+     - vdd_peak_start 2.347 V at 3.60 us (vout_max), final 1.2 us 2.129 to 2.267 V (vout_avg 2.197 V), 0.18 mA
+       in the shunt, v_ox_max 3.56 V (before the capacitor, ``build/scratch_clamp0dbm``: 2.316 V at 3.58 us, then
+       2.103 to 2.235 V)
+   * - powerup
+     - ``build/run_powerup_tt2``
+     - window_margin_mv -314.8 (0 dBm start: vdd_max 2.265 V with power-good high; -10 dBm cycle: 61.7 mV),
+       power-good rose at 1.856 V, 792 s (before the capacitor, ``build/run_powerup_tt``: -287.7 mV)
+
+The clamp at +10 dBm on the bridge without a swing limit runs away, and the 0 dBm copy leaves the window too. The
+amplifier alone moves the gate no faster than its tail current allows through cc (200 nA into 6.3 pF, about 32
+mV/us), so the domain passes 3.2 V during the 10 V/us start and is still there after 3.5 us, with 0.58 mA in the
+shunt. A scratch deck of the store, string and limiter (``build/catch_body.spice``, tt, started empty with 100 kOhm
+of load, before the tap capacitor) shows a second cause. From 3 V behind 4 kOhm (about a 0 dBm start) the domain
+peaked at 2.234 V and was still at 2.03 to 2.08 V after 6 us, with the gate near 0.73 V and x near its regulating
+level. A run of the same start with the device currents saved (``build/catch_dbg.spice``, with the slew boost below)
+shows why. During the rise, while the pmos bias start-up still overdrove the tail (1.3 uA in the tap side), x rose
+to 1.1 V past the two diodes that should stop it near 0.8 V, and cc charged mid to 0.79 V. Once the tap is above the
+reference, mid can fall only through rz, at the tail current, so the gate stays put for microseconds with the tap 50
+to 100 mV above the reference. The lower follower does not act then, because mid holds x up.
+
+Three changes were tried on the same scratch deck and not kept, since there was no time left to rerun every bench:
+
+- A copy of the follower's current onto the gate (about 30 times the tail). It changed neither the loop margin nor
+  the figures above, because x never reaches the follower.
+- A slew boost: small copies of the pair (2 x 4 um lvt) compare its two halves, and while one carries more than
+  twice the other (the tap about 25 mV off the reference) a switch adds 0.8 or 3.2 uA to the tail. The copies scale
+  with the tail, so the boost cannot hold itself on, and it sets no level of its own. The release side acts only
+  while the shunt gate is high.
+- The boost of 3.2 uA with an upper clamp of x, described below the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scratch deck, tt, before the tap capacitor
+     - 3 V behind 4 kOhm, 6 us: peak, final 1.2 us (V)
+     - 4 V behind 1 kOhm, 4 us: peak, final 1.2 us (V)
+   * - kept design
+     - 2.234, 2.031 to 2.082
+     - 3.261, 3.087 to 3.236
+   * - slew boost of 0.8 uA
+     - 2.210, 1.887 to 1.984
+     - 2.796, 2.636 to 2.770
+   * - slew boost of 3.2 uA
+     - 2.120, 1.864 to 1.958
+     - 2.770, 2.678 to 2.769
+   * - slew boost of 3.2 uA and an upper clamp of x
+     - 2.107, 1.861 to 1.954
+     - 2.713, 2.662 to 2.713
+
+The upper clamp was an lvt PMOS follower from x to ground, its well on its source, with its gate on a replica stack
+like the lower one, so that x stops about 90 mV above its regulating level. It carried 4.4 nA in regulation at tt,
+which moved TAPL 3.6 mV below the reference (sweep deck, tt), and it changed the starts little. The boost helps, but
+with either change the 0 dBm start still peaks above 2.1 V and ends a few mV above 1.95 V, so the gate's own slew
+rate is still the limit. Near the window's top the swing limit will leave the domain rising at about 0.1 V/us, and
+the gate must then move at roughly 0.5 V/us, about fifteen times what the amplifier alone has. The next changes to
+try are a larger boost that also lifts the output stage's source, and a pmos bias start-up that does not overdrive
+the tail, judged again on the same scratch deck before the benches. The set point itself holds on every small-signal
+and static figure above. On the bridge without a swing limit the cut would fail powerup, a row the previous limiter
+meets, so the cut waits for the swing limit.
