@@ -63,13 +63,23 @@ let domain = v(vdd)
 let stress_ok = (length(bp) + length(bn) + length(gp1) + length(gp2) + length(sense) + length(domain)) eq 6*length(time)
 
 if stress_ok
-  * gate against drain, source and bulk
-  let ox_mn1 = max(abs(bn - bp), abs(bn))
-  let ox_mn2 = max(abs(bp - bn), abs(bp))
-  let ox_mp1 = max(abs(gp1 - bp), abs(gp1 - domain))
-  let ox_mp2 = max(abs(gp2 - bn), abs(gp2 - domain))
-  let ox_mn5 = max(max(abs(sense - gp1), abs(sense - domain)), abs(sense))
-  let ox_mn6 = max(max(abs(sense - gp2), abs(sense - domain)), abs(sense))
+  * gate against drain, source and bulk, every device of the core on thin oxide
+  let mn1_gd = abs(bn - bp)
+  let mn1_gs = abs(bn)
+  let mn2_gd = abs(bp - bn)
+  let mn2_gs = abs(bp)
+  let mp1_gd = abs(gp1 - bp)
+  let mp1_gs = abs(gp1 - domain)
+  let mp2_gd = abs(gp2 - bn)
+  let mp2_gs = abs(gp2 - domain)
+  let mn5_gd = abs(sense - domain)
+  let mn5_gs = abs(sense - gp1)
+  let mn5_gb = abs(sense)
+  let mn6_gd = abs(sense - domain)
+  let mn6_gs = abs(sense - gp2)
+  let mn6_gb = abs(sense)
+  let ox_all = max(max(max(mn1_gd, mn1_gs), max(mn2_gd, mn2_gs)), max(max(mp1_gd, mp1_gs), max(mp2_gd, mp2_gs)))
+  let ox_all = max(ox_all, max(max(max(mn5_gd, mn5_gs), mn5_gb), max(max(mn6_gd, mn6_gs), mn6_gb)))
 
   * drain to source and the junctions
   let ds_mn1 = abs(bp)
@@ -78,21 +88,21 @@ if stress_ok
   let ds_mp2 = abs(domain - bn)
   let ds_mn5 = max(abs(domain - gp1), abs(gp1))
   let ds_mn6 = max(abs(domain - gp2), abs(gp2))
-
-  let ox_all = max(max(max(ox_mn1, ox_mn2), max(ox_mp1, ox_mp2)), max(ox_mn5, ox_mn6))
   let ds_all = max(max(max(ds_mn1, ds_mn2), max(ds_mp1, ds_mp2)), max(ds_mn5, ds_mn6))
+
   let v_ox_max = vecmax(ox_all)
   let v_ox_win = vecmax(ox_all*(time ge tbeg))
   let v_ds_max = vecmax(ds_all)
   let t_ox_max_us = 1e6*vecmax(time*(ox_all ge v_ox_max))
 
+  * pairs are named gd (gate to drain), gs (gate to source, and to bulk where they are one) and gb
   set worst = none
   let worst_v = 0
-  foreach device mn1 mn2 mp1 mp2 mn5 mn6
-    let device_v = vecmax(ox_$device)
-    if device_v gt worst_v
-      let worst_v = device_v
-      set worst = $device
+  foreach pair mn1_gd mn1_gs mn2_gd mn2_gs mp1_gd mp1_gs mp2_gd mp2_gs mn5_gd mn5_gs mn5_gb mn6_gd mn6_gs mn6_gb
+    let pair_v = vecmax($pair)
+    if pair_v gt worst_v
+      let worst_v = pair_v
+      set worst = $pair
     end
   end
 end
@@ -120,7 +130,7 @@ if stress_ok
   echo "t_ox_max_us = $&t_ox_max_us"
   echo "v_ox_win = $&v_ox_win"
   echo "v_ds_max = $&v_ds_max"
-  echo "clamp: worst oxide on x$worst"
+  echo "clamp: worst oxide on $worst"
 else
   echo "clamp: a bridge node was not saved, no stress figure printed"
 end
