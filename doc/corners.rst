@@ -103,12 +103,10 @@ status of the row in that run.
 Results
 -------
 
-The table holds one run of every case on the schematic of commit 36999bc. The six cases took 31 minutes on two
-cores. The first four cases ran through signoff/isarectifier.toml, which has no nominal trim rows, so their trim
-rows below come from a second run of the trim bench alone through corners/crossings.toml, with ``--out
-build/crossings/CASE_trim``. The last two cases ran as ``make crossings`` runs them now. The sens
-row's own words say extracted core, but every figure here is from the schematic. The worst of the four shunt
-currents is given for loop.
+The table holds one run of every case by ``make crossings`` on commit 858464d, with the extracted core in sens and
+the other blocks from their schematics. signoff's table calls every row "on the schematic", because those blocks
+are. The six cases took 21 minutes on two cores, with other simulations running beside them. The worst of the four
+shunt currents is given for loop.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +120,7 @@ currents is given for loop.
    * - ``ss_m40c``
      - sens
      - ``vout_m10dbm``
-     - 1.513 V
+     - 1.560 V
      - met
      - ``--corner ss --at temp=-40``
    * - ``ss_m40c``
@@ -134,13 +132,13 @@ currents is given for loop.
    * - ``ss_m40c``
      - trim
      - ``pg_rise_nominal``, ``pg_hyst_nominal``
-     - 1.7511 V, 75.7 mV (code 7)
+     - 1.7511 V, 69.9 mV (code 7)
      - met
      - ``--corner ss --at temp=-40``
    * - ``ff_85c``
      - sens
      - ``vout_m10dbm``
-     - 1.371 V
+     - 1.491 V
      - met
      - ``--corner ff --at temp=85``
    * - ``ff_85c``
@@ -152,13 +150,13 @@ currents is given for loop.
    * - ``ff_85c``
      - trim
      - ``pg_rise_nominal``, ``pg_hyst_nominal``
-     - 1.7492 V, 75.2 mV (code 8)
+     - 1.7495 V, 70.0 mV (code 8)
      - met
      - ``--corner ff --at temp=85``
    * - ``ss_85c``
      - sens
      - ``vout_m10dbm``
-     - 1.523 V
+     - 1.546 V
      - met
      - ``--corner ss --at temp=85``
    * - ``ss_85c``
@@ -170,13 +168,13 @@ currents is given for loop.
    * - ``ss_85c``
      - trim
      - ``pg_rise_nominal``, ``pg_hyst_nominal``
-     - 1.7495 V, 75.3 mV (code 7)
+     - 1.7496 V, 69.4 mV (code 7)
      - met
      - ``--corner ss --at temp=85``
    * - ``ff_m40c``
      - sens
      - ``vout_m10dbm``
-     - 1.401 V
+     - 1.518 V
      - met
      - ``--corner ff --at temp=-40``
    * - ``ff_m40c``
@@ -188,13 +186,13 @@ currents is given for loop.
    * - ``ff_m40c``
      - trim
      - ``pg_rise_nominal``, ``pg_hyst_nominal``
-     - 1.7525 V, 75.9 mV (code 8)
+     - 1.7525 V, 70.2 mV (code 8)
      - met
      - ``--corner ff --at temp=-40``
    * - ``ss_rc_low``
      - sens
      - ``vout_m10dbm``
-     - 1.335 V
+     - 1.501 V
      - met
      - ``--corner ss_rc_low --at temp=-40``
    * - ``ss_rc_low``
@@ -206,13 +204,13 @@ currents is given for loop.
    * - ``ss_rc_low``
      - trim
      - ``pg_rise_nominal``, ``pg_hyst_nominal``
-     - 1.7508 V, 75.4 mV (code 7)
+     - 1.7508 V, 69.6 mV (code 7)
      - met
      - ``--corner ss_rc_low --at temp=-40``
    * - ``ff_rc_high``
      - sens
      - ``vout_m10dbm``
-     - 1.490 V
+     - 1.535 V
      - met
      - ``--corner ff_rc_high --at temp=85``
    * - ``ff_rc_high``
@@ -224,15 +222,13 @@ currents is given for loop.
    * - ``ff_rc_high``
      - trim
      - ``pg_rise_nominal``, ``pg_hyst_nominal``
-     - 1.7496 V, 75.5 mV (code 8)
+     - 1.7497 V, 69.8 mV (code 8)
      - met
      - ``--corner ff_rc_high --at temp=85``
 
 Every case met every row, so no block stopped working at a crossing. The phase margin is lowest with ff devices
-(56.4 deg at 1 mA, both cold and with high passives), against 60.9 deg at tt. The lowest output is 1.335 V, with ss
-devices and low passives. The sens bench took 283 to 442 s a case, the trim bench 28 to 37 s, and each loop point
-2 to 45 s, except the 10 uA point at ss and -40 C. Its operating point landed only after several of the bench's
-node-set guesses, which took 672 s.
+(56.4 deg at 1 mA, both cold and with high passives), against 60.9 deg at tt. The lowest output is 1.491 V, with ff
+devices at 85 C. The sens bench took 211 to 256 s a case, the trim bench 36 to 46 s, and each loop point 2 to 53 s.
 
 Tolerance of the match
 ----------------------
