@@ -44,7 +44,8 @@ The specification's ranges also allow corners that pair the devices with the oth
 passives. Each block's shortest bench is run once at these crossings, outside CI, by ``make crossings``. The
 benches are sens for the rectifier and the store, loop for the limiter, and trim for the sense string and the
 power-good comparator. At tt they took 318 s, 3 s for each of the four shunt currents, and 37 s. The softstart bench,
-which shows the limiter's start-up, takes 14 to 18 minutes a corner and was not run at the crossings.
+which shows the limiter's start-up, takes 10 to 14 minutes a corner and is run by hand at the four crossings that
+are not corners of the macro (below).
 
 None of these benches takes the corner's supply. The rectifier makes the domain in sens, the limiter holds it in
 loop, and the tester ramps it from 1.55 to 1.90 V in trim, so signoff refuses ``--at vdd`` for them. A crossing
@@ -229,6 +230,42 @@ shunt currents is given for loop.
 Every case met every row, so no block stopped working at a crossing. The phase margin is lowest with ff devices
 (56.4 deg at 1 mA, both cold and with high passives), against 60.9 deg at tt. The lowest output is 1.491 V, with ff
 devices at 85 C. The sens bench took 211 to 256 s a case, the trim bench 36 to 46 s, and each loop point 2 to 53 s.
+
+The softstart bench ran once at each crossing that is not a corner of the macro, on the same commit, as
+``signoff sim corners/crossings.toml softstart`` with ``--out build/crossings/CASE_softstart``, four at a time. Both
+rows were met in every case (at most 1 uA of shunt current and 0.3 V on power-good while the domain rises).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - ``ishunt_ua``
+     - ``pg_max_v``
+     - Seconds
+     - Arguments after ``signoff sim CONFIG softstart``
+   * - ``ss_85c``
+     - 0.0033
+     - 0.038
+     - 730
+     - ``--corner ss --at temp=85 --samples 0 -j 1``
+   * - ``ff_m40c``
+     - 0.0015
+     - 0.035
+     - 632
+     - ``--corner ff --at temp=-40 --samples 0 -j 1``
+   * - ``ss_rc_low``
+     - 0.0134
+     - 0.047
+     - 690
+     - ``--corner ss_rc_low --at temp=-40 --samples 0 -j 1``
+   * - ``ff_rc_high``
+     - 0.0013
+     - 0.099
+     - 731
+     - ``--corner ff_rc_high --at temp=85 --samples 0 -j 1``
+
+The highest power-good level, 0.099 V, comes with ff devices and high passives during the slow rise without a
+field.
 
 Tolerance of the match
 ----------------------
