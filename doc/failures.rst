@@ -1341,6 +1341,265 @@ The next cut needs a threshold from a reference that holds its value over the co
 BP-BN, and a bound on the bridge nodes' low excursion at +10 dBm, before the pmos pair can meet 2.1 V with the
 domain in its window.
 
+Swing limit, third cut, threshold from the reference (F19)
+----------------------------------------------------------
+
+The third cut keeps the second cut's s3 (the native pair with its pumped bias, the detector diodes, the thick node
+shunts and the pump share) and replaces its threshold, one lvt drop and one MOS threshold, by a comparison against
+VREF. The core gains a VREF port. A poly divider takes a fixed share of the detected crest DET to DV, and an lvt
+pair with a PMOS mirror load compares DV against VREF. The pair and its load are supplied from DET, so the
+comparison acts from the first cycles at any domain voltage, and its output drives the PMOS that lifts G as in s3.
+No bias current is taken from IBIAS. The core's layout is not redrawn and the circuit is not in the macro: the
+figures below come from the schematic core with 42 fF added from each bridge node to ground, in scratch copies of
+the macro and of the decks that wire VREF from the board's reference model (zero below a 0.6 V domain, 0.6 V
+above 1.0 V). The core's netlist, the macro's netlist and the benches keep the four-port core.
+
+The decks are the second cut's: the clamp deck at +10 dBm (whole macro, cold start, 3.5 us, no load) and the core
+deck at -10 dBm (core alone into 100 kOhm, store started at 1.45 or 1.50 V, drift over the last 1 us, VNB started
+at -0.3 V), both with the match's shunt capacitor at 63 fF as for s3. The stress figures are the largest difference
+between any two terminals of a MOSFET in the core over the whole run, thin-oxide devices against 2.1 V and
+thick-oxide devices against 3.3 V. The poly resistors and MiM capacitors are not in that list. Runs are folders
+under ``build/`` of the scratch copy named after the attempt, bench, store start, shunt capacitor and corner. The
+attempts below are at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Thin-oxide worst (V)
+     - Thick-oxide worst (V)
+     - BP-BN peak, whole run and final window (V)
+     - Domain at +10 dBm
+     - Runs
+   * - r1
+     - DV at 0.343 of DET, the pair's tail an lvt NMOS (1/2 um) with VREF on its gate, and s3's threshold kept
+       as a start threshold, enabled by an lvt inverter (1/0.5 um, 4 MOhm) on VREF
+     - 3.24 (MP2, 0.48 us)
+     - 3.85 (native pair)
+     - 2.98, not recorded
+     - 1.877 to 1.896 V, power-good high
+     - ``run_r1_clamp_cm63f_tt``
+   * - r2
+     - r1 with DV at 0.400 of DET, a 2/1 um tail and a weaker inverter (0.5/4 um, 8 MOhm)
+     - 2.74 (MP1, 0.37 us)
+     - 3.42 (native pair)
+     - 2.68, 2.44
+     - 1.872 V, power-good high
+     - ``run_r2_clamp_cm63f_tt``
+   * - r3
+     - r2 with DV at 0.432 of DET
+     - 2.53 (MP1, 0.34 us)
+     - 3.24 (native pair)
+     - 2.56, 2.32
+     - 1.842 to 1.853 V, power-good high
+     - ``run_r3_clamp_cm63f_tt``
+   * - r4
+     - r2 with DV at 0.476 of DET
+     - 2.20 (MP1, 0.30 us), 2.07 in the final window
+     - 3.04 (native pair)
+     - 2.38, 2.18
+     - 1.749 V on average and rising, power-good low
+     - ``run_r4_clamp_cm63f_tt``
+   * - r5
+     - r4 with a 200 kOhm tail and without the start threshold or its inverter
+     - 2.12 (xmd1, BP to bulk, 0.31 us), 2.09 in the final window (MP1)
+     - 3.07 (native pair)
+     - 2.35, 2.20
+     - 1.746 to 1.782 V, power-good high
+     - ``run_r5_clamp_cm63f_tt``
+   * - r6
+     - r5 with a 100 kOhm tail
+     - 2.11 (xmd1, BP to bulk, cold start), 2.07 in the final window (MP1)
+     - 3.04 (native pair)
+     - 2.34, 2.18
+     - 1.750 V on average, power-good low
+     - ``run_r6_clamp_cm63f_tt``
+
+The loop holds DV at VREF within 11 mV over the final window at every corner (r4: 0.5996, 0.6111 and 0.5936 V at
+tt, ss and ff), so the reference itself no longer moves the limit. r5's resistor tail leaves DV 9 to 39 mV above
+VREF (0.6204, 0.6390 and 0.6086 V at tt, ss and ff). What still moves with the corner is the detector's drop from the crest of BP to
+DET, 0.78, 0.86 and 0.71 V at tt, ss and ff in r4. The crest of BP in the final window is 2.04, 2.14 and 1.96 V
+(r4), and 2.18, 2.28 and 2.09 V (r3), a spread of 0.19 V in both, against 0.5 to 0.6 V of BP-BN for the second
+cut's threshold (1.98 to 2.48 V). The divider sets the level: raising DV's share from 0.432 to 0.476 of DET lowered
+the window's BP-BN from 2.32 to 2.18 V at tt.
+
+The attempts at the three corners, in the clamp deck. The thin-oxide column gives the worst pair of every thin
+device over the whole run, and over the final window that of MP1 and the detector diodes only. The domain column
+gives the final window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt and corner
+     - Thin-oxide worst, run and window (V)
+     - Thick-oxide worst (V)
+     - BP-BN peak, run and window (V)
+     - BP low and high (V)
+     - Domain (V)
+     - Run
+   * - r3 ss
+     - 2.60 (MP1, 0.41 us), 2.28 (xmd1)
+     - 3.42 (native pair)
+     - 2.62, 2.39
+     - -0.33, 2.39
+     - 1.871 to 1.878, power-good high
+     - ``run_r3_clamp_cm63f_ss``
+   * - r3 tt
+     - 2.53 (MP1, 0.34 us), 2.21 (MP1)
+     - 3.24
+     - 2.56, 2.32
+     - -0.42, 2.26
+     - 1.842 to 1.853, power-good high
+     - ``run_r3_clamp_cm63f_tt``
+   * - r3 ff
+     - 2.46 (MP1, 0.38 us), 2.21 (MP1)
+     - 3.07
+     - 2.45, 2.25
+     - -0.48, 2.14
+     - 1.754 to 1.772, power-good high
+     - ``run_r3_clamp_cm63f_ff``
+   * - r4 ss
+     - 2.33 (MP1, 0.36 us), 2.14 (xmd1)
+     - 3.20
+     - 2.47, 2.26
+     - -0.33, 2.23
+     - 1.796 to 1.833, power-good high
+     - ``run_r4_clamp_cm63f_ss``
+   * - r4 tt
+     - 2.20 (MP1, 0.30 us), 2.07 (MP1)
+     - 3.04
+     - 2.38, 2.18
+     - -0.42, 2.14
+     - 1.749 on average, power-good low
+     - ``run_r4_clamp_cm63f_tt``
+   * - r4 ff
+     - 2.09 (MP2), 2.06 (MP1)
+     - 2.88
+     - 2.30, 2.12
+     - -0.48, 2.06
+     - 1.653 on average, power-good low
+     - ``run_r4_clamp_cm63f_ff``
+   * - r5 ss
+     - 2.41 (MP1, 0.38 us), 2.19 (xmd1)
+     - 3.28
+     - 2.52, 2.31
+     - -0.33, 2.29
+     - 1.841 to 1.862, power-good high
+     - ``run_r5_clamp_cm63f_ss``
+   * - r5 tt
+     - 2.12 (xmd1, 0.31 us), 2.09 (MP1)
+     - 3.07
+     - 2.35, 2.20
+     - -0.42, 2.12
+     - 1.746 to 1.782, power-good high
+     - ``run_r5_clamp_cm63f_tt``
+   * - r5 ff
+     - 2.05 (MP1), 2.05 (MP1)
+     - 2.87
+     - 2.19, 2.11
+     - -0.48, 1.97
+     - 1.644 on average, power-good low
+     - ``run_r5_clamp_cm63f_ff``
+   * - r6 ss
+     - 2.32 (MP1, 0.36 us), 2.16 (xmd1)
+     - 3.23
+     - 2.47, 2.27
+     - -0.33, 2.24
+     - 1.814 to 1.847, power-good high
+     - ``run_r6_clamp_cm63f_ss``
+   * - r6 tt
+     - 2.11 (xmd1), 2.07 (MP1)
+     - 3.04
+     - 2.34, 2.18
+     - -0.42, 2.11
+     - 1.750 on average, power-good low
+     - ``run_r6_clamp_cm63f_tt``
+   * - r6 ff
+     - 2.04 (MP1), 2.04 (MP1)
+     - 2.85
+     - 2.18, 2.10
+     - -0.48, 1.96
+     - 1.637 on average, power-good low
+     - ``run_r6_clamp_cm63f_ff``
+
+
+At -10 dBm the core deck gives the output and drift below from store starts of 1.45 and 1.50 V. The bridge
+without the limit has the board's 80 fF (``run_base_core*_cm80f_*``), the third cut 63 fF
+(``run_r4_core*_cm63fic_*``, ``run_r5_core*_cm63fic_*``). In every r5 run DV stays near 0.51 V against VREF's 0.6 V,
+so the comparator stays off at -10 dBm. G's mean is 21 mV at ff and under 1 mV at tt and ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start (V)
+     - Without the limit: output (V), drift (mV/us)
+     - r4
+     - r5
+   * - ss
+     - 1.45
+     - 1.457 +2.5
+     - 1.465 +8.0
+     - 1.471 +9.5
+   * - ss
+     - 1.50
+     - 1.491 -2.6
+     - 1.501 +3.1
+     - 1.507 +4.8
+   * - tt
+     - 1.45
+     - 1.453 +1.4
+     - 1.433 -1.1
+     - 1.444 +2.4
+   * - tt
+     - 1.50
+     - 1.486 -4.2
+     - 1.466 -7.4
+     - 1.478 -3.6
+   * - ff
+     - 1.45
+     - 1.442 -2.1
+     - 1.378 -15.9
+     - 1.398 -9.9
+   * - ff
+     - 1.50
+     - 1.471 -8.4
+     - 1.407 -22.8
+     - 1.429 -16.4
+
+Read linearly between its two starts, r5 settles near 1.470 V at tt against 1.462 V without the limit, and above
+1.50 V at ss against 1.474 V. At ff both settle below 1.45 V, and r5 falls 7.8 to 8.0 mV/us faster than the bridge
+without the limit from the same start, against 13.8 to 14.4 mV/us for r4. The start of the macro at -10 dBm from
+an empty store was not run.
+
+r5 is the best of the attempts. At ff every device stays inside its
+rating over the whole run, at tt the detector diodes exceed 2.1 V by 19 mV during the cold start and MP1 stays at
+2.09 V in the final window, and at ss MP1 reaches 2.41 V during the cold start and the detector diodes 2.19 V in
+the final window. The thick-oxide devices stay inside 3.3 V at every corner, the native pair at ss by 22 mV.
+Power-good is high in the final window at tt and ss and low at ff. The domain is still rising by 25 to 36 mV/us at
+the end of every r5 run (``run_r5_clamp_cm63f_*``, 2.0 to 3.4 us), so none of these domain or stress figures is
+the settled one, and MP1's source against its drain grows with the domain.
+
+Three limits remain.
+
+- The detector's drop, not the reference, sets the spread. DET sits 0.67 to 0.86 V below the crest of BP in r4
+  and r5, largest at ss and smallest at ff, as the lvt threshold moves. A replica of the detector diode in the
+  reference's path may cancel most of it, and was not tried.
+- The cold start peaks where VREF has just reached its value, 0.30 to 0.48 us into every run. In r1 to r4 the
+  start threshold was released before the comparator's tail, gated by VREF, had turned on. In r5 the tail is
+  always on, but at ss the comparator still needs about 0.1 us to lift G once DV has passed VREF (DV 0.654 V
+  against 0.602 V at 0.35 us with G at 0.10 V), and the crest of BP reaches 2.26 V meanwhile. Twice the tail
+  current (r6) lifts G to 0.36 V by then and lowers MP1's peak at ss from 2.41 to 2.32 V, but at tt it lowers
+  the window's BP-BN by 20 mV and power-good is low in the final window (domain 1.750 V on average). At -10 dBm
+  from 1.45 V at tt r6 gives 1.443 V rising by 1.9 mV/us (``run_r6_core1.45_cm63fic_tt``).
+- The domain and the ratings still meet only at the edge. With 2.25 to 2.39 V of BP-BN in the final window (r3)
+  the domain is inside its window with power-good high at every corner, but MP1 is at 2.19 to 2.21 V and, at ss,
+  the detector diodes at 2.28 V. With 2.11 and 2.20 V (r5 at ff and tt) MP1 and the diodes stay within 2.09 V in
+  the window, but the domain is 1.65 and 1.78 V at 3.4 us. BP still falls to -0.24 to -0.25 V in the final
+  window, so MP1's source against its drain is 2.10 V at ss with the domain at 1.86 V (r5), and the low excursion
+  needs its own bound before MP1 can meet 2.1 V at the top of the window.
+
 A wide hysteresis at ss, -40 C
 ------------------------------
 
