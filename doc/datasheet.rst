@@ -325,9 +325,9 @@ RF stress
 
 At +10 dBm the bridge nodes swing 0.5 to 0.8 V beyond both rails at milliampere currents, and the pumped PMOS gates
 follow the opposite node. The worst peak on any terminal pair of the core's 1.8 V devices is 3.43 V at tt (3.39 V
-ss, 3.40 V ff), on MP2, and the port lines reach 3.10 V against the rails (clamp bench, extracted core). This is
-above the 2.1 V that the design holds itself to, until a swing-driven RF limit or thick-oxide bridge devices are
-built (see the design-failure notes). At the PCE peak (-6 dBm, limiter off, 1.63 V on 30 kOhm) the bridge nodes
+ss, 3.40 V ff), on MP2 from gate to drain, and the port lines reach 3.10 V against the rails (clamp bench, extracted
+core). This is above the 2.1 V that the design holds itself to, until a swing-driven RF limit with thick-oxide
+bridge devices is built (three cuts on the schematic are in the design-failure notes). At the PCE peak (-6 dBm, limiter off, 1.63 V on 30 kOhm) the bridge nodes
 reach 2.09 V against the rails, so the limit is passed somewhere between -6 and +10 dBm. That crossing power was
 not measured.
 

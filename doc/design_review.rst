@@ -201,14 +201,22 @@ Runs of the landed benches at conditions the rows do not name found five more (F
      - high
      - A swing limit of the bridge's own, pumped gates bounded actively, thick oxides where a thin one cannot
        hold 2.1 V.
-     - clamp ``v_ox_max`` (row oxide_stress). Open, for the swing-limit work: 3.43 V tt, 3.39 V ss, 3.40 V ff.
+     - clamp ``v_ox_max`` (row oxide_stress). Open: 3.43 V tt, 3.39 V ss, 3.40 V ff (whole run of 268805c,
+       extracted core). Three cuts of the swing limit ran on scratch copies of the schematic core and none went
+       into the macro (design-failure notes). A threshold made of device thresholds moved the crest limit from
+       about 1.8 V (ff) to 2.5 V (ss). Referred to VREF, with a native NMOS pair, the best cut gave 2.12 V at tt
+       (detector diodes, cold start), 2.41 V at ss (MP1) and stayed within the ratings at ff with power-good
+       low. The detector's own drop and the bridge nodes' dip below ground are what remain.
    * - F20
      - Two thresholds act on one shunt gate, so the clamp leaves its window over mismatch (1.677 and 2.014 V at
        ss).
      - high
      - One amplifier at one set point once the swing limit takes the fast part, and a loop plant fitted from
        core transients.
-     - clamp rows with eight samples at every corner; loop ``pm_deg``. Open, for the swing-limit work.
+     - clamp rows with eight samples at every corner; loop ``pm_deg``. Open. A one-amplifier limiter on a
+       scratch copy met the loop margin (worst 64.0 deg, ff), softstart and iq, and cut the twelve-seed spread
+       of the regulated domain at ss -40 C from 47 to 11.5 mV, but its gate slews 32 mV/us, so on the present
+       bridge the +10 dBm start ran to 3.27 V and powerup failed. It waits for the swing limit.
    * - F21
      - The power-good falling edge had no budget left at ff. Power-good fell at 1.621 V on a nominal part, and the
        plan's own budget gave 1.617 V.
