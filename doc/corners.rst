@@ -375,7 +375,10 @@ Run time
 The whole CI run of commit 268805c (``.ci/run`` from a clean clone under /tmp/Ci on 8 cores, with the shared
 documents beside it and nothing else running) took 58.8 minutes: 2808 s for the macro's rows and 648 s for its
 three planted faults, with the core's own configuration and the unit tests before them. The run before it, of
-commit f8a2b05, took 60.9 minutes and failed on one planted fault. The run of 9747ec8 took 85.0 minutes. Each bench
+commit f8a2b05, took 60.9 minutes and failed on one planted fault. The run of 9747ec8 took 85.0 minutes. The whole run of
+commit b0482a7, on the same circuits, took 73.7 minutes (3542 s for the macro's rows and 799 s for the faults),
+with every figure as in the run of 268805c and SIGNOFF OPEN on the same three rows. Every bench took 20 to 40 %
+longer a run than in the run of 268805c (clamp 429 to 608 s, softstart 981 to 1030 s), on unchanged decks. Each bench
 prints its own ``run_s``. The seconds of each run in the whole run of 268805c were:
 
 .. list-table::

@@ -62,7 +62,8 @@ last one stopped at ss, where the faulted macro found no settled window in three
 four. The layout fault of the core was caught by LVS in the core's own run. The PCE range is judged at tt; at ff the
 sweep gave 7.33x (-12.95 to -4.29 dBm) in a `signoff sim` run of commit db94a72, and at ss 2.87x in a run of
 4e3439f, both on the extracted core. The whole run took 58.8 minutes against the 30 minutes it
-aims at, so that aim is still missed. The clamp's 27 cold starts (335 to 484 s each) dominate, and the swing-limit
+aims at, so that aim is still missed; the whole run of b0482a7, on the same circuits and with the same figures,
+took 73.7 minutes. The clamp's 27 cold starts (335 to 484 s each) dominate, and the swing-limit
 work is to shorten them. The slowest single run was softstart (854 s, ss). The seconds of every bench are in
 doc/corners.rst. The crossings of the corners (doc/corners.rst) met every row of sens, loop and trim in the run of
 858464d (extracted core, other blocks schematic).
