@@ -169,7 +169,9 @@ def sound_run(attempt, name, label, highest, reference, lock=None, blocks=(), un
         if not known:
             message = ("%s starts from a false operating point (%s at %.4g V) and no sound start is known yet"
                        % (name, worst, nodes[worst]))
-            raise (unknown or (lambda text, held: SimulationFailed(text)))(message, blocks)
+            if unknown:
+                raise unknown(message, blocks)
+            raise SimulationFailed(message)
     raise SimulationFailed("%s still starts from a false operating point after %d runs (%s at %.4g V)"
                            % (name, OP_RETRIES + 1, worst, nodes[worst]))
 

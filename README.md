@@ -62,10 +62,10 @@ last one stopped at ss, where the faulted macro found no settled window in three
 four. The layout fault of the core was caught by LVS in the core's own run. The PCE range is judged at tt; at ff the
 sweep gave 7.33x (-12.95 to -4.29 dBm) in a `signoff sim` run of commit db94a72, and at ss 2.87x in a run of
 4e3439f, both on the extracted core. The whole run took 58.8 minutes against the 30 minutes it
-aims at, so that aim is still missed; the whole run of b0482a7, on the same circuits and with the same figures,
-took 73.7 minutes. The clamp's 27 cold starts (335 to 484 s each) dominate, and the swing-limit
-work is to shorten them. The slowest single run was softstart (854 s, ss). The seconds of every bench are in
-doc/corners.rst. The crossings of the corners (doc/corners.rst) met every row of sens, loop and trim in the run of
+aims at, so that aim is still missed. In that run the clamp's 27 cold starts (335 to 484 s each) dominate, and the
+swing-limit work is to shorten them, and the slowest single run was softstart (854 s, ss). The whole run of b0482a7,
+on the same circuits and with the same figures, took 73.7 minutes, with every bench 20 to 40 % slower a run. The
+seconds of every bench are in doc/corners.rst. The crossings of the corners (doc/corners.rst) met every row of sens, loop and trim in the run of
 858464d (extracted core, other blocks schematic).
 
 ## Layout
@@ -129,7 +129,7 @@ verdict, and only SIGNOFF PASS is signed off. Rows not met yet, and parts not bu
 | F16 | the SENSE branch breaks the quiescent-current row | iq `idd_ua` | met: SENSE divider 0.11 uA of its 0.6 uA, iq 2.90 uA (iq at tt, extracted core, whole run of 268805c) |
 | F17 | softstart reads a shunt that does not exist | softstart at tt | met: softstart reads xsh |
 | F18 | the PCE-range reduction gives 0 for a band the rating closes | tests of the reduction and the sweep on tests/cases/; pce `range_x`, `range_top` at tt | met: 3.80x, -10.29 to -4.48 dBm, closed by the rating (signoff sim pce, tt, extracted core); stretch 4.5x not met |
-| F19 | the bridge's oxides see 3.4 V at +10 dBm | clamp `v_ox_max` (row oxide_stress) | open: 3.43 V tt, 3.39 V ss, 3.40 V ff (clamp, extracted core, whole run of 268805c); three swing-limit cuts on scratch copies of the schematic core, the best 2.12 V tt, 2.41 V ss, within ratings at ff with power-good low (doc/failures.rst) |
+| F19 | the bridge's oxides see 3.4 V at +10 dBm | clamp `v_ox_max` (row oxide_stress) | open: 3.43 V tt, 3.39 V ss, 3.40 V ff (clamp, extracted core, whole run of 268805c); three swing-limit cuts on scratch copies of the schematic core, the best 2.12 V tt, 2.41 V ss, within ratings at ff with power-good low (scratch runs of the third cut, schematic, doc/failures.rst) |
 | F20 | two thresholds on one shunt gate leave the window over mismatch | clamp rows with 8 samples; loop `pm_deg` | open: a one-amplifier limiter (scratch copy, schematic) met the loop margin and cut the twelve-seed ss spread from 47 to 11.5 mV, but slews too slowly to catch a start without the swing limit (doc/failures.rst) |
 | F21 | the power-good falling edge has no budget at ff | trim `vdd_pg_fall` over corners, temperatures and samples (own row, >= 1.62 V) | met: 1.656 V worst (ss 85 C sample 4) over the 72 trimmed runs of the whole run of 268805c; on nominal parts 0.085 us at ff 85 C with 69.97 mV of hysteresis (signoff sim trim, schematic) |
 | F22 | CI far over 30 minutes | step records and seconds table in doc/corners.rst | open: the whole run of 268805c took 58.8 minutes (85.0 before); powerup 609 to 812 s a run against about 1700 s, PCE 562 to 623 s; the clamp's 27 runs of 335 to 484 s remain |
