@@ -1840,3 +1840,12 @@ try are a larger boost that also lifts the output stage's source, and a pmos bia
 the tail, judged again on the same scratch deck before the benches. The set point itself holds on every small-signal
 and static figure above. On the bridge without a swing limit the cut would fail powerup, a row the previous limiter
 meets, so the cut waits for the swing limit.
+
+Unit test of the run queue's close, a race
+------------------------------------------
+
+The whole CI run of 526c645 stopped in ``make unit``: ``test_close_drops_queued_runs`` got a cancelled future for
+the run it meant to hold. The test submitted a held run and a queued run and closed the queue at once; when the
+worker thread had not yet taken the held run, ``close`` found both in the queue and dropped both, as it should.
+Cause: the test's own precondition was not awaited. Fix: the test waits until the held run is running before it
+closes the queue. Run alone 200 times, the old test failed once and the new one not at all; ``Runs`` is unchanged.

@@ -532,6 +532,12 @@ class RunsOrder(unittest.TestCase):
         gate = threading.Event()
         held = runs.submit(FIRST, gate.wait)
         queued = runs.submit(LATER, fit_line, [(0.0, 0.0), (1.0, 1.0)])
+        # close() drops what is still queued, so the held run must have left the queue first
+        for _ in range(1000):
+            if held.running():
+                break
+            time.sleep(0.01)
+        self.assertTrue(held.running())
         closer = threading.Thread(target=runs.close)
         closer.start()
         for _ in range(1000):
