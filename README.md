@@ -137,7 +137,7 @@ verdict, and only SIGNOFF PASS is signed off. Rows not met yet, and parts not bu
 | F24 | the trim bench fails under a path with capitals | `make trim CODE=auto` under /tmp/CapTest; CI from a clone under a capitalised path | met: code 8, 1.7547 V at tt (trim, schematic) |
 | F25 | sens prints no output where two secant steps do not settle | tests/test_sens_search.py; sens into 500 kOhm and 50 kOhm at tt | met: 1.8897 V (limiter holds), 1.2059 V (signoff sim of sens, extracted core) |
 | F26 | the match's tolerance is not stated | `make match-tolerance`, `make model-sensitivity` and a sens run at each corner, outside CI | 1.0 V kept from -6.9 % to beyond +10 % of the port capacitance and 869 to beyond 940 MHz (sens at tt, extracted core, make match-tolerance of 1ed9a10); sensitivity -12.59 / -12.65 / -12.43 dBm (model, tt / ss / ff), 1.035 to 1.037 V from the transistors there (signoff sim of sens, extracted core) |
-| F27 | single runs near signoff's 30-minute limit | seconds table in doc/corners.rst | slowest single run 854 s (softstart, in the whole run of 268805c beside other work), against 1703 s before |
+| F27 | single runs near signoff's 30-minute limit | seconds table in doc/corners.rst | open: slowest single run 854 s (softstart, in the whole run of 268805c beside other work), against 1703 s before; in the whole CI run of 0f893d9 on this session's machine (nothing else running) runs took up to 1717 s and powerup at ss passed 30 minutes and was stopped, so powerup, softstart, pce and clamp carry a time-out of 60 minutes in signoff/isarectifier.toml |
 | F28 | the adaptive bias costs efficiency at low domain voltage | pce range and stretch rows at tt | met: the stretch is met as the specification words the range; the band runs on past the 1.95 V rating (3.80x printed, closed at the rating; pce, tt, extracted core, whole run of 268805c) |
 | R1 | shunt and power-good on during a slow start | softstart slow part from 0 V | met: at most 0.011 uA in the shunt and 0.091 V on power-good at every corner (softstart, extracted core, whole run of 268805c) |
 | R2 | fast attack too slow for +10 dBm | clamp `vout_max` with the cold-start peak | open: met nominal at every corner (1.946 V tt), up to 2.011 V (tt), 2.014 V (ss) and 1.974 V (ff) over the samples (clamp, extracted core, whole run of 268805c) |
