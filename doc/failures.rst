@@ -1849,3 +1849,13 @@ the run it meant to hold. The test submitted a held run and a queued run and clo
 worker thread had not yet taken the held run, ``close`` found both in the queue and dropped both, as it should.
 Cause: the test's own precondition was not awaited. Fix: the test waits until the held run is running before it
 closes the queue. Run alone 200 times, the old test failed once and the new one not at all; ``Runs`` is unchanged.
+
+Single runs past signoff's 30-minute limit
+------------------------------------------
+
+The whole CI run of 0f893d9 (clean clone, 8 cores, nothing else running) ended SIGNOFF FAIL because powerup at ss
+had not finished after 30 minutes, signoff's default time-out of a single run. Cause: on this machine every bench
+ran about twice as long as in the run of b0482a7 (powerup 1518 s ff and 1717 s tt, softstart 1549 to 1602 s, pce
+1274 to 1455 s, clamp 621 to 1133 s), with sixteen runs sharing the cores. Fix: powerup, softstart, pce and clamp
+carry ``minutes = 60`` in the sign-off configuration; in the next whole run powerup at ss took 1799 s and CI passed.
+The runs themselves are no shorter, so the aim of every run near 10 minutes (design review F27) stays open.
